@@ -1,0 +1,26 @@
+# ---------------------------------------------------------------------------
+# Makefile  views, tests and sign-off of NS-SAR8
+# ---------------------------------------------------------------------------
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV   := .venv
+PY     := $(VENV)/bin/python
+
+.PHONY: build test signoff clean
+
+build: $(VENV)/.done
+	$(PY) -m matsar.build --out build
+
+test: build
+	$(PY) -m pytest -q tests
+
+signoff: build
+	signoff run signoff/nssar.toml
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e .
+	touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+# ---------------------------------------------------------------------------
+# build.py  every view of every cell into build/
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import argparse
+from pathlib import Path
+
+from matsar.blocks.comparator import Comparator
+from matsar.cell import Cell
+
+CELLS = {"comparator": Comparator}
+
+
+def write_views(cell: Cell, out: Path) -> str:
+    """Write SPICE, GDS and LEF of one cell; return a summary line."""
+    name = cell.cell_name
+    cell.write_spice(out / "spice" / f"{name}.spice")
+    drawing = cell.write_gds(out / "gds" / f"{name}.gds")
+    cell.write_lef(out / "lef" / f"{name}.lef", drawing)
+    left, bottom, right, top = drawing.bbox_um()
+    return (f"{name:12s} {right - left:7.2f} x {top - bottom:6.2f} um  "
+            f"{len(cell.schematic().devices)} devices")
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description="write SPICE, GDS and LEF views")
+    parser.add_argument("--out", default="build", type=Path)
+    args = parser.parse_args()
+    for kind in CELLS.values():
+        print(write_views(kind(), args.out))
+
+
+if __name__ == "__main__":
+    main()
