@@ -22,7 +22,10 @@ PORTS = [Port("INP", "INPUT"), Port("INN", "INPUT"), Port("CLK", "INPUT"),
          Port("Q", "OUTPUT"), Port("QB", "OUTPUT"), Port("RDY", "OUTPUT"),
          Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
 
-TRACK_ORDER = ["VSS", "VDD", "TAIL", "DN", "DP", "OUTN", "OUTP", "CLK", "INP", "INN"]
+# Each differential net lies between one VSS and one VDD track, so that both
+# halves couple to the same quiet neighbours.
+ORDER_DOWN = ["VSS", "DN", "VDD", "DP", "VSS", "OUTN", "VDD", "OUTP", "VSS", "TAIL"]
+ORDER_UP   = ["VSS", "OUTN", "VDD", "OUTP", "VSS", "INP", "VDD", "INN", "VSS", "CLK"]
 
 
 class Comparator(Cell):
@@ -133,7 +136,7 @@ class Comparator(Cell):
 
         bottom = min(item.y0 for item in placed) - GuardRing(kind="n").width
         top = max(item.y1 for item in placed) + GuardRing(kind="n").width
-        tracks = route(drawing, pins, bottom, top, x + 0.6, TRACK_ORDER,
+        tracks = route(drawing, pins, bottom, top, x + 0.6, ORDER_DOWN, ORDER_UP,
                        pairs=[("DN", "DP"), ("OUTN", "OUTP"), ("INP", "INN"), ("Q", "QB")])
         label_ports(drawing, tracks, [port.name for port in PORTS])
         _merge_wells(drawing)

@@ -30,41 +30,55 @@ def _via(drawing: Drawing, x: float, y: float) -> None:
     drawing.rect("via1", x - half, y - half, x + half, y + half)
 
 
+def _levels(nets: set[str], order: list[str], base: float, step: float) -> dict[str, list[float]]:
+    """Track heights per net; a net listed twice gets two tracks (a shield)."""
+    listed = [net for net in order if net in nets]
+    rest = sorted(net for net in nets if net not in order)
+    levels: dict[str, list[float]] = {}
+    for index, net in enumerate(listed + rest):
+        levels.setdefault(net, []).append(round(base + step * index, 4))
+    return levels
+
+
 def route(drawing: Drawing, pins: list[Pin], row_bottom: float, row_top: float,
-          join_x: float, order: list[str] | None = None,
+          join_x: float, order_down: list[str] = (), order_up: list[str] = (),
           pairs: list[tuple[str, str]] = ()) -> dict[str, list[Track]]:
-    """Route every pin to its net's track; join nets that use both channels.
+    """Route every pin to its net's tracks; join nets that use both channels.
 
     The tracks of each net pair in one channel are given the same span, so that
     a differential pair sees the same wiring capacitance.
     """
-    down = sorted({pin.net for pin in pins if pin.side == "down"}, key=_ranker(order))
-    up = sorted({pin.net for pin in pins if pin.side == "up"}, key=_ranker(order))
-    y_down = {net: row_bottom - CLEARANCE - index * TRACK_PITCH for index, net in enumerate(down)}
-    y_up = {net: row_top + CLEARANCE + index * TRACK_PITCH for index, net in enumerate(up)}
+    levels = {
+        "down": _levels({pin.net for pin in pins if pin.side == "down"}, list(order_down),
+                        row_bottom - CLEARANCE, -TRACK_PITCH),
+        "up":   _levels({pin.net for pin in pins if pin.side == "up"}, list(order_up),
+                        row_top + CLEARANCE, TRACK_PITCH),
+    }
 
     # stubs and vias
     spans: dict[tuple[str, str], list[float]] = {}
     for pin in pins:
-        y = y_down[pin.net] if pin.side == "down" else y_up[pin.net]
-        end = y - VIA_REACH if pin.side == "down" else y + VIA_REACH
+        heights = levels[pin.side][pin.net]
+        end = min(heights) - VIA_REACH if pin.side == "down" else max(heights) + VIA_REACH
         drawing.rect("met1", pin.x - STUB / 2, min(pin.y, end), pin.x + STUB / 2, max(pin.y, end))
-        _via(drawing, pin.x, y)
+        for y in heights:
+            _via(drawing, pin.x, y)
         spans.setdefault((pin.net, pin.side), []).append(pin.x)
 
     # nets on both sides, unless a column already spans the row
     joined = []
-    for net in down:
-        if net not in y_up:
+    for net in sorted(levels["down"]):
+        if net not in levels["up"]:
             continue
         bottoms = {pin.x for pin in pins if pin.net == net and pin.side == "down"}
         tops = {pin.x for pin in pins if pin.net == net and pin.side == "up"}
         if bottoms & tops:
             continue
         x = join_x + len(joined) * JOIN_PITCH
-        drawing.rect("met1", x - STUB / 2, y_down[net] - VIA_REACH, x + STUB / 2, y_up[net] + VIA_REACH)
-        _via(drawing, x, y_down[net])
-        _via(drawing, x, y_up[net])
+        low, high = min(levels["down"][net]), max(levels["up"][net])
+        drawing.rect("met1", x - STUB / 2, low - VIA_REACH, x + STUB / 2, high + VIA_REACH)
+        for y in levels["down"][net] + levels["up"][net]:
+            _via(drawing, x, y)
         spans[(net, "down")].append(x)
         spans[(net, "up")].append(x)
         joined.append(net)
@@ -80,19 +94,11 @@ def route(drawing: Drawing, pins: list[Pin], row_bottom: float, row_top: float,
     # tracks
     tracks: dict[str, list[Track]] = {}
     for (net, side), xs in spans.items():
-        y = y_down[net] if side == "down" else y_up[net]
-        track = Track(net, y, min(xs) - VIA_REACH, max(xs) + VIA_REACH)
-        drawing.rect("met2", track.x0, y - TRACK / 2, track.x1, y + TRACK / 2)
-        tracks.setdefault(net, []).append(track)
+        for y in levels[side][net]:
+            track = Track(net, y, min(xs) - VIA_REACH, max(xs) + VIA_REACH)
+            drawing.rect("met2", track.x0, y - TRACK / 2, track.x1, y + TRACK / 2)
+            tracks.setdefault(net, []).append(track)
     return tracks
-
-
-def _ranker(order: list[str] | None):
-    order = order or []
-
-    def rank(net: str):
-        return (order.index(net) if net in order else len(order), net)
-    return rank
 
 
 def label_ports(drawing: Drawing, tracks: dict[str, list[Track]], ports: list[str]) -> None:
