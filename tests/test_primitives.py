@@ -107,7 +107,7 @@ def test_latch_pair_cross_coupled():
     devices = pair.devices("l", "OA", "SA", "OB", "SB", "VSS", "VDD")
     assert {(d.d, d.g, d.s) for d in devices if d.g != "VSS"} == {("OA", "OB", "SA"), ("OB", "OA", "SB")}
     with pytest.raises(ParameterError, match="latch_pair.nf"):
-        LatchPair(kind="n", w=1.0, l=0.35, nf=3)
+        LatchPair(kind="n", w=1.0, l=0.35, nf=0)
 
 
 def test_series_and_shared_pairs():

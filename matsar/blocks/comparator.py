@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# comparator.py  StrongARM latch with SR latch and ready gate
+# comparator.py  double-tail latch with SR latch and ready gate
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -22,34 +22,52 @@ PORTS = [Port("INP", "INPUT"), Port("INN", "INPUT"), Port("CLK", "INPUT"),
          Port("Q", "OUTPUT"), Port("QB", "OUTPUT"), Port("RDY", "OUTPUT"),
          Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
 
-# Each differential net lies between one VSS and one VDD track, so that both
-# halves couple to the same quiet neighbours.
-ORDER_DOWN = ["VSS", "DN", "VDD", "DP", "VSS", "OUTN", "VDD", "OUTP", "VSS", "TAIL"]
-ORDER_UP   = ["VSS", "OUTN", "VDD", "OUTP", "VSS", "INP", "VDD", "INN", "VSS", "CLK"]
+# Tracks nearest the row get the shortest stubs, so the first-stage nodes,
+# whose capacitance sets the integration time, come first.
+ORDER_DOWN = ["VSS", "DN", "VDD", "DP", "VSS", "OUTP", "VDD", "OUTN", "VSS", "TOP", "Q", "", "QB", "TAIL"]
+ORDER_UP   = ["VSS", "DN", "VDD", "DP", "VSS", "OUTP", "VDD", "OUTN", "VSS", "CLK", "CLKB",
+              "Q", "", "QB", "INP", "", "INN"]
 
 
 class Comparator(Cell):
-    """StrongARM comparator, NMOS input pair, NAND SR latch and ready NAND."""
+    """Double-tail comparator: NMOS input stage, latch with its own tail, NOR SR latch."""
 
     cell_name = "comparator"
 
+    # first stage
     input_w:   float = Field(default=4.0, ge=tech.MOS_W_MIN, le=tech.MOS_W_MAX)
     input_l:   float = Field(default=0.5, ge=INPUT_L_MIN, le=tech.MOS_L_MAX)
     input_nf:  int   = Field(default=4, ge=4, le=16, multiple_of=4)
     tail_w:    float = width(2.0)
     tail_l:    float = length(0.35)
-    tail_nf:   int   = Field(default=2, ge=1, le=16)
-    latch_n_w: float = width(1.0)
-    latch_n_l: float = length(0.35)
-    latch_p_w: float = width(1.0)
-    latch_p_l: float = length(0.35)
-    latch_nf:  int   = Field(default=2, ge=2, le=16, multiple_of=2)
-    reset_w:   float = width(0.84)
+    tail_nf:   int   = Field(default=4, ge=1, le=16)
+    reset_w:   float = width(2.0)       # on DN and DP
     reset_l:   float = length(1.0)
+    equal_w:   float = width(1.0)       # DN to DP during reset
+
+    # second stage
+    gate_w:    float = width(2.0)       # DN and DP release OUTP and OUTN
+    gate_l:    float = length(0.35)
+    latch_n_w: float = width(0.84)
+    latch_n_l: float = length(0.35)
+    latch_p_w: float = width(1.68)
+    latch_p_l: float = length(0.35)
+    latch_nf:  int   = Field(default=1, ge=1, le=16)
+    top_w:     float = width(2.0)       # second-stage tail, one finger
+    top_l:     float = length(0.35)
+    top_nf:    int   = Field(default=4, ge=1, le=16)
+    clock_n_w: float = width(2.0)
+    clock_p_w: float = width(1.68)
+    clock_p_l: float = length(1.0)
+
+    # SR latch and ready gate
     logic_n_w: float = width(0.84)
     logic_n_l: float = length(0.35)
-    logic_p_w: float = width(0.84)
-    logic_p_l: float = length(1.0)
+    logic_p_w: float = width(1.26)      # series pair of each NOR
+    logic_p_l: float = length(0.35)
+    ready_n_w: float = width(0.42)
+    ready_p_w: float = width(0.84)
+    ready_p_l: float = length(1.0)
 
     @model_validator(mode="after")
     def _input_area(self):
@@ -63,11 +81,20 @@ class Comparator(Cell):
         return dict(
             pair=MatchedPair(kind="n", w=self.input_w, l=self.input_l, nf=self.input_nf),
             tail=Mosfet(kind="n", w=self.tail_w, l=self.tail_l, nf=self.tail_nf),
+            reset=SharedPair(kind="p", w=self.reset_w, l=self.reset_l),
+            equal=Mosfet(kind="p", w=self.equal_w, l=self.reset_l),
+            gates=SharedPair(kind="n", w=self.gate_w, l=self.gate_l),
             latch_n=LatchPair(kind="n", w=self.latch_n_w, l=self.latch_n_l, nf=self.latch_nf),
             latch_p=LatchPair(kind="p", w=self.latch_p_w, l=self.latch_p_l, nf=self.latch_nf),
-            reset=SharedPair(kind="p", w=self.reset_w, l=self.reset_l),
-            pull_down=SeriesPair(kind="n", w=self.logic_n_w, l=self.logic_n_l),
-            pull_up=SharedPair(kind="p", w=self.logic_p_w, l=self.logic_p_l),
+            top=Mosfet(kind="p", w=self.top_w, l=self.top_l, nf=self.top_nf),
+            clock_n=Mosfet(kind="n", w=self.clock_n_w, l=self.logic_n_l),
+            clock_p=Mosfet(kind="p", w=self.clock_p_w, l=self.clock_p_l),
+            nor_n=SharedPair(kind="n", w=self.logic_n_w, l=self.logic_n_l),
+            nor_p=SeriesPair(kind="p", w=self.logic_p_w, l=self.logic_p_l),
+            ready_nor_n=SharedPair(kind="n", w=self.ready_n_w, l=self.logic_n_l),
+            ready_nor_p=SeriesPair(kind="p", w=self.ready_p_w, l=self.logic_p_l),
+            ready_n=Mosfet(kind="n", w=self.ready_n_w, l=self.logic_n_l),
+            ready_p=Mosfet(kind="p", w=self.ready_p_w, l=self.ready_p_l),
         )
 
     def port_list(self) -> list[Port]:
@@ -82,19 +109,30 @@ class Comparator(Cell):
         rails = dict(vss="VSS", vdd="VDD")
         sheet = Schematic([port.name for port in PORTS])
 
-        # StrongARM
+        # first stage
         sheet.add(part["tail"].devices("tail", d="TAIL", g="CLK", s="VSS", **rails))
         sheet.add(part["pair"].devices("in", d_a="DN", g_a="INP", d_b="DP", g_b="INN", s="TAIL", **rails))
-        sheet.add(part["latch_n"].devices("ln", d_a="OUTN", s_a="DN", d_b="OUTP", s_b="DP", **rails))
-        sheet.add(part["latch_p"].devices("lp", d_a="OUTN", s_a="VDD", d_b="OUTP", s_b="VDD", **rails))
-        sheet.add(part["reset"].devices("ro", "OUTN", "CLK", "VDD", "CLK", "OUTP", **rails))
         sheet.add(part["reset"].devices("rd", "DN", "CLK", "VDD", "CLK", "DP", **rails))
+        sheet.add(part["equal"].devices("eq", d="DN", g="CLK", s="DP", **rails))
 
-        # SR latch and ready gate
-        for name, out, a, b in (("q", "Q", "OUTN", "QB"), ("qb", "QB", "OUTP", "Q"),
-                                ("rdy", "RDY", "OUTP", "OUTN")):
-            sheet.add(part["pull_down"].devices(f"{name}n", out, a, b, f"{out}_X", "VSS", **rails))
-            sheet.add(part["pull_up"].devices(f"{name}p", out, a, "VDD", b, out, **rails))
+        # second stage, DN falling first releases OUTP
+        sheet.add(part["gates"].devices("rel", "OUTP", "DN", "VSS", "DP", "OUTN", **rails))
+        sheet.add(part["latch_n"].devices("ln", d_a="OUTP", s_a="VSS", d_b="OUTN", s_b="VSS", **rails))
+        sheet.add(part["latch_p"].devices("lp", d_a="OUTP", s_a="TOP", d_b="OUTN", s_b="TOP", **rails))
+        sheet.add(part["top"].devices("top", d="TOP", g="CLKB", s="VDD", **rails))
+        sheet.add(part["clock_n"].devices("ckn", d="CLKB", g="CLK", s="VSS", **rails))
+        sheet.add(part["clock_p"].devices("ckp", d="CLKB", g="CLK", s="VDD", **rails))
+
+        # SR latch, Q = NOR(OUTN, QB) and QB = NOR(OUTP, Q)
+        for name, out, a, b in (("q", "Q", "OUTN", "QB"), ("qb", "QB", "OUTP", "Q")):
+            sheet.add(part["nor_n"].devices(f"{name}n", out, a, "VSS", b, out, **rails))
+            sheet.add(part["nor_p"].devices(f"{name}p", out, a, b, f"{out}_M", "VDD", **rails))
+
+        # ready, RDY = OR(OUTP, OUTN)
+        sheet.add(part["ready_nor_n"].devices("rnn", "RN", "OUTP", "VSS", "OUTN", "RN", **rails))
+        sheet.add(part["ready_nor_p"].devices("rnp", "RN", "OUTP", "OUTN", "RN_M", "VDD", **rails))
+        sheet.add(part["ready_n"].devices("rdn", d="RDY", g="RN", s="VSS", **rails))
+        sheet.add(part["ready_p"].devices("rdp", d="RDY", g="RN", s="VDD", **rails))
         return sheet
 
     # -----------------------------------------------------------------------
@@ -104,28 +142,41 @@ class Comparator(Cell):
     def groups(self) -> list[Group]:
         part = self._parts()
         rails = dict(vss="VSS", vdd="VDD")
+
         logic_p, logic_n = [], []
-        for out, a, b in (("Q", "OUTN", "QB"), ("QB", "OUTP", "Q"), ("RDY", "OUTP", "OUTN")):
-            logic_n += part["pull_down"].islands(out, a, b, f"{out}_X", "VSS", **rails)
-            logic_p += part["pull_up"].islands(out, a, "VDD", b, out, **rails)
-        reset = (part["reset"].islands("OUTN", "CLK", "VDD", "CLK", "OUTP", **rails)
-                 + part["reset"].islands("DN", "CLK", "VDD", "CLK", "DP", **rails))
-        latch_p = part["latch_p"].islands("OUTN", "VDD", "OUTP", "VDD", **rails)
-        latch_n = part["latch_n"].islands("OUTN", "DN", "OUTP", "DP", **rails)
+        for out, a, b in (("Q", "OUTN", "QB"), ("QB", "OUTP", "Q")):
+            logic_n += part["nor_n"].islands(out, a, "VSS", b, out, **rails)
+            logic_p += part["nor_p"].islands(out, a, b, f"{out}_M", "VDD", **rails)
+        logic_n += part["ready_nor_n"].islands("RN", "OUTP", "VSS", "OUTN", "RN", **rails)
+        logic_p += part["ready_nor_p"].islands("RN", "OUTP", "OUTN", "RN_M", "VDD", **rails)
+        logic_n += part["ready_n"].islands("RDY", "RN", "VSS", **rails)
+        logic_p += part["ready_p"].islands("RDY", "RN", "VDD", **rails)
+
+        supply_p = (part["reset"].islands("DN", "CLK", "VDD", "CLK", "DP", **rails)
+                    + part["equal"].islands("DN", "CLK", "DP", **rails)
+                    + part["clock_p"].islands("CLKB", "CLK", "VDD", **rails))
+        halves = part["latch_p"].islands("OUTP", "TOP", "OUTN", "TOP", **rails)
+        latch_p = halves[:1] + part["top"].islands("TOP", "CLKB", "VDD", **rails) + halves[1:]
+        latch_n = (part["latch_n"].islands("OUTP", "VSS", "OUTN", "VSS", **rails)[:1]
+                   + part["gates"].islands("OUTP", "DN", "VSS", "DP", "OUTN", **rails)
+                   + part["latch_n"].islands("OUTP", "VSS", "OUTN", "VSS", **rails)[1:])
+        logic_n += part["clock_n"].islands("CLKB", "CLK", "VSS", **rails)
         inputs = (part["pair"].islands("DN", "INP", "DP", "INN", "TAIL", **rails)
                   + part["tail"].islands("TAIL", "CLK", "VSS", **rails))
-        return [Group("p", logic_p, "VDD"), Group("p", reset, "VDD"), Group("p", latch_p, "VDD"),
-                Group("n", latch_n, "VSS"), Group("n", inputs, "VSS"), Group("n", logic_n, "VSS")]
+        return [Group("p", latch_p, "VDD"), Group("p", logic_p, "VDD"), Group("p", supply_p, "VDD"),
+                Group("n", inputs, "VSS"), Group("n", latch_n, "VSS"), Group("n", logic_n, "VSS")]
 
     def layout(self) -> Drawing:
         drawing = Drawing(self.cell_name)
-        placed, pins = [], []
+        placed, pins, slots = [], [], []
         x = 0.0
         previous = None
         for group in self.groups():
             ring = GuardRing(kind=group.kind)
             if previous is not None:
-                x += WELL_GAP if previous != group.kind else GROUP_GAP
+                gap = WELL_GAP if previous != group.kind else GROUP_GAP
+                slots.append(round(x + gap / 2, 3))
+                x += gap
             item = draw_group(drawing, group, x, 0.0, ring)
             pins += item.pins
             pins += draw_ring(drawing, item, ring)
@@ -137,7 +188,8 @@ class Comparator(Cell):
         bottom = min(item.y0 for item in placed) - GuardRing(kind="n").width
         top = max(item.y1 for item in placed) + GuardRing(kind="n").width
         tracks = route(drawing, pins, bottom, top, x + 0.6, ORDER_DOWN, ORDER_UP,
-                       pairs=[("DN", "DP"), ("OUTN", "OUTP"), ("INP", "INN"), ("Q", "QB")])
+                       pairs=[("DN", "DP"), ("OUTP", "OUTN"), ("INP", "INN"), ("Q", "QB")],
+                       slots=slots)
         label_ports(drawing, tracks, [port.name for port in PORTS])
         _merge_wells(drawing)
         return _to_origin(drawing)

@@ -31,22 +31,26 @@ def _via(drawing: Drawing, x: float, y: float) -> None:
 
 
 def _levels(nets: set[str], order: list[str], base: float, step: float) -> dict[str, list[float]]:
-    """Track heights per net; a net listed twice gets two tracks (a shield)."""
-    listed = [net for net in order if net in nets]
+    """Track heights per net; a net listed twice gets two tracks, and an empty
+    name leaves its slot free to keep neighbours away from a sensitive net."""
+    listed = [net for net in order if net in nets or net == ""]
     rest = sorted(net for net in nets if net not in order)
     levels: dict[str, list[float]] = {}
     for index, net in enumerate(listed + rest):
-        levels.setdefault(net, []).append(round(base + step * index, 4))
+        if net:
+            levels.setdefault(net, []).append(round(base + step * index, 4))
     return levels
 
 
 def route(drawing: Drawing, pins: list[Pin], row_bottom: float, row_top: float,
           join_x: float, order_down: list[str] = (), order_up: list[str] = (),
-          pairs: list[tuple[str, str]] = ()) -> dict[str, list[Track]]:
+          pairs: list[tuple[str, str]] = (), slots: list[float] = ()) -> dict[str, list[Track]]:
     """Route every pin to its net's tracks; join nets that use both channels.
 
-    The tracks of each net pair in one channel are given the same span, so that
-    a differential pair sees the same wiring capacitance.
+    A net in both channels is joined by a met1 column in the free slot (a gap
+    between groups) nearest the middle of its pins, or past join_x when no slot
+    is left. The tracks of each net pair in one channel are given the same span,
+    so that a differential pair sees the same wiring capacitance.
     """
     levels = {
         "down": _levels({pin.net for pin in pins if pin.side == "down"}, list(order_down),
@@ -66,7 +70,7 @@ def route(drawing: Drawing, pins: list[Pin], row_bottom: float, row_top: float,
         spans.setdefault((pin.net, pin.side), []).append(pin.x)
 
     # nets on both sides, unless a column already spans the row
-    joined = []
+    joined, joined_at = [], []
     for net in sorted(levels["down"]):
         if net not in levels["up"]:
             continue
@@ -74,7 +78,13 @@ def route(drawing: Drawing, pins: list[Pin], row_bottom: float, row_top: float,
         tops = {pin.x for pin in pins if pin.net == net and pin.side == "up"}
         if bottoms & tops:
             continue
-        x = join_x + len(joined) * JOIN_PITCH
+        free = [slot for slot in slots if slot not in joined_at]
+        if free:
+            middle = (min(bottoms | tops) + max(bottoms | tops)) / 2
+            x = min(free, key=lambda slot: abs(slot - middle))
+        else:
+            x = join_x + sum(1 for at in joined_at if at >= join_x) * JOIN_PITCH
+        joined_at.append(x)
         low, high = min(levels["down"][net]), max(levels["up"][net])
         drawing.rect("met1", x - STUB / 2, low - VIA_REACH, x + STUB / 2, high + VIA_REACH)
         for y in levels["down"][net] + levels["up"][net]:

@@ -62,7 +62,7 @@ class LatchPair(Checked):
     kind: Literal["n", "p"]
     w:    float = Width
     l:    float = Length
-    nf:   int   = Field(default=2, ge=2, le=32, multiple_of=2)
+    nf:   int   = Field(default=1, ge=1, le=32)
 
     def _half(self) -> Mosfet:
         return Mosfet(kind=self.kind, w=self.w, l=self.l, nf=self.nf, dummies=True)

@@ -1,0 +1,160 @@
+NS-SAR8 design review record
+============================
+
+1 Findings of the plan review
+-----------------------------
+
+The plan of the converter was reviewed before design work by readers who broke it with
+worked cases. Each finding is listed below with its failing case, its severity, the fix that
+the plan carries and the test or run that covers it. A finding is marked open where the part
+that it concerns is not built yet, and its pending row then stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The zero prediction left out alpha and C_A, which gives 0.20 where the charge
+       sequence gives 0.18, a 10 % error against a 5 % row.
+     - blocks ntf_zero
+     - k1, k2 and the NTF carry alpha and C_A, read from extracted nodes.
+     - zero prediction on a two-capacitor netlist; fit on an ideal-switch run
+     - open
+   * - R2
+     - PMOS leakage at the fast corner took the total to 120 uA to 150 uA.
+     - blocks total_current
+     - VREFP switches at L >= 1 um, logic PMOS that can sit off with VDD across them at
+       L 1 um or stacked, leakage counted from the device list.
+     - leakage count against one ff, 85 C DC run
+     - open; the comparator's reset and NAND pull-up PMOS use L 1 um
+   * - R3
+     - Slow-corner timing did not fit the 200 ns period.
+     - blocks transfer
+     - Track 25 ns and a 12 ns bit cycle (3 ns comparator, 4 ns logic, 5 ns settling).
+     - conversion bench at the slow corner, time of each phase
+     - open; the comparator's share is measured (datasheet section 2)
+   * - R4
+     - CI took about 95 minutes.
+     - blocks CI
+     - One conversion transient per corner and short forms set from the time of one
+       conversion.
+     - first top-level run records its time per conversion
+     - open; CI time of each landing is printed by ``.ci/run``
+   * - R5
+     - The offset budget had no margin against the 11 % scatter of a 40-sample sigma.
+     - blocks offset_sigma
+     - NMOS input pair of at least 8 um2 per device, total budget 4.0 mV.
+     - offset bench over 40 samples and a Pelgrom estimate
+     - closed (datasheet section 2)
+   * - R6
+     - The comparator was benched at 0.6 V while VCM is 0.54 V at the slow corner, below
+       the lvt NMOS threshold there.
+     - blocks decision_time
+     - Every comparator bench takes its common mode as VDD/2, and the bit-cycle budget rests
+       on the decision time at 0.54 V and 1 mV.
+     - decision bench at 10 mV and 1 mV, common mode VDD/2, every corner
+     - closed (datasheet section 2)
+   * - R7
+     - Statically closed bootstrapped switches lose their boosted gate to leakage.
+     - blocks transfer
+     - Every bootstrapped switch is re-armed once per period during track.
+     - conversion bench from power-up, plain-mode run of 50 conversions
+     - open
+   * - R8
+     - Kickback adds up over eight bit cycles to about one LSB at 1.08 V.
+     - degrades transfer
+     - The change of TOP minus B over a conversion is budgeted at LSB/8.
+     - kickback bench over eight decisions, both patterns, slow and fast corners
+     - open; a per-decision estimate is in datasheet section 2
+   * - R9
+     - The comparator's gate capacitance on B exceeds its share of the zero budget.
+     - degrades ntf_zero
+     - Device capacitance per node from the model at the reset bias, unit grows to 2.5 um
+       if the total passes 3 %.
+     - device capacitance per node printed beside the zero error
+     - open
+   * - R10
+     - LVS cannot see a missing guard ring.
+     - blocks CI
+     - The project's guard ring rule catches it through fault entries with a command.
+     - guard ring rule tests; faults guard_ring_p and guard_ring_n in sign-off
+     - closed
+   * - R11
+     - An offset bisection that saturates at its range end reads a low sigma.
+     - degrades offset_sigma
+     - A sample whose search reaches either end of its range fails the run.
+     - offset bench test with a planted 400 mV offset
+     - closed
+   * - R12
+     - NS_EN could change during a conversion and step B.
+     - minor
+     - NS_EN is latched at the rising edge of CLK.
+     - conversion bench toggles NS_EN between conversions
+     - open
+   * - R13
+     - The zero fit needs residues to about 25 uV, below the default tolerance.
+     - degrades ntf_zero
+     - The conversion bench runs with reltol 1e-5 and vntol 1e-7 and prints the fit's
+       residual.
+     - ideal-switch run of the fit at the same options
+     - open
+
+2 Cases of the second reading
+-----------------------------
+
+A second reading of the plan gave four more cases. Each was worked through the plan, and
+each held. They are listed below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - With noise shaping on, B floats through the bit cycles among the switching DAC
+       plates. Coupling of 5 fF from b7 beyond its binary share moves B by about 5 mV
+       (one LSB), and no binding row judges a noise-shaped decision. A B wired with the
+       wrong sign passes too.
+     - blocks a correct noise-shaped converter
+     - A project row on noise-shaped conversions that toggle b7: r(n) + alpha V_R(n-1),
+       less its mean, within 0.75 LSB. The coupling of each DAC group to B is budgeted
+       in the array.
+     - conversion bench, own row ``ns_decision``
+     - open
+   * - C2
+     - A dead LSB (b0 always 0) leaves errors of -1, -1, -1, 0, -1 and -1 LSB at the
+       transfer codes, and the offset fit brings the largest error to about 0.83 LSB, so
+       a 7-bit converter passes the transfer row.
+     - blocks a correct converter
+     - A project row: plain conversions at the offset-corrected centres of codes 126 to
+       129 must each return their own code.
+     - conversion bench, own row ``adjacent_codes``
+     - open
+   * - C3
+     - When the input bus is boosted to VIN + VDD while a group of bottom plates still sits
+       at VSS, the input switch sees up to 2.3 V from gate to drain at 1.32 V (2.64 V with
+       VIN at VREFP), above the 1.8 V limit.
+     - blocks reliability
+     - At the start of track, S0 closes and every bottom plate, the termination unit too,
+       is driven to VREFP before the input bus is boosted. The step is added to the time
+       and current budgets.
+     - safe-operating-area check over the conversion bench
+     - open
+   * - C4
+     - The crossing of fast process, 85 C and 1.08 V, which combines the highest leakage
+       with the smallest boosted gate, was never run.
+     - degrades the corner closure
+     - ff, 85 C and 1.08 V joins the crossings run for every block.
+     - crossing runs of each block's shortest bench outside CI
+     - comparator run (datasheet section 3); other blocks open

@@ -1,0 +1,64 @@
+# ---------------------------------------------------------------------------
+# test_offset_bench.py  the offset search on a planted offset
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+NETLIST = ROOT / "build/spice/comparator.spice"
+
+
+def _run(tmp_path: Path, planted_mv: float) -> subprocess.CompletedProcess:
+    """Offset deck at tt and 1.08 V with a source of planted_mv in series with INP."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not NETLIST.exists():
+        pytest.fail(f"{NETLIST} is missing: run make build first")
+    deck = (ROOT / "benches/offset.sp").read_text()
+    title, body = deck.split("\n", 1)
+    before = body.count("xdut    INP ")
+    body = body.replace("xdut    INP ", "xdut    PLANT ")
+    assert before == 1, "the deck's DUT line changed; update this test"
+    lines = [title,
+             f".lib {KIT} tt",
+             f".include {NETLIST}",
+             ".param vdd=1.08",
+             ".temp 27",
+             f"vplant  PLANT INP {planted_mv * 1e-3}",
+             body]
+    path = tmp_path / "offset_planted.sp"
+    path.write_text("\n".join(lines))
+    return subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
+
+
+def _figure(output: str):
+    found = re.findall(r"^offset_mv\s*=\s*(\S+)", output, re.MULTILINE)
+    return float(found[-1]) if found else None
+
+
+def test_planted_400_mv_fails_the_run(tmp_path):
+    result = _run(tmp_path, 400.0)
+    assert result.returncode != 0
+    assert _figure(result.stdout) is None
+    assert "range end" in result.stdout
+
+
+def test_planted_minus_400_mv_fails_the_run(tmp_path):
+    result = _run(tmp_path, -400.0)
+    assert result.returncode != 0
+    assert _figure(result.stdout) is None
+
+
+def test_planted_100_mv_is_found(tmp_path):
+    """A plant inside the range shifts the trip point by the plant."""
+    plain = _figure(_run(tmp_path, 0.0).stdout)
+    shifted = _figure(_run(tmp_path, 100.0).stdout)
+    assert plain is not None and shifted is not None
+    assert shifted - plain == pytest.approx(-100.0, abs=0.5)
