@@ -40,16 +40,20 @@ xrdyn   RDYL  RDY   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 xrdyp   RDYL  RDY   VDDL  VDDL  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1
 vload   VDDL  0     {vdd}
 
-.tran 5p {tstop} uic
+.tran 5p {tstop}
 
-* differential input before, at the peak of evaluation and after reset
-.meas tran before    find par('v(INP) - v(INN)') at={tedge - 0.1n}
-.meas tran during    max  par('abs(v(INP) - v(INN) - before)') from={tedge} to={tedge + teval}
-.meas tran after     find par('v(INP) - v(INN)') at={tstop - 0.1n}
-.meas tran kick_peak_uv  param='during * 1e6'
+* differential input before, over evaluation and after reset
+.meas tran before        find par('v(INP) - v(INN)') at={tedge - 0.1n}
+.meas tran highest       max  par('v(INP) - v(INN)') from={tedge} to={tedge + teval}
+.meas tran lowest        min  par('v(INP) - v(INN)') from={tedge} to={tedge + teval}
+.meas tran after         find par('v(INP) - v(INN)') at={tstop - 0.1n}
+.meas tran top_end       find v(INP) at={tstop - 0.1n}
+.meas tran b_end         find v(INN) at={tstop - 0.1n}
+.meas tran tail_start_mv find par('v(xdut.tail) * 1e3') at={tedge - 0.1n}
+.meas tran kick_peak_uv  param='max(abs(highest - before), abs(lowest - before)) * 1e6'
 .meas tran kick_cycle_uv param='(after - before) * 1e6'
-.meas tran top_step_uv   find par('(v(INP) - vdd / 2 - vstep / 2) * 1e6') at={tstop - 0.1n}
-.meas tran b_step_uv     find par('(v(INN) - vdd / 2 + vstep / 2) * 1e6') at={tstop - 0.1n}
+.meas tran top_step_uv   param='(top_end - vdd / 2 - vstep / 2) * 1e6'
+.meas tran b_step_uv     param='(b_end - vdd / 2 + vstep / 2) * 1e6'
 
 .control
 set num_threads = 1

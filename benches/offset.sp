@@ -8,7 +8,7 @@ offset bench of the comparator
 .param vdiff   = 0
 .param tedge   = 1n
 .param trise   = 100p
-.param tstop   = 9n
+.param tstop   = 40n
 
 * supplies
 vsup    VDD  0    {vdd}
@@ -56,6 +56,12 @@ while step < steps
   reset
   run
   let last = length(time) - 1
+  * A step whose ready output stayed low made no decision, and its
+  * reading would only repeat the latch's start state.
+  if v(RDY)[last] < v(VDD)[last] / 2
+    echo "offset step at $&middle V made no decision: no offset figure"
+    quit 1
+  end
   if v(Q)[last] > v(QB)[last]
     set high = "$&middle"
   else

@@ -76,11 +76,6 @@ MACRO comparator
       RECT 31.050 9.350 44.310 9.760 ;
       RECT 31.050 15.150 44.310 15.560 ;
       RECT 43.900 9.760 44.310 15.150 ;
-      RECT 60.290 10.165 60.460 10.575 ;
-      RECT 60.930 10.165 61.100 10.575 ;
-      RECT 61.820 10.165 61.990 10.575 ;
-      RECT 62.460 10.165 62.630 10.575 ;
-      RECT 45.840 10.205 46.010 10.955 ;
       RECT 46.480 10.205 46.650 10.955 ;
       RECT 47.120 10.205 47.290 10.955 ;
       RECT 47.760 10.205 47.930 10.955 ;
@@ -94,6 +89,11 @@ MACRO comparator
       RECT 57.480 10.205 57.650 10.955 ;
       RECT 58.120 10.205 58.290 10.955 ;
       RECT 58.760 10.205 58.930 10.955 ;
+      RECT 59.650 10.205 59.820 10.955 ;
+      RECT 60.290 10.205 60.460 10.955 ;
+      RECT 60.930 10.205 61.100 10.955 ;
+      RECT 61.820 10.205 61.990 10.955 ;
+      RECT 62.460 10.205 62.630 10.955 ;
       RECT 40.710 10.275 40.880 12.045 ;
       RECT 41.350 10.275 41.520 12.045 ;
       RECT 41.990 10.275 42.160 12.045 ;
@@ -151,23 +151,18 @@ MACRO comparator
       RECT 41.670 14.340 41.840 14.690 ;
       RECT 42.310 14.340 42.480 14.690 ;
       RECT 42.950 14.340 43.120 14.690 ;
-      RECT 59.650 10.165 59.820 10.575 ;
+      RECT 45.840 10.205 46.010 10.955 ;
       RECT 31.050 9.760 31.460 15.150 ;
-      RECT 4.820 12.340 4.990 12.690 ;
-      RECT 5.460 12.340 5.630 12.690 ;
-      RECT 6.100 12.340 6.270 12.690 ;
-      RECT 7.630 12.340 7.800 12.690 ;
-      RECT 8.270 12.340 8.440 12.690 ;
-      RECT 8.910 12.340 9.080 12.690 ;
+      RECT 12.760 12.340 12.930 12.690 ;
+      RECT 14.290 12.340 14.460 12.690 ;
+      RECT 14.930 12.340 15.100 12.690 ;
+      RECT 16.460 12.340 16.630 12.690 ;
+      RECT 17.100 12.340 17.270 12.690 ;
+      RECT 18.955 12.340 19.125 12.690 ;
       RECT 22.815 12.340 22.985 12.690 ;
       RECT 24.105 12.340 24.275 12.690 ;
       RECT 26.285 12.340 26.455 12.690 ;
       RECT 28.465 12.340 28.635 12.690 ;
-      RECT 13.970 10.245 14.140 11.335 ;
-      RECT 14.610 10.245 14.780 11.335 ;
-      RECT 15.250 10.245 15.420 11.335 ;
-      RECT 1.050 10.285 1.220 11.715 ;
-      RECT 1.690 10.285 1.860 11.715 ;
       RECT 2.330 10.285 2.500 11.715 ;
       RECT 2.970 10.285 3.140 11.715 ;
       RECT 7.310 10.285 7.480 11.715 ;
@@ -176,55 +171,65 @@ MACRO comparator
       RECT 9.230 10.285 9.400 11.715 ;
       RECT 27.820 10.285 27.990 11.715 ;
       RECT 29.110 10.285 29.280 11.715 ;
-      RECT 12.120 11.600 12.290 11.950 ;
-      RECT 12.760 11.600 12.930 11.950 ;
-      RECT 14.290 11.600 14.460 11.950 ;
-      RECT 10.930 9.350 20.640 9.760 ;
-      RECT 10.930 9.760 11.340 12.410 ;
-      RECT 20.230 9.760 20.640 12.410 ;
-      RECT 10.930 12.410 20.640 12.820 ;
-      RECT 0.180 9.350 10.270 9.760 ;
-      RECT 0.180 9.760 0.590 13.150 ;
-      RECT 9.860 9.760 10.270 13.150 ;
-      RECT 0.180 13.150 10.270 13.560 ;
-      RECT 21.300 9.350 30.150 9.760 ;
-      RECT 21.300 9.760 21.710 13.150 ;
-      RECT 29.740 9.760 30.150 13.150 ;
-      RECT 21.300 13.150 30.150 13.560 ;
-      RECT 14.930 11.600 15.100 11.950 ;
-      RECT 16.460 11.600 16.630 11.950 ;
-      RECT 31.920 10.255 32.090 14.065 ;
-      RECT 17.100 11.600 17.270 11.950 ;
-      RECT 18.955 11.600 19.125 11.950 ;
       RECT 3.860 10.275 4.030 12.045 ;
       RECT 4.500 10.275 4.670 12.045 ;
       RECT 5.140 10.275 5.310 12.045 ;
       RECT 5.780 10.275 5.950 12.045 ;
       RECT 6.420 10.275 6.590 12.045 ;
+      RECT 16.140 10.275 16.310 12.045 ;
+      RECT 16.780 10.275 16.950 12.045 ;
+      RECT 17.420 10.275 17.590 12.045 ;
+      RECT 0.180 9.350 10.270 9.760 ;
+      RECT 0.180 9.760 0.590 13.150 ;
+      RECT 9.860 9.760 10.270 13.150 ;
+      RECT 0.180 13.150 10.270 13.560 ;
+      RECT 10.930 9.350 20.640 9.760 ;
+      RECT 10.930 9.760 11.340 13.150 ;
+      RECT 20.230 9.760 20.640 13.150 ;
+      RECT 10.930 13.150 20.640 13.560 ;
+      RECT 21.300 9.350 30.150 9.760 ;
+      RECT 21.300 9.760 21.710 13.150 ;
+      RECT 29.740 9.760 30.150 13.150 ;
+      RECT 21.300 13.150 30.150 13.560 ;
+      RECT 18.310 10.275 18.480 12.045 ;
+      RECT 19.600 10.275 19.770 12.045 ;
+      RECT 31.920 10.255 32.090 14.065 ;
       RECT 22.170 10.275 22.340 12.045 ;
       RECT 23.460 10.275 23.630 12.045 ;
       RECT 24.750 10.275 24.920 12.045 ;
-      RECT 32.315 14.340 32.485 14.690 ;
-      RECT 19.600 10.205 19.770 10.955 ;
-      RECT 16.140 10.205 16.310 10.955 ;
-      RECT 16.780 10.205 16.950 10.955 ;
-      RECT 17.420 10.205 17.590 10.955 ;
-      RECT 18.310 10.205 18.480 10.955 ;
       RECT 25.640 10.285 25.810 11.035 ;
       RECT 26.930 10.285 27.100 11.035 ;
       RECT 11.800 10.245 11.970 11.335 ;
       RECT 12.440 10.245 12.610 11.335 ;
       RECT 13.080 10.245 13.250 11.335 ;
+      RECT 13.970 10.245 14.140 11.335 ;
+      RECT 14.610 10.245 14.780 11.335 ;
+      RECT 32.315 14.340 32.485 14.690 ;
+      RECT 15.250 10.245 15.420 11.335 ;
+      RECT 1.050 10.285 1.220 11.715 ;
+      RECT 1.690 10.285 1.860 11.715 ;
       RECT 1.370 12.340 1.540 12.690 ;
       RECT 2.010 12.340 2.180 12.690 ;
       RECT 2.650 12.340 2.820 12.690 ;
       RECT 4.180 12.340 4.350 12.690 ;
+      RECT 4.820 12.340 4.990 12.690 ;
+      RECT 5.460 12.340 5.630 12.690 ;
+      RECT 6.100 12.340 6.270 12.690 ;
+      RECT 7.630 12.340 7.800 12.690 ;
+      RECT 8.270 12.340 8.440 12.690 ;
+      RECT 8.910 12.340 9.080 12.690 ;
+      RECT 12.120 12.340 12.290 12.690 ;
     LAYER met1 ;
       RECT 3.815 5.980 4.075 12.025 ;
       RECT 4.455 4.600 4.715 12.025 ;
       RECT 5.095 5.980 5.355 12.025 ;
       RECT 5.735 4.600 5.995 12.025 ;
       RECT 6.375 5.980 6.635 12.025 ;
+      RECT 16.095 0.460 16.355 12.025 ;
+      RECT 16.735 0.000 16.995 12.025 ;
+      RECT 17.375 5.980 17.635 12.025 ;
+      RECT 18.265 5.980 18.525 12.025 ;
+      RECT 19.555 0.920 19.815 12.025 ;
       RECT 22.125 8.280 22.385 12.025 ;
       RECT 23.415 5.980 23.675 12.025 ;
       RECT 24.705 7.360 24.965 12.025 ;
@@ -251,45 +256,39 @@ MACRO comparator
       RECT 39.775 2.760 40.035 14.105 ;
       RECT 44.510 8.280 44.770 16.630 ;
       RECT 20.840 7.360 21.100 17.550 ;
-      RECT 14.245 11.630 14.505 18.470 ;
-      RECT 16.415 11.630 16.675 18.470 ;
       RECT 53.980 6.440 54.240 18.470 ;
       RECT 0.180 9.350 0.590 13.560 ;
-      RECT 10.930 9.350 11.340 12.820 ;
+      RECT 10.930 9.350 11.340 13.560 ;
       RECT 21.300 9.350 21.710 13.560 ;
       RECT 10.470 5.520 10.730 19.390 ;
-      RECT 12.075 11.630 12.335 19.390 ;
-      RECT 17.055 11.630 17.315 19.390 ;
       RECT 31.050 9.350 31.460 15.560 ;
       RECT 44.970 9.350 45.380 13.560 ;
       RECT 54.440 9.350 54.850 13.560 ;
       RECT 30.470 2.300 30.730 20.770 ;
-      RECT 14.885 11.630 15.145 21.230 ;
       RECT 65.500 4.140 65.760 21.230 ;
-      RECT 12.715 11.630 12.975 22.150 ;
       RECT 66.100 3.220 66.360 22.150 ;
-      RECT 18.910 11.630 19.170 23.990 ;
       RECT 66.700 0.460 66.960 23.990 ;
-      RECT 54.515 13.560 54.775 19.850 ;
       RECT 45.045 13.560 45.305 19.850 ;
-      RECT 48.925 12.370 49.185 16.630 ;
+      RECT 54.515 13.560 54.775 19.850 ;
+      RECT 60.565 12.370 60.825 19.390 ;
+      RECT 59.925 12.370 60.185 18.470 ;
+      RECT 39.380 14.370 39.640 19.850 ;
+      RECT 49.565 12.370 49.825 17.550 ;
       RECT 46.115 12.370 46.375 19.850 ;
       RECT 47.395 12.370 47.655 19.850 ;
       RECT 51.095 12.370 51.355 19.850 ;
       RECT 52.375 12.370 52.635 19.850 ;
-      RECT 57.755 12.370 58.015 18.470 ;
+      RECT 51.735 12.370 51.995 18.470 ;
       RECT 40.985 14.370 41.245 20.310 ;
       RECT 41.625 14.370 41.885 20.310 ;
       RECT 42.265 14.370 42.525 20.310 ;
       RECT 42.905 14.370 43.165 20.310 ;
       RECT 63.625 12.370 63.885 20.310 ;
-      RECT 59.925 12.370 60.185 18.470 ;
-      RECT 49.565 12.370 49.825 17.550 ;
+      RECT 48.925 12.370 49.185 16.630 ;
       RECT 58.395 12.370 58.655 21.230 ;
-      RECT 46.755 12.370 47.015 19.390 ;
-      RECT 55.585 12.370 55.845 19.390 ;
+      RECT 57.755 12.370 58.015 18.470 ;
       RECT 56.225 12.370 56.485 22.150 ;
-      RECT 60.565 12.370 60.825 19.390 ;
+      RECT 46.755 12.370 47.015 19.390 ;
       RECT 33.850 14.370 34.110 22.610 ;
       RECT 37.800 14.370 38.060 22.610 ;
       RECT 38.590 14.370 38.850 22.610 ;
@@ -297,45 +296,39 @@ MACRO comparator
       RECT 35.430 14.370 35.690 23.530 ;
       RECT 36.220 14.370 36.480 23.530 ;
       RECT 37.010 14.370 37.270 23.530 ;
-      RECT 51.735 12.370 51.995 18.470 ;
       RECT 62.095 12.370 62.355 23.990 ;
-      RECT 39.380 14.370 39.640 19.850 ;
-      RECT 31.125 15.560 31.385 19.850 ;
-      RECT 0.255 13.560 0.515 18.930 ;
+      RECT 55.585 12.370 55.845 19.390 ;
       RECT 21.375 13.560 21.635 18.930 ;
-      RECT 11.005 12.820 11.265 18.930 ;
-      RECT 22.770 12.370 23.030 20.310 ;
-      RECT 24.060 12.370 24.320 20.310 ;
-      RECT 26.240 12.370 26.500 20.310 ;
-      RECT 28.420 12.370 28.680 20.310 ;
-      RECT 7.585 12.370 7.845 18.930 ;
-      RECT 33.060 14.370 33.320 22.610 ;
-      RECT 8.865 12.370 9.125 18.930 ;
-      RECT 8.225 12.370 8.485 18.470 ;
-      RECT 1.325 12.370 1.585 18.930 ;
-      RECT 1.965 12.370 2.225 19.390 ;
+      RECT 11.005 13.560 11.265 18.930 ;
+      RECT 0.255 13.560 0.515 18.930 ;
+      RECT 31.125 15.560 31.385 19.850 ;
+      RECT 16.415 12.370 16.675 18.470 ;
       RECT 4.135 12.370 4.395 20.770 ;
       RECT 4.775 12.370 5.035 20.770 ;
       RECT 5.415 12.370 5.675 20.770 ;
       RECT 6.055 12.370 6.315 20.770 ;
+      RECT 8.225 12.370 8.485 18.470 ;
+      RECT 14.885 12.370 15.145 21.230 ;
+      RECT 1.965 12.370 2.225 19.390 ;
+      RECT 14.245 12.370 14.505 18.470 ;
+      RECT 12.715 12.370 12.975 22.150 ;
+      RECT 12.075 12.370 12.335 19.390 ;
+      RECT 17.055 12.370 17.315 19.390 ;
+      RECT 33.060 14.370 33.320 22.610 ;
+      RECT 1.325 12.370 1.585 18.930 ;
+      RECT 22.770 12.370 23.030 20.310 ;
+      RECT 24.060 12.370 24.320 20.310 ;
+      RECT 26.240 12.370 26.500 20.310 ;
+      RECT 28.420 12.370 28.680 20.310 ;
       RECT 2.605 12.370 2.865 18.930 ;
+      RECT 7.585 12.370 7.845 18.930 ;
+      RECT 18.910 12.370 19.170 23.990 ;
+      RECT 8.865 12.370 9.125 18.930 ;
       RECT 32.270 14.370 32.530 19.850 ;
-      RECT 0.255 5.980 0.515 9.350 ;
       RECT 11.005 5.980 11.265 9.350 ;
-      RECT 31.125 5.060 31.385 9.350 ;
       RECT 21.375 5.980 21.635 9.350 ;
-      RECT 17.375 5.980 17.635 10.905 ;
-      RECT 18.265 5.980 18.525 10.905 ;
-      RECT 19.555 0.920 19.815 10.905 ;
-      RECT 25.595 7.360 25.855 10.985 ;
-      RECT 26.885 8.280 27.145 10.985 ;
-      RECT 11.755 4.140 12.015 11.295 ;
-      RECT 12.395 1.380 12.655 11.295 ;
-      RECT 13.035 5.980 13.295 11.295 ;
-      RECT 13.925 3.220 14.185 11.295 ;
-      RECT 14.565 1.840 14.825 11.295 ;
-      RECT 15.205 5.980 15.465 11.295 ;
-      RECT 1.005 4.600 1.265 11.685 ;
+      RECT 31.125 5.060 31.385 9.350 ;
+      RECT 0.255 5.980 0.515 9.350 ;
       RECT 1.645 4.600 1.905 11.685 ;
       RECT 2.285 6.440 2.545 11.685 ;
       RECT 2.925 6.440 3.185 11.685 ;
@@ -345,20 +338,17 @@ MACRO comparator
       RECT 9.185 5.520 9.445 11.685 ;
       RECT 27.775 5.980 28.035 11.685 ;
       RECT 29.065 2.300 29.325 11.685 ;
-      RECT 16.095 0.460 16.355 10.905 ;
-      RECT 16.735 0.000 16.995 10.905 ;
-      RECT 45.045 5.060 45.305 9.350 ;
+      RECT 25.595 7.360 25.855 10.985 ;
+      RECT 26.885 8.280 27.145 10.985 ;
+      RECT 11.755 4.140 12.015 11.295 ;
+      RECT 12.395 1.380 12.655 11.295 ;
+      RECT 13.035 5.980 13.295 11.295 ;
+      RECT 13.925 3.220 14.185 11.295 ;
+      RECT 14.565 1.840 14.825 11.295 ;
+      RECT 15.205 5.980 15.465 11.295 ;
+      RECT 1.005 4.600 1.265 11.685 ;
       RECT 54.515 5.060 54.775 9.350 ;
-      RECT 58.075 5.060 58.335 10.905 ;
-      RECT 58.715 3.220 58.975 10.905 ;
-      RECT 59.605 0.460 59.865 10.515 ;
-      RECT 60.245 5.060 60.505 10.515 ;
-      RECT 60.885 0.460 61.145 10.515 ;
-      RECT 61.775 5.060 62.035 10.515 ;
-      RECT 62.415 0.920 62.675 10.515 ;
-      RECT 45.795 5.060 46.055 10.905 ;
-      RECT 46.435 5.060 46.695 10.905 ;
-      RECT 47.075 6.440 47.335 10.905 ;
+      RECT 45.045 5.060 45.305 9.350 ;
       RECT 47.715 6.440 47.975 10.905 ;
       RECT 50.775 5.060 51.035 10.905 ;
       RECT 51.415 5.060 51.675 10.905 ;
@@ -368,6 +358,16 @@ MACRO comparator
       RECT 55.905 5.060 56.165 10.905 ;
       RECT 56.545 4.140 56.805 10.905 ;
       RECT 57.435 3.220 57.695 10.905 ;
+      RECT 58.075 5.060 58.335 10.905 ;
+      RECT 58.715 3.220 58.975 10.905 ;
+      RECT 59.605 0.460 59.865 10.905 ;
+      RECT 60.245 5.060 60.505 10.905 ;
+      RECT 60.885 0.460 61.145 10.905 ;
+      RECT 61.775 5.060 62.035 10.905 ;
+      RECT 62.415 0.920 62.675 10.905 ;
+      RECT 45.795 5.060 46.055 10.905 ;
+      RECT 46.435 5.060 46.695 10.905 ;
+      RECT 47.075 6.440 47.335 10.905 ;
     LAYER met2 ;
       RECT 16.705 0.030 17.025 0.290 ;
       RECT 16.065 0.490 66.990 0.750 ;

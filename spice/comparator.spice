@@ -45,10 +45,10 @@ Xqbn_l QB OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35
 Xqbn_r QB Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35
 Xqbp_t QB OUTP QB_M VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35
 Xqbp_b QB_M Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35
-Xrnn_l RN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-Xrnn_r RN OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-Xrnp_t RN OUTP RN_M VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-Xrnp_b RN_M OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-Xrdn_0 RDY RN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-Xrdp_0 RDY RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1
+Xrnn_l RN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35
+Xrnn_r RN OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35
+Xrnp_t RN OUTP RN_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+Xrnp_b RN_M OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+Xrdn_0 RDY RN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35
+Xrdp_0 RDY RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 .ends comparator

@@ -15,23 +15,28 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined
 NETLIST = ROOT / "build/spice/comparator.spice"
 
 
-def _run(tmp_path: Path, planted_mv: float) -> subprocess.CompletedProcess:
-    """Offset deck at tt and 1.08 V with a source of planted_mv in series with INP."""
+def _run(tmp_path: Path, planted_mv: float, split: bool = True) -> subprocess.CompletedProcess:
+    """Offset deck at tt and 1.08 V with a planted offset in series with the inputs.
+
+    Split, half the plant sits on each input so that the common mode stays put;
+    otherwise all of it sits on INP.
+    """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     if not NETLIST.exists():
         pytest.fail(f"{NETLIST} is missing: run make build first")
     deck = (ROOT / "benches/offset.sp").read_text()
     title, body = deck.split("\n", 1)
-    before = body.count("xdut    INP ")
-    body = body.replace("xdut    INP ", "xdut    PLANT ")
-    assert before == 1, "the deck's DUT line changed; update this test"
+    assert body.count("xdut    INP INN ") == 1, "the deck's DUT line changed; update this test"
+    body = body.replace("xdut    INP INN ", "xdut    PLANTP PLANTN ")
+    share = planted_mv * 1e-3 / 2 if split else planted_mv * 1e-3
     lines = [title,
              f".lib {KIT} tt",
              f".include {NETLIST}",
              ".param vdd=1.08",
              ".temp 27",
-             f"vplant  PLANT INP {planted_mv * 1e-3}",
+             f"vplantp PLANTP INP {share}",
+             f"vplantn PLANTN INN {-share if split else 0}",
              body]
     path = tmp_path / "offset_planted.sp"
     path.write_text("\n".join(lines))
@@ -54,10 +59,19 @@ def test_planted_minus_400_mv_fails_the_run(tmp_path):
     result = _run(tmp_path, -400.0)
     assert result.returncode != 0
     assert _figure(result.stdout) is None
+    assert "range end" in result.stdout
+
+
+def test_step_without_decision_fails_the_run(tmp_path):
+    """400 mV below on INP alone leaves both inputs too low to decide in time."""
+    result = _run(tmp_path, -400.0, split=False)
+    assert result.returncode != 0
+    assert _figure(result.stdout) is None
+    assert "made no decision" in result.stdout
 
 
 def test_planted_100_mv_is_found(tmp_path):
-    """A plant inside the range shifts the trip point by the plant."""
+    """A split plant inside the range shifts the trip point by the plant."""
     plain = _figure(_run(tmp_path, 0.0).stdout)
     shifted = _figure(_run(tmp_path, 100.0).stdout)
     assert plain is not None and shifted is not None

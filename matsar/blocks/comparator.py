@@ -65,8 +65,8 @@ class Comparator(Cell):
     logic_n_l: float = length(0.35)
     logic_p_w: float = width(1.26)      # series pair of each NOR
     logic_p_l: float = length(0.35)
-    ready_n_w: float = width(0.42)
-    ready_p_w: float = width(0.84)
+    ready_n_w: float = width(0.84)
+    ready_p_w: float = width(2.0)
     ready_p_l: float = length(1.0)
 
     @model_validator(mode="after")
