@@ -15,11 +15,11 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined
 NETLIST = ROOT / "build/spice/comparator.spice"
 
 
-def _run(tmp_path: Path, planted_mv: float, split: bool = True) -> subprocess.CompletedProcess:
+def _run(tmp_path: Path, planted_mv: float, common_mv: float = 0.0) -> subprocess.CompletedProcess:
     """Offset deck at tt and 1.08 V with a planted offset in series with the inputs.
 
-    Split, half the plant sits on each input so that the common mode stays put;
-    otherwise all of it sits on INP.
+    Half the plant sits on each input, so that the common mode moves only by
+    common_mv.
     """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -29,14 +29,14 @@ def _run(tmp_path: Path, planted_mv: float, split: bool = True) -> subprocess.Co
     title, body = deck.split("\n", 1)
     assert body.count("xdut    INP INN ") == 1, "the deck's DUT line changed; update this test"
     body = body.replace("xdut    INP INN ", "xdut    PLANTP PLANTN ")
-    share = planted_mv * 1e-3 / 2 if split else planted_mv * 1e-3
+    share, common = planted_mv * 1e-3 / 2, common_mv * 1e-3
     lines = [title,
              f".lib {KIT} tt",
              f".include {NETLIST}",
              ".param vdd=1.08",
              ".temp 27",
-             f"vplantp PLANTP INP {share}",
-             f"vplantn PLANTN INN {-share if split else 0}",
+             f"vplantp PLANTP INP {common + share}",
+             f"vplantn PLANTN INN {common - share}",
              body]
     path = tmp_path / "offset_planted.sp"
     path.write_text("\n".join(lines))
@@ -63,8 +63,8 @@ def test_planted_minus_400_mv_fails_the_run(tmp_path):
 
 
 def test_step_without_decision_fails_the_run(tmp_path):
-    """400 mV below on INP alone leaves both inputs too low to decide in time."""
-    result = _run(tmp_path, -400.0, split=False)
+    """Both inputs 500 mV below the common mode leave the first stage off."""
+    result = _run(tmp_path, 0.0, common_mv=-500.0)
     assert result.returncode != 0
     assert _figure(result.stdout) is None
     assert "made no decision" in result.stdout
