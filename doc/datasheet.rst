@@ -225,6 +225,14 @@ That gives about 14 fC, and the differential peak is that charge times (1/1.2 pF
 corresponds to 18.4 fC. The two agree within 25 %, close enough to rule out a factor of 2 or a
 swapped sense.
 
+2.5 Supply current at rest
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A DC operating point of the extracted netlist at ff, 85 C and 1.32 V, run in plain ngspice
+with the kit's fast models, gives 2.0 uA from VDD with CLK low and 1.0 uA with CLK high after
+a decision. In reset the second-stage tail PMOS is off with about 1 V across it, and its
+leakage flows through the latch PMOS and the release devices to VSS.
+
 3 Crossings
 -----------
 

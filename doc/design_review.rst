@@ -32,13 +32,15 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - VREFP switches at L >= 1 um, logic PMOS that can sit off with VDD across them at
        L 1 um or stacked, leakage counted from the device list.
      - leakage count against one ff, 85 C DC run
-     - open; the comparator's reset and NAND pull-up PMOS use L 1 um
+     - open; the comparator draws 2.0 uA in reset and 1.0 uA after a decision at ff,
+       85 C, 1.32 V (datasheet section 2.5)
    * - R3
      - Slow-corner timing did not fit the 200 ns period.
      - blocks transfer
      - Track 25 ns and a 12 ns bit cycle (3 ns comparator, 4 ns logic, 5 ns settling).
      - conversion bench at the slow corner, time of each phase
-     - open; the comparator's share is measured (datasheet section 2)
+     - open; the comparator takes 6.2 ns at 10 mV and 9.0 ns at 1 mV at the slow corner
+       (datasheet section 2)
    * - R4
      - CI took about 95 minutes.
      - blocks CI
@@ -51,7 +53,7 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - blocks offset_sigma
      - NMOS input pair of at least 8 um2 per device, total budget 4.0 mV.
      - offset bench over 40 samples and a Pelgrom estimate
-     - closed (datasheet section 2)
+     - closed; 3.51 mV over 40 samples (datasheet section 2.1)
    * - R6
      - The comparator was benched at 0.6 V while VCM is 0.54 V at the slow corner, below
        the lvt NMOS threshold there.
@@ -59,7 +61,9 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - Every comparator bench takes its common mode as VDD/2, and the bit-cycle budget rests
        on the decision time at 0.54 V and 1 mV.
      - decision bench at 10 mV and 1 mV, common mode VDD/2, every corner
-     - closed (datasheet section 2)
+     - open; the StrongARM was replaced by the double-tail latch, which meets 10 ns at
+       10 mV at every corner, but at 1 mV it takes 9.0 ns at the slow corner and gives no
+       decision at tt and fast (datasheet section 2.3)
    * - R7
      - Statically closed bootstrapped switches lose their boosted gate to leakage.
      - blocks transfer
@@ -71,7 +75,8 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - degrades transfer
      - The change of TOP minus B over a conversion is budgeted at LSB/8.
      - kickback bench over eight decisions, both patterns, slow and fast corners
-     - open; a per-decision estimate is in datasheet section 2
+     - open; one decision after a long reset moves TOP minus B by 1.2 mV to 1.6 mV, twice
+       the budget for a whole conversion (datasheet section 2.4)
    * - R9
      - The comparator's gate capacitance on B exceeds its share of the zero budget.
      - degrades ntf_zero
@@ -84,13 +89,13 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - blocks CI
      - The project's guard ring rule catches it through fault entries with a command.
      - guard ring rule tests; faults guard_ring_p and guard_ring_n in sign-off
-     - closed
+     - closed; both faults caught in sign-off
    * - R11
      - An offset bisection that saturates at its range end reads a low sigma.
      - degrades offset_sigma
      - A sample whose search reaches either end of its range fails the run.
      - offset bench test with a planted 400 mV offset
-     - closed
+     - closed; a step that makes no decision fails the run too
    * - R12
      - NS_EN could change during a conversion and step B.
      - minor
@@ -157,4 +162,4 @@ each held. They are listed below in the same form.
      - degrades the corner closure
      - ff, 85 C and 1.08 V joins the crossings run for every block.
      - crossing runs of each block's shortest bench outside CI
-     - comparator run (datasheet section 3); other blocks open
+     - comparator run at 10 mV (datasheet section 3); other blocks open

@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import ClassVar
@@ -280,8 +279,3 @@ def lef_text(name: str, ports: list[Port], drawing: Drawing) -> str:
     lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
-
-def ceil_grid(value_um: float) -> float:
-    """Round a length up to the manufacturing grid."""
-    step = tech.GRID * tech.DBU
-    return round(math.ceil(value_um / step - 1e-9) * step, 3)

@@ -10,14 +10,16 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from matsar.tech import LAYERS
+
 # SKY130 layers
-NWELL = (64, 20)
-DIFF  = (65, 20)
-TAP   = (65, 44)
-POLY  = (66, 20)
-LICON = (66, 44)
-NSDM  = (93, 44)
-PSDM  = (94, 20)
+NWELL = LAYERS["nwell"]
+DIFF  = LAYERS["diff"]
+TAP   = LAYERS["tap"]
+POLY  = LAYERS["poly"]
+LICON = LAYERS["licon"]
+NSDM  = LAYERS["nsdm"]
+PSDM  = LAYERS["psdm"]
 
 GDS_HEADER  = b"\x00\x06\x00\x02"
 GZIP_HEADER = b"\x1f\x8b"

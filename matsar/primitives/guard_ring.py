@@ -88,10 +88,6 @@ class Placed:
     y1:      float
 
 
-def group_width(group: Group, ring: GuardRing) -> float:
-    return group.inner_width() + 2 * ring.width
-
-
 def draw_group(drawing: Drawing, group: Group, x0: float, diff_y: float,
                ring: GuardRing) -> Placed:
     """Draw a group whose ring's left edge will be at x0, diffusions at diff_y."""

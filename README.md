@@ -36,10 +36,10 @@ The package is laid out as follows.
 |---------------------|-------------------------------------------------------------------|
 | matsar/tech.py      | SKY130 layers, rules and device names                             |
 | matsar/cell.py      | cell base class, SPICE, GDS and LEF writers                       |
-| matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, track channels      |
+| matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, met2 track channels |
 | matsar/blocks/      | comparator                                                        |
-| matsar/analysis/    | guard ring rule                                                   |
-| benches/            | ngspice testbenches                                               |
+| matsar/analysis/    | guard ring rule (`python -m matsar.analysis.guard_ring GDS`)      |
+| benches/            | ngspice testbenches: offset, decision, kickback                   |
 | signoff/            | sign-off configuration, locked limits, pending list               |
 | spice/, lef/        | committed netlist and LEF views, held equal to the built ones     |
 | tests/              | unit tests, own cases, external fixtures, fault patches           |
