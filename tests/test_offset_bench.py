@@ -76,3 +76,25 @@ def test_planted_100_mv_is_found(tmp_path):
     shifted = _figure(_run(tmp_path, 100.0).stdout)
     assert plain is not None and shifted is not None
     assert shifted - plain == pytest.approx(-100.0, abs=0.5)
+
+
+def test_plant_just_inside_the_range_is_found(tmp_path):
+    found = _figure(_run(tmp_path, 290.0).stdout)
+    assert found is not None and -295.0 < found < -285.0
+
+
+def test_plant_just_past_the_range_fails_the_run(tmp_path):
+    result = _run(tmp_path, 310.0)
+    assert result.returncode != 0
+    assert _figure(result.stdout) is None
+
+
+def test_missing_netlist_fails_the_run(tmp_path):
+    deck = (ROOT / "benches/offset.sp").read_text()
+    title, body = deck.split("\n", 1)
+    path = tmp_path / "offset_no_netlist.sp"
+    path.write_text("\n".join([title, f".lib {KIT} tt", f".include {tmp_path / 'missing.spice'}",
+                               ".param vdd=1.08", body]))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert _figure(result.stdout) is None
