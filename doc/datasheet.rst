@@ -173,7 +173,7 @@ The limit is 10 ns at 10 mV and 1.08 V at every corner.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan gives the comparator 3 ns of each 12 ns bit cycle at 1 mV. The decision bench at
-1 mV (``--at overdrive_mv=1``) gives 9.0 ns at the slow corner, three times that share. At tt
+1 mV (``--at overdrive_mv=1``) gives 8.3 ns at the slow corner, nearly three times that share. At tt
 and fast it gives no figure: 1 mV is the input itself, not the input beyond the trip point,
 and the systematic offset and the memory of the opposite decision after a 4 ns reset together
 exceed 1 mV there. The share therefore remains open. A measurement relative to each run's trip
@@ -246,13 +246,13 @@ temp=T [--at vdd=V]``).
    * - Crossing
      - Decision time at 10 mV
    * - ss, 85 C, 1.08 V
-     - 3.58 ns
+     - 3.68 ns
    * - ff, -40 C, 1.08 V
-     - 2.72 ns
+     - 2.77 ns
    * - ff, -40 C, 1.32 V
-     - 1.48 ns
+     - 1.55 ns
    * - ff, 85 C, 1.08 V
-     - 2.40 ns
+     - 2.51 ns
 
 The crossing of passives against transistors does not apply to the comparator, which has no
 resistor or capacitor device. At 1 mV the crossings give no figure, as at tt and fast

@@ -39,7 +39,7 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - blocks transfer
      - Track 25 ns and a 12 ns bit cycle (3 ns comparator, 4 ns logic, 5 ns settling).
      - conversion bench at the slow corner, time of each phase
-     - open; the comparator takes 6.2 ns at 10 mV and 9.0 ns at 1 mV at the slow corner
+     - open; the comparator takes 6.2 ns at 10 mV and 8.3 ns at 1 mV at the slow corner
        (datasheet section 2)
    * - R4
      - CI took about 95 minutes.
@@ -62,7 +62,7 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
        on the decision time at 0.54 V and 1 mV.
      - decision bench at 10 mV and 1 mV, common mode VDD/2, every corner
      - open; the StrongARM was replaced by the double-tail latch, which meets 10 ns at
-       10 mV at every corner, but at 1 mV it takes 9.0 ns at the slow corner and gives no
+       10 mV at every corner, but at 1 mV it takes 8.3 ns at the slow corner and gives no
        decision at tt and fast (datasheet section 2.3)
    * - R7
      - Statically closed bootstrapped switches lose their boosted gate to leakage.
