@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import klayout.db as db
 from pydantic import Field, model_validator
 
 from matsar import tech
@@ -157,9 +158,8 @@ class Comparator(Cell):
                     + part["clock_p"].islands("CLKB", "CLK", "VDD", **rails))
         halves = part["latch_p"].islands("OUTP", "TOP", "OUTN", "TOP", **rails)
         latch_p = halves[:1] + part["top"].islands("TOP", "CLKB", "VDD", **rails) + halves[1:]
-        latch_n = (part["latch_n"].islands("OUTP", "VSS", "OUTN", "VSS", **rails)[:1]
-                   + part["gates"].islands("OUTP", "DN", "VSS", "DP", "OUTN", **rails)
-                   + part["latch_n"].islands("OUTP", "VSS", "OUTN", "VSS", **rails)[1:])
+        halves = part["latch_n"].islands("OUTP", "VSS", "OUTN", "VSS", **rails)
+        latch_n = halves[:1] + part["gates"].islands("OUTP", "DN", "VSS", "DP", "OUTN", **rails) + halves[1:]
         logic_n += part["clock_n"].islands("CLKB", "CLK", "VSS", **rails)
         inputs = (part["pair"].islands("DN", "INP", "DP", "INN", "TAIL", **rails)
                   + part["tail"].islands("TAIL", "CLK", "VSS", **rails))
@@ -207,7 +207,6 @@ def _merge_wells(drawing: Drawing) -> None:
 
 def _to_origin(drawing: Drawing) -> Drawing:
     """Move the cell so that its boundary starts at (0, 0)."""
-    import klayout.db as db
     box = drawing.cell.bbox()
     drawing.cell.transform(db.Trans(-box.left, -box.bottom))
     box = drawing.cell.bbox()

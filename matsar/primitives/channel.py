@@ -70,7 +70,7 @@ def route(drawing: Drawing, pins: list[Pin], row_bottom: float, row_top: float,
         spans.setdefault((pin.net, pin.side), []).append(pin.x)
 
     # nets on both sides, unless a column already spans the row
-    joined, joined_at = [], []
+    joined_at = []
     for net in sorted(levels["down"]):
         if net not in levels["up"]:
             continue
@@ -91,7 +91,6 @@ def route(drawing: Drawing, pins: list[Pin], row_bottom: float, row_top: float,
             _via(drawing, x, y)
         spans[(net, "down")].append(x)
         spans[(net, "up")].append(x)
-        joined.append(net)
 
     # equal spans for pairs
     for first, second in pairs:
