@@ -6,13 +6,13 @@ MACRO comparator
   CLASS BLOCK ;
   FOREIGN comparator 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 66.990 BY 23.990 ;
+  SIZE 75.580 BY 27.670 ;
   PIN INP
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 33.030 22.320 38.880 22.580 ;
+        RECT 55.580 26.000 61.430 26.260 ;
     END
   END INP
   PIN INN
@@ -20,7 +20,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 33.030 23.240 38.880 23.500 ;
+        RECT 55.580 26.920 61.430 27.180 ;
     END
   END INN
   PIN CLK
@@ -28,7 +28,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 22.740 20.020 63.915 20.280 ;
+        RECT 39.940 21.860 74.210 22.120 ;
     END
   END CLK
   PIN Q
@@ -36,7 +36,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 12.685 20.940 66.390 21.200 ;
+        RECT 6.285 24.620 23.715 24.880 ;
     END
   END Q
   PIN QB
@@ -44,7 +44,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 12.685 21.860 66.390 22.120 ;
+        RECT 6.285 25.540 23.715 25.800 ;
     END
   END QB
   PIN RDY
@@ -52,7 +52,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 19.525 0.950 62.705 1.210 ;
+        RECT 2.265 0.950 27.735 1.210 ;
     END
   END RDY
   PIN VDD
@@ -60,7 +60,7 @@ MACRO comparator
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.225 18.640 21.665 18.900 ;
+        RECT 0.225 20.480 68.125 20.740 ;
     END
   END VDD
   PIN VSS
@@ -68,334 +68,396 @@ MACRO comparator
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 31.095 19.560 54.805 19.820 ;
+        RECT 15.175 21.400 62.220 21.660 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 31.050 9.350 44.310 9.760 ;
-      RECT 31.050 15.150 44.310 15.560 ;
-      RECT 43.900 9.760 44.310 15.150 ;
-      RECT 46.480 10.205 46.650 10.955 ;
-      RECT 47.120 10.205 47.290 10.955 ;
-      RECT 47.760 10.205 47.930 10.955 ;
-      RECT 50.820 10.205 50.990 10.955 ;
-      RECT 51.460 10.205 51.630 10.955 ;
-      RECT 52.100 10.205 52.270 10.955 ;
-      RECT 52.740 10.205 52.910 10.955 ;
-      RECT 55.310 10.205 55.480 10.955 ;
-      RECT 55.950 10.205 56.120 10.955 ;
-      RECT 56.590 10.205 56.760 10.955 ;
-      RECT 57.480 10.205 57.650 10.955 ;
-      RECT 58.120 10.205 58.290 10.955 ;
-      RECT 58.760 10.205 58.930 10.955 ;
-      RECT 59.650 10.205 59.820 10.955 ;
-      RECT 60.290 10.205 60.460 10.955 ;
-      RECT 60.930 10.205 61.100 10.955 ;
-      RECT 61.820 10.205 61.990 10.955 ;
-      RECT 62.460 10.205 62.630 10.955 ;
-      RECT 40.710 10.275 40.880 12.045 ;
-      RECT 41.350 10.275 41.520 12.045 ;
-      RECT 41.990 10.275 42.160 12.045 ;
-      RECT 42.630 10.275 42.800 12.045 ;
-      RECT 43.270 10.275 43.440 12.045 ;
-      RECT 48.650 10.275 48.820 12.045 ;
-      RECT 49.290 10.275 49.460 12.045 ;
-      RECT 49.930 10.275 50.100 12.045 ;
-      RECT 63.350 10.275 63.520 12.045 ;
-      RECT 63.990 10.275 64.160 12.045 ;
-      RECT 46.160 12.340 46.330 12.690 ;
-      RECT 46.800 12.340 46.970 12.690 ;
-      RECT 47.440 12.340 47.610 12.690 ;
-      RECT 48.970 12.340 49.140 12.690 ;
-      RECT 49.610 12.340 49.780 12.690 ;
-      RECT 51.140 12.340 51.310 12.690 ;
-      RECT 51.780 12.340 51.950 12.690 ;
-      RECT 52.420 12.340 52.590 12.690 ;
-      RECT 55.630 12.340 55.800 12.690 ;
-      RECT 56.270 12.340 56.440 12.690 ;
-      RECT 57.800 12.340 57.970 12.690 ;
-      RECT 58.440 12.340 58.610 12.690 ;
-      RECT 59.970 12.340 60.140 12.690 ;
-      RECT 60.610 12.340 60.780 12.690 ;
-      RECT 62.140 12.340 62.310 12.690 ;
-      RECT 63.670 12.340 63.840 12.690 ;
-      RECT 44.970 9.350 53.780 9.760 ;
-      RECT 44.970 9.760 45.380 13.150 ;
-      RECT 53.370 9.760 53.780 13.150 ;
-      RECT 44.970 13.150 53.780 13.560 ;
-      RECT 54.440 9.350 65.030 9.760 ;
-      RECT 54.440 9.760 54.850 13.150 ;
-      RECT 64.620 9.760 65.030 13.150 ;
-      RECT 54.440 13.150 65.030 13.560 ;
-      RECT 32.710 10.255 32.880 14.065 ;
-      RECT 33.500 10.255 33.670 14.065 ;
-      RECT 34.290 10.255 34.460 14.065 ;
-      RECT 35.080 10.255 35.250 14.065 ;
-      RECT 35.870 10.255 36.040 14.065 ;
-      RECT 36.660 10.255 36.830 14.065 ;
-      RECT 37.450 10.255 37.620 14.065 ;
-      RECT 38.240 10.255 38.410 14.065 ;
-      RECT 39.030 10.255 39.200 14.065 ;
-      RECT 39.820 10.255 39.990 14.065 ;
-      RECT 33.105 14.340 33.275 14.690 ;
-      RECT 33.895 14.340 34.065 14.690 ;
-      RECT 34.685 14.340 34.855 14.690 ;
-      RECT 35.475 14.340 35.645 14.690 ;
-      RECT 36.265 14.340 36.435 14.690 ;
-      RECT 37.055 14.340 37.225 14.690 ;
-      RECT 37.845 14.340 38.015 14.690 ;
-      RECT 38.635 14.340 38.805 14.690 ;
-      RECT 39.425 14.340 39.595 14.690 ;
-      RECT 41.030 14.340 41.200 14.690 ;
-      RECT 41.670 14.340 41.840 14.690 ;
-      RECT 42.310 14.340 42.480 14.690 ;
-      RECT 42.950 14.340 43.120 14.690 ;
-      RECT 45.840 10.205 46.010 10.955 ;
-      RECT 31.050 9.760 31.460 15.150 ;
-      RECT 12.760 12.340 12.930 12.690 ;
-      RECT 14.290 12.340 14.460 12.690 ;
-      RECT 14.930 12.340 15.100 12.690 ;
-      RECT 16.460 12.340 16.630 12.690 ;
-      RECT 17.100 12.340 17.270 12.690 ;
-      RECT 18.955 12.340 19.125 12.690 ;
-      RECT 22.815 12.340 22.985 12.690 ;
-      RECT 24.105 12.340 24.275 12.690 ;
-      RECT 26.285 12.340 26.455 12.690 ;
-      RECT 28.465 12.340 28.635 12.690 ;
-      RECT 2.330 10.285 2.500 11.715 ;
-      RECT 2.970 10.285 3.140 11.715 ;
-      RECT 7.310 10.285 7.480 11.715 ;
-      RECT 7.950 10.285 8.120 11.715 ;
-      RECT 8.590 10.285 8.760 11.715 ;
-      RECT 9.230 10.285 9.400 11.715 ;
-      RECT 27.820 10.285 27.990 11.715 ;
-      RECT 29.110 10.285 29.280 11.715 ;
-      RECT 3.860 10.275 4.030 12.045 ;
-      RECT 4.500 10.275 4.670 12.045 ;
-      RECT 5.140 10.275 5.310 12.045 ;
-      RECT 5.780 10.275 5.950 12.045 ;
-      RECT 6.420 10.275 6.590 12.045 ;
-      RECT 16.140 10.275 16.310 12.045 ;
-      RECT 16.780 10.275 16.950 12.045 ;
-      RECT 17.420 10.275 17.590 12.045 ;
-      RECT 0.180 9.350 10.270 9.760 ;
-      RECT 0.180 9.760 0.590 13.150 ;
-      RECT 9.860 9.760 10.270 13.150 ;
-      RECT 0.180 13.150 10.270 13.560 ;
-      RECT 10.930 9.350 20.640 9.760 ;
-      RECT 10.930 9.760 11.340 13.150 ;
-      RECT 20.230 9.760 20.640 13.150 ;
-      RECT 10.930 13.150 20.640 13.560 ;
-      RECT 21.300 9.350 30.150 9.760 ;
-      RECT 21.300 9.760 21.710 13.150 ;
-      RECT 29.740 9.760 30.150 13.150 ;
-      RECT 21.300 13.150 30.150 13.560 ;
-      RECT 18.310 10.275 18.480 12.045 ;
-      RECT 19.600 10.275 19.770 12.045 ;
-      RECT 31.920 10.255 32.090 14.065 ;
-      RECT 22.170 10.275 22.340 12.045 ;
-      RECT 23.460 10.275 23.630 12.045 ;
-      RECT 24.750 10.275 24.920 12.045 ;
-      RECT 25.640 10.285 25.810 11.035 ;
-      RECT 26.930 10.285 27.100 11.035 ;
-      RECT 11.800 10.245 11.970 11.335 ;
-      RECT 12.440 10.245 12.610 11.335 ;
-      RECT 13.080 10.245 13.250 11.335 ;
-      RECT 13.970 10.245 14.140 11.335 ;
-      RECT 14.610 10.245 14.780 11.335 ;
-      RECT 32.315 14.340 32.485 14.690 ;
-      RECT 15.250 10.245 15.420 11.335 ;
-      RECT 1.050 10.285 1.220 11.715 ;
-      RECT 1.690 10.285 1.860 11.715 ;
-      RECT 1.370 12.340 1.540 12.690 ;
-      RECT 2.010 12.340 2.180 12.690 ;
-      RECT 2.650 12.340 2.820 12.690 ;
-      RECT 4.180 12.340 4.350 12.690 ;
-      RECT 4.820 12.340 4.990 12.690 ;
-      RECT 5.460 12.340 5.630 12.690 ;
-      RECT 6.100 12.340 6.270 12.690 ;
-      RECT 7.630 12.340 7.800 12.690 ;
-      RECT 8.270 12.340 8.440 12.690 ;
-      RECT 8.910 12.340 9.080 12.690 ;
-      RECT 12.120 12.340 12.290 12.690 ;
+      RECT 29.430 11.190 41.700 11.600 ;
+      RECT 29.430 14.990 41.700 15.400 ;
+      RECT 41.290 11.600 41.700 14.990 ;
+      RECT 45.640 12.045 45.810 12.795 ;
+      RECT 46.280 12.045 46.450 12.795 ;
+      RECT 46.920 12.045 47.090 12.795 ;
+      RECT 49.980 12.045 50.150 12.795 ;
+      RECT 50.620 12.045 50.790 12.795 ;
+      RECT 51.260 12.045 51.430 12.795 ;
+      RECT 51.900 12.045 52.070 12.795 ;
+      RECT 73.570 12.125 73.740 12.875 ;
+      RECT 74.360 12.125 74.530 12.875 ;
+      RECT 37.840 12.125 38.010 13.555 ;
+      RECT 38.480 12.125 38.650 13.555 ;
+      RECT 39.370 12.125 39.540 13.555 ;
+      RECT 40.660 12.125 40.830 13.555 ;
+      RECT 43.470 12.115 43.640 13.885 ;
+      RECT 44.110 12.115 44.280 13.885 ;
+      RECT 47.810 12.115 47.980 13.885 ;
+      RECT 48.450 12.115 48.620 13.885 ;
+      RECT 49.090 12.115 49.260 13.885 ;
+      RECT 63.260 12.115 63.430 13.885 ;
+      RECT 63.900 12.115 64.070 13.885 ;
+      RECT 64.540 12.115 64.710 13.885 ;
+      RECT 65.180 12.115 65.350 13.885 ;
+      RECT 65.820 12.115 65.990 13.885 ;
+      RECT 68.630 12.115 68.800 13.885 ;
+      RECT 69.420 12.115 69.590 13.885 ;
+      RECT 70.210 12.115 70.380 13.885 ;
+      RECT 38.160 14.180 38.330 14.530 ;
+      RECT 40.015 14.180 40.185 14.530 ;
+      RECT 43.790 14.180 43.960 14.530 ;
+      RECT 45.320 14.180 45.490 14.530 ;
+      RECT 45.960 14.180 46.130 14.530 ;
+      RECT 46.600 14.180 46.770 14.530 ;
+      RECT 48.130 14.180 48.300 14.530 ;
+      RECT 48.770 14.180 48.940 14.530 ;
+      RECT 50.300 14.180 50.470 14.530 ;
+      RECT 50.940 14.180 51.110 14.530 ;
+      RECT 51.580 14.180 51.750 14.530 ;
+      RECT 45.000 12.045 45.170 12.795 ;
+      RECT 42.600 11.190 52.940 11.600 ;
+      RECT 42.600 11.600 43.010 14.990 ;
+      RECT 52.530 11.600 52.940 14.990 ;
+      RECT 42.600 14.990 52.940 15.400 ;
+      RECT 54.470 12.095 54.640 15.905 ;
+      RECT 55.260 12.095 55.430 15.905 ;
+      RECT 56.050 12.095 56.220 15.905 ;
+      RECT 56.840 12.095 57.010 15.905 ;
+      RECT 57.630 12.095 57.800 15.905 ;
+      RECT 58.420 12.095 58.590 15.905 ;
+      RECT 59.210 12.095 59.380 15.905 ;
+      RECT 60.000 12.095 60.170 15.905 ;
+      RECT 60.790 12.095 60.960 15.905 ;
+      RECT 61.580 12.095 61.750 15.905 ;
+      RECT 62.370 12.095 62.540 15.905 ;
+      RECT 71.100 12.095 71.270 15.905 ;
+      RECT 71.890 12.095 72.060 15.905 ;
+      RECT 72.680 12.095 72.850 15.905 ;
+      RECT 54.865 16.180 55.035 16.530 ;
+      RECT 55.655 16.180 55.825 16.530 ;
+      RECT 56.445 16.180 56.615 16.530 ;
+      RECT 57.235 16.180 57.405 16.530 ;
+      RECT 58.025 16.180 58.195 16.530 ;
+      RECT 58.815 16.180 58.985 16.530 ;
+      RECT 59.605 16.180 59.775 16.530 ;
+      RECT 60.395 16.180 60.565 16.530 ;
+      RECT 61.185 16.180 61.355 16.530 ;
+      RECT 61.975 16.180 62.145 16.530 ;
+      RECT 63.580 16.180 63.750 16.530 ;
+      RECT 64.220 16.180 64.390 16.530 ;
+      RECT 64.860 16.180 65.030 16.530 ;
+      RECT 65.500 16.180 65.670 16.530 ;
+      RECT 69.025 16.180 69.195 16.530 ;
+      RECT 69.815 16.180 69.985 16.530 ;
+      RECT 71.495 16.180 71.665 16.530 ;
+      RECT 72.285 16.180 72.455 16.530 ;
+      RECT 73.965 16.180 74.135 16.530 ;
+      RECT 53.600 11.190 66.860 11.600 ;
+      RECT 53.600 11.600 54.010 16.990 ;
+      RECT 66.450 11.600 66.860 16.990 ;
+      RECT 53.600 16.990 66.860 17.400 ;
+      RECT 67.760 11.190 75.400 11.600 ;
+      RECT 67.760 11.600 68.170 16.990 ;
+      RECT 74.990 11.600 75.400 16.990 ;
+      RECT 67.760 16.990 75.400 17.400 ;
+      RECT 29.430 11.600 29.840 14.990 ;
+      RECT 22.830 13.860 23.000 14.210 ;
+      RECT 23.470 13.860 23.640 14.210 ;
+      RECT 25.000 13.860 25.170 14.210 ;
+      RECT 25.640 13.860 25.810 14.210 ;
+      RECT 27.170 13.860 27.340 14.210 ;
+      RECT 9.740 12.035 9.910 14.485 ;
+      RECT 10.380 12.035 10.550 14.485 ;
+      RECT 11.020 12.035 11.190 14.485 ;
+      RECT 30.620 14.180 30.790 14.530 ;
+      RECT 31.260 14.180 31.430 14.530 ;
+      RECT 31.900 14.180 32.070 14.530 ;
+      RECT 33.430 14.180 33.600 14.530 ;
+      RECT 34.070 14.180 34.240 14.530 ;
+      RECT 34.710 14.180 34.880 14.530 ;
+      RECT 35.350 14.180 35.520 14.530 ;
+      RECT 36.880 14.180 37.050 14.530 ;
+      RECT 37.520 14.180 37.690 14.530 ;
+      RECT 16.000 12.085 16.170 13.175 ;
+      RECT 16.640 12.085 16.810 13.175 ;
+      RECT 17.280 12.085 17.450 13.175 ;
+      RECT 11.910 12.125 12.080 13.555 ;
+      RECT 12.550 12.125 12.720 13.555 ;
+      RECT 13.190 12.125 13.360 13.555 ;
+      RECT 18.170 12.125 18.340 13.555 ;
+      RECT 18.810 12.125 18.980 13.555 ;
+      RECT 19.450 12.125 19.620 13.555 ;
+      RECT 30.300 12.125 30.470 13.555 ;
+      RECT 30.940 12.125 31.110 13.555 ;
+      RECT 1.695 14.700 1.865 15.050 ;
+      RECT 3.550 14.700 3.720 15.050 ;
+      RECT 4.190 14.700 4.360 15.050 ;
+      RECT 5.720 14.700 5.890 15.050 ;
+      RECT 6.360 14.700 6.530 15.050 ;
+      RECT 7.890 14.700 8.060 15.050 ;
+      RECT 8.530 14.700 8.700 15.050 ;
+      RECT 10.060 14.700 10.230 15.050 ;
+      RECT 10.700 14.700 10.870 15.050 ;
+      RECT 12.230 14.700 12.400 15.050 ;
+      RECT 12.870 14.700 13.040 15.050 ;
+      RECT 15.130 11.190 28.530 11.600 ;
+      RECT 15.130 11.600 15.540 14.670 ;
+      RECT 28.120 11.600 28.530 14.670 ;
+      RECT 15.130 14.670 28.530 15.080 ;
+      RECT 31.580 12.125 31.750 13.555 ;
+      RECT 32.220 12.125 32.390 13.555 ;
+      RECT 36.560 12.125 36.730 13.555 ;
+      RECT 37.200 12.125 37.370 13.555 ;
+      RECT 27.490 12.045 27.660 12.795 ;
+      RECT 20.340 12.045 20.510 12.795 ;
+      RECT 20.980 12.045 21.150 12.795 ;
+      RECT 21.620 12.045 21.790 12.795 ;
+      RECT 1.050 12.115 1.220 13.885 ;
+      RECT 2.340 12.115 2.510 13.885 ;
+      RECT 3.230 12.115 3.400 13.885 ;
+      RECT 3.870 12.115 4.040 13.885 ;
+      RECT 4.510 12.115 4.680 13.885 ;
+      RECT 33.110 12.115 33.280 13.885 ;
+      RECT 33.750 12.115 33.920 13.885 ;
+      RECT 34.390 12.115 34.560 13.885 ;
+      RECT 0.180 11.190 14.230 11.600 ;
+      RECT 0.180 11.600 0.590 15.510 ;
+      RECT 13.820 11.600 14.230 15.510 ;
+      RECT 0.180 15.510 14.230 15.920 ;
+      RECT 35.030 12.115 35.200 13.885 ;
+      RECT 35.670 12.115 35.840 13.885 ;
+      RECT 22.510 12.045 22.680 12.795 ;
+      RECT 23.150 12.045 23.320 12.795 ;
+      RECT 23.790 12.045 23.960 12.795 ;
+      RECT 24.680 12.045 24.850 12.795 ;
+      RECT 25.320 12.045 25.490 12.795 ;
+      RECT 25.960 12.045 26.130 12.795 ;
+      RECT 26.850 12.045 27.020 12.795 ;
+      RECT 5.400 12.085 5.570 13.175 ;
+      RECT 6.040 12.085 6.210 13.175 ;
+      RECT 6.680 12.085 6.850 13.175 ;
+      RECT 7.570 12.085 7.740 13.175 ;
+      RECT 8.210 12.085 8.380 13.175 ;
+      RECT 8.850 12.085 9.020 13.175 ;
+      RECT 16.320 13.860 16.490 14.210 ;
+      RECT 16.960 13.860 17.130 14.210 ;
+      RECT 18.490 13.860 18.660 14.210 ;
+      RECT 19.130 13.860 19.300 14.210 ;
+      RECT 20.660 13.860 20.830 14.210 ;
+      RECT 21.300 13.860 21.470 14.210 ;
     LAYER met1 ;
-      RECT 3.815 5.980 4.075 12.025 ;
-      RECT 4.455 4.600 4.715 12.025 ;
-      RECT 5.095 5.980 5.355 12.025 ;
-      RECT 5.735 4.600 5.995 12.025 ;
-      RECT 6.375 5.980 6.635 12.025 ;
-      RECT 16.095 0.460 16.355 12.025 ;
-      RECT 16.735 0.000 16.995 12.025 ;
-      RECT 17.375 5.980 17.635 12.025 ;
-      RECT 18.265 5.980 18.525 12.025 ;
-      RECT 19.555 0.920 19.815 12.025 ;
-      RECT 22.125 8.280 22.385 12.025 ;
-      RECT 23.415 5.980 23.675 12.025 ;
-      RECT 24.705 7.360 24.965 12.025 ;
-      RECT 40.665 5.060 40.925 12.025 ;
-      RECT 41.305 2.760 41.565 12.025 ;
-      RECT 41.945 5.060 42.205 12.025 ;
-      RECT 42.585 2.760 42.845 12.025 ;
-      RECT 43.225 5.060 43.485 12.025 ;
-      RECT 48.605 6.440 48.865 12.025 ;
-      RECT 49.245 5.060 49.505 12.025 ;
-      RECT 49.885 5.520 50.145 12.025 ;
-      RECT 63.305 5.060 63.565 12.025 ;
-      RECT 63.945 2.300 64.205 12.025 ;
-      RECT 31.875 2.760 32.135 14.105 ;
-      RECT 32.665 2.760 32.925 14.105 ;
-      RECT 33.455 8.280 33.715 14.105 ;
-      RECT 34.245 2.760 34.505 14.105 ;
-      RECT 35.035 7.360 35.295 14.105 ;
-      RECT 35.825 2.760 36.085 14.105 ;
-      RECT 36.615 7.360 36.875 14.105 ;
-      RECT 37.405 2.760 37.665 14.105 ;
-      RECT 38.195 8.280 38.455 14.105 ;
-      RECT 38.985 2.760 39.245 14.105 ;
-      RECT 39.775 2.760 40.035 14.105 ;
-      RECT 44.510 8.280 44.770 16.630 ;
-      RECT 20.840 7.360 21.100 17.550 ;
-      RECT 53.980 6.440 54.240 18.470 ;
-      RECT 0.180 9.350 0.590 13.560 ;
-      RECT 10.930 9.350 11.340 13.560 ;
-      RECT 21.300 9.350 21.710 13.560 ;
-      RECT 10.470 5.520 10.730 19.390 ;
-      RECT 31.050 9.350 31.460 15.560 ;
-      RECT 44.970 9.350 45.380 13.560 ;
-      RECT 54.440 9.350 54.850 13.560 ;
-      RECT 30.470 2.300 30.730 20.770 ;
-      RECT 65.500 4.140 65.760 21.230 ;
-      RECT 66.100 3.220 66.360 22.150 ;
-      RECT 66.700 0.460 66.960 23.990 ;
-      RECT 45.045 13.560 45.305 19.850 ;
-      RECT 54.515 13.560 54.775 19.850 ;
-      RECT 60.565 12.370 60.825 19.390 ;
-      RECT 59.925 12.370 60.185 18.470 ;
-      RECT 39.380 14.370 39.640 19.850 ;
-      RECT 49.565 12.370 49.825 17.550 ;
-      RECT 46.115 12.370 46.375 19.850 ;
-      RECT 47.395 12.370 47.655 19.850 ;
-      RECT 51.095 12.370 51.355 19.850 ;
-      RECT 52.375 12.370 52.635 19.850 ;
-      RECT 51.735 12.370 51.995 18.470 ;
-      RECT 40.985 14.370 41.245 20.310 ;
-      RECT 41.625 14.370 41.885 20.310 ;
-      RECT 42.265 14.370 42.525 20.310 ;
-      RECT 42.905 14.370 43.165 20.310 ;
-      RECT 63.625 12.370 63.885 20.310 ;
-      RECT 48.925 12.370 49.185 16.630 ;
-      RECT 58.395 12.370 58.655 21.230 ;
-      RECT 57.755 12.370 58.015 18.470 ;
-      RECT 56.225 12.370 56.485 22.150 ;
-      RECT 46.755 12.370 47.015 19.390 ;
-      RECT 33.850 14.370 34.110 22.610 ;
-      RECT 37.800 14.370 38.060 22.610 ;
-      RECT 38.590 14.370 38.850 22.610 ;
-      RECT 34.640 14.370 34.900 23.530 ;
-      RECT 35.430 14.370 35.690 23.530 ;
-      RECT 36.220 14.370 36.480 23.530 ;
-      RECT 37.010 14.370 37.270 23.530 ;
-      RECT 62.095 12.370 62.355 23.990 ;
-      RECT 55.585 12.370 55.845 19.390 ;
-      RECT 21.375 13.560 21.635 18.930 ;
-      RECT 11.005 13.560 11.265 18.930 ;
-      RECT 0.255 13.560 0.515 18.930 ;
-      RECT 31.125 15.560 31.385 19.850 ;
-      RECT 16.415 12.370 16.675 18.470 ;
-      RECT 4.135 12.370 4.395 20.770 ;
-      RECT 4.775 12.370 5.035 20.770 ;
-      RECT 5.415 12.370 5.675 20.770 ;
-      RECT 6.055 12.370 6.315 20.770 ;
-      RECT 8.225 12.370 8.485 18.470 ;
-      RECT 14.885 12.370 15.145 21.230 ;
-      RECT 1.965 12.370 2.225 19.390 ;
-      RECT 14.245 12.370 14.505 18.470 ;
-      RECT 12.715 12.370 12.975 22.150 ;
-      RECT 12.075 12.370 12.335 19.390 ;
-      RECT 17.055 12.370 17.315 19.390 ;
-      RECT 33.060 14.370 33.320 22.610 ;
-      RECT 1.325 12.370 1.585 18.930 ;
-      RECT 22.770 12.370 23.030 20.310 ;
-      RECT 24.060 12.370 24.320 20.310 ;
-      RECT 26.240 12.370 26.500 20.310 ;
-      RECT 28.420 12.370 28.680 20.310 ;
-      RECT 2.605 12.370 2.865 18.930 ;
-      RECT 7.585 12.370 7.845 18.930 ;
-      RECT 18.910 12.370 19.170 23.990 ;
-      RECT 8.865 12.370 9.125 18.930 ;
-      RECT 32.270 14.370 32.530 19.850 ;
-      RECT 11.005 5.980 11.265 9.350 ;
-      RECT 21.375 5.980 21.635 9.350 ;
-      RECT 31.125 5.060 31.385 9.350 ;
-      RECT 0.255 5.980 0.515 9.350 ;
-      RECT 1.645 4.600 1.905 11.685 ;
-      RECT 2.285 6.440 2.545 11.685 ;
-      RECT 2.925 6.440 3.185 11.685 ;
-      RECT 7.265 4.600 7.525 11.685 ;
-      RECT 7.905 4.600 8.165 11.685 ;
-      RECT 8.545 5.520 8.805 11.685 ;
-      RECT 9.185 5.520 9.445 11.685 ;
-      RECT 27.775 5.980 28.035 11.685 ;
-      RECT 29.065 2.300 29.325 11.685 ;
-      RECT 25.595 7.360 25.855 10.985 ;
-      RECT 26.885 8.280 27.145 10.985 ;
-      RECT 11.755 4.140 12.015 11.295 ;
-      RECT 12.395 1.380 12.655 11.295 ;
-      RECT 13.035 5.980 13.295 11.295 ;
-      RECT 13.925 3.220 14.185 11.295 ;
-      RECT 14.565 1.840 14.825 11.295 ;
-      RECT 15.205 5.980 15.465 11.295 ;
-      RECT 1.005 4.600 1.265 11.685 ;
-      RECT 54.515 5.060 54.775 9.350 ;
-      RECT 45.045 5.060 45.305 9.350 ;
-      RECT 47.715 6.440 47.975 10.905 ;
-      RECT 50.775 5.060 51.035 10.905 ;
-      RECT 51.415 5.060 51.675 10.905 ;
-      RECT 52.055 5.520 52.315 10.905 ;
-      RECT 52.695 5.520 52.955 10.905 ;
-      RECT 55.265 4.140 55.525 10.905 ;
-      RECT 55.905 5.060 56.165 10.905 ;
-      RECT 56.545 4.140 56.805 10.905 ;
-      RECT 57.435 3.220 57.695 10.905 ;
-      RECT 58.075 5.060 58.335 10.905 ;
-      RECT 58.715 3.220 58.975 10.905 ;
-      RECT 59.605 0.460 59.865 10.905 ;
-      RECT 60.245 5.060 60.505 10.905 ;
-      RECT 60.885 0.460 61.145 10.905 ;
-      RECT 61.775 5.060 62.035 10.905 ;
-      RECT 62.415 0.920 62.675 10.905 ;
-      RECT 45.795 5.060 46.055 10.905 ;
-      RECT 46.435 5.060 46.695 10.905 ;
-      RECT 47.075 6.440 47.335 10.905 ;
+      RECT 37.155 4.600 37.415 13.525 ;
+      RECT 1.005 7.820 1.265 13.865 ;
+      RECT 2.295 0.920 2.555 13.865 ;
+      RECT 3.185 0.460 3.445 13.865 ;
+      RECT 3.825 0.000 4.085 13.865 ;
+      RECT 4.465 7.820 4.725 13.865 ;
+      RECT 33.065 7.820 33.325 13.865 ;
+      RECT 33.705 4.600 33.965 13.865 ;
+      RECT 34.345 7.820 34.605 13.865 ;
+      RECT 34.985 4.600 35.245 13.865 ;
+      RECT 35.625 7.820 35.885 13.865 ;
+      RECT 43.425 6.900 43.685 13.865 ;
+      RECT 44.065 2.300 44.325 13.865 ;
+      RECT 47.765 8.280 48.025 13.865 ;
+      RECT 48.405 6.900 48.665 13.865 ;
+      RECT 49.045 7.360 49.305 13.865 ;
+      RECT 63.215 6.900 63.475 13.865 ;
+      RECT 63.855 2.760 64.115 13.865 ;
+      RECT 64.495 6.900 64.755 13.865 ;
+      RECT 65.135 2.760 65.395 13.865 ;
+      RECT 65.775 6.900 66.035 13.865 ;
+      RECT 68.585 7.820 68.845 13.865 ;
+      RECT 69.375 2.760 69.635 13.865 ;
+      RECT 70.165 7.820 70.425 13.865 ;
+      RECT 9.695 5.520 9.955 14.485 ;
+      RECT 10.335 7.820 10.595 14.485 ;
+      RECT 10.975 5.060 11.235 14.485 ;
+      RECT 54.425 2.760 54.685 15.945 ;
+      RECT 55.215 2.760 55.475 15.945 ;
+      RECT 56.005 10.120 56.265 15.945 ;
+      RECT 56.795 2.760 57.055 15.945 ;
+      RECT 57.585 9.200 57.845 15.945 ;
+      RECT 58.375 2.760 58.635 15.945 ;
+      RECT 59.165 9.200 59.425 15.945 ;
+      RECT 59.955 2.760 60.215 15.945 ;
+      RECT 60.745 10.120 61.005 15.945 ;
+      RECT 61.535 2.760 61.795 15.945 ;
+      RECT 62.325 2.760 62.585 15.945 ;
+      RECT 71.055 10.120 71.315 15.945 ;
+      RECT 71.845 7.820 72.105 15.945 ;
+      RECT 72.635 9.200 72.895 15.945 ;
+      RECT 62.770 10.120 63.030 18.470 ;
+      RECT 67.180 9.200 67.440 19.390 ;
+      RECT 28.850 8.280 29.110 20.310 ;
+      RECT 0.180 11.190 0.590 15.920 ;
+      RECT 29.430 11.190 29.840 15.400 ;
+      RECT 67.760 11.190 68.170 17.400 ;
+      RECT 32.620 7.360 32.880 21.230 ;
+      RECT 15.130 11.190 15.540 15.080 ;
+      RECT 42.600 11.190 43.010 15.400 ;
+      RECT 53.600 11.190 54.010 17.400 ;
+      RECT 38.880 2.300 39.140 22.610 ;
+      RECT 7.080 6.440 7.340 23.070 ;
+      RECT 22.020 5.980 22.280 23.530 ;
+      RECT 9.250 5.520 9.510 23.990 ;
+      RECT 19.850 5.060 20.110 24.450 ;
+      RECT 14.550 4.140 14.810 24.910 ;
+      RECT 17.680 3.220 17.940 25.830 ;
+      RECT 11.420 0.460 11.680 27.670 ;
+      RECT 53.675 17.400 53.935 21.690 ;
+      RECT 42.675 15.400 42.935 21.690 ;
+      RECT 67.835 17.400 68.095 20.770 ;
+      RECT 51.535 14.210 51.795 21.690 ;
+      RECT 38.115 14.210 38.375 20.770 ;
+      RECT 54.820 16.210 55.080 21.690 ;
+      RECT 61.930 16.210 62.190 21.690 ;
+      RECT 39.970 14.210 40.230 22.150 ;
+      RECT 43.745 14.210 44.005 22.150 ;
+      RECT 63.535 16.210 63.795 22.150 ;
+      RECT 64.175 16.210 64.435 22.150 ;
+      RECT 64.815 16.210 65.075 22.150 ;
+      RECT 65.455 16.210 65.715 22.150 ;
+      RECT 68.980 16.210 69.240 22.150 ;
+      RECT 69.770 16.210 70.030 22.150 ;
+      RECT 71.450 16.210 71.710 22.150 ;
+      RECT 72.240 16.210 72.500 22.150 ;
+      RECT 73.920 16.210 74.180 22.150 ;
+      RECT 37.475 14.210 37.735 20.310 ;
+      RECT 50.895 14.210 51.155 20.310 ;
+      RECT 45.915 14.210 46.175 21.230 ;
+      RECT 48.085 14.210 48.345 18.470 ;
+      RECT 48.725 14.210 48.985 19.390 ;
+      RECT 45.275 14.210 45.535 21.690 ;
+      RECT 46.555 14.210 46.815 21.690 ;
+      RECT 55.610 16.210 55.870 26.290 ;
+      RECT 56.400 16.210 56.660 26.290 ;
+      RECT 60.350 16.210 60.610 26.290 ;
+      RECT 61.140 16.210 61.400 26.290 ;
+      RECT 57.190 16.210 57.450 27.210 ;
+      RECT 57.980 16.210 58.240 27.210 ;
+      RECT 58.770 16.210 59.030 27.210 ;
+      RECT 59.560 16.210 59.820 27.210 ;
+      RECT 50.255 14.210 50.515 21.690 ;
+      RECT 29.505 15.400 29.765 20.770 ;
+      RECT 15.205 15.080 15.465 21.690 ;
+      RECT 0.255 15.920 0.515 20.770 ;
+      RECT 10.655 14.730 10.915 23.530 ;
+      RECT 19.085 13.890 19.345 23.530 ;
+      RECT 30.575 14.210 30.835 20.770 ;
+      RECT 3.505 14.730 3.765 23.990 ;
+      RECT 5.675 14.730 5.935 23.990 ;
+      RECT 31.855 14.210 32.115 20.770 ;
+      RECT 22.785 13.890 23.045 23.990 ;
+      RECT 24.955 13.890 25.215 23.990 ;
+      RECT 4.145 14.730 4.405 24.450 ;
+      RECT 7.845 14.730 8.105 24.450 ;
+      RECT 36.835 14.210 37.095 20.770 ;
+      RECT 20.615 13.890 20.875 24.450 ;
+      RECT 25.595 13.890 25.855 24.450 ;
+      RECT 6.315 14.730 6.575 24.910 ;
+      RECT 16.275 13.890 16.535 20.310 ;
+      RECT 23.425 13.890 23.685 24.910 ;
+      RECT 8.485 14.730 8.745 25.830 ;
+      RECT 12.185 14.730 12.445 20.310 ;
+      RECT 21.255 13.890 21.515 25.830 ;
+      RECT 12.825 14.730 13.085 21.230 ;
+      RECT 33.385 14.210 33.645 22.610 ;
+      RECT 34.025 14.210 34.285 22.610 ;
+      RECT 34.665 14.210 34.925 22.610 ;
+      RECT 35.305 14.210 35.565 22.610 ;
+      RECT 16.915 13.890 17.175 21.230 ;
+      RECT 31.215 14.210 31.475 21.230 ;
+      RECT 10.015 14.730 10.275 23.070 ;
+      RECT 1.650 14.730 1.910 27.670 ;
+      RECT 18.445 13.890 18.705 23.070 ;
+      RECT 27.125 13.890 27.385 27.670 ;
+      RECT 29.505 7.820 29.765 11.190 ;
+      RECT 0.255 7.820 0.515 11.190 ;
+      RECT 15.205 6.900 15.465 11.190 ;
+      RECT 30.895 4.600 31.155 13.525 ;
+      RECT 31.535 8.280 31.795 13.525 ;
+      RECT 32.175 8.280 32.435 13.525 ;
+      RECT 36.515 4.600 36.775 13.525 ;
+      RECT 20.295 4.140 20.555 12.745 ;
+      RECT 20.935 6.900 21.195 12.745 ;
+      RECT 21.575 4.140 21.835 12.745 ;
+      RECT 22.465 3.220 22.725 12.745 ;
+      RECT 23.105 6.900 23.365 12.745 ;
+      RECT 23.745 3.220 24.005 12.745 ;
+      RECT 24.635 0.460 24.895 12.745 ;
+      RECT 25.275 6.900 25.535 12.745 ;
+      RECT 25.915 0.460 26.175 12.745 ;
+      RECT 26.805 6.900 27.065 12.745 ;
+      RECT 27.445 0.920 27.705 12.745 ;
+      RECT 5.355 3.220 5.615 13.135 ;
+      RECT 5.995 1.840 6.255 13.135 ;
+      RECT 6.635 7.820 6.895 13.135 ;
+      RECT 7.525 4.140 7.785 13.135 ;
+      RECT 8.165 1.380 8.425 13.135 ;
+      RECT 8.805 7.820 9.065 13.135 ;
+      RECT 15.955 6.440 16.215 13.135 ;
+      RECT 16.595 6.900 16.855 13.135 ;
+      RECT 17.235 5.980 17.495 13.135 ;
+      RECT 11.865 6.440 12.125 13.525 ;
+      RECT 12.505 7.820 12.765 13.525 ;
+      RECT 13.145 5.980 13.405 13.525 ;
+      RECT 18.125 5.520 18.385 13.525 ;
+      RECT 18.765 6.900 19.025 13.525 ;
+      RECT 19.405 5.060 19.665 13.525 ;
+      RECT 30.255 4.600 30.515 13.525 ;
+      RECT 67.835 7.820 68.095 11.190 ;
+      RECT 42.675 6.900 42.935 11.190 ;
+      RECT 53.675 6.900 53.935 11.190 ;
+      RECT 73.525 9.200 73.785 12.825 ;
+      RECT 74.315 10.120 74.575 12.825 ;
+      RECT 44.955 6.900 45.215 12.745 ;
+      RECT 37.795 7.360 38.055 13.525 ;
+      RECT 38.435 7.360 38.695 13.525 ;
+      RECT 39.325 7.820 39.585 13.525 ;
+      RECT 40.615 2.300 40.875 13.525 ;
+      RECT 45.595 6.900 45.855 12.745 ;
+      RECT 46.235 8.280 46.495 12.745 ;
+      RECT 46.875 8.280 47.135 12.745 ;
+      RECT 49.935 6.900 50.195 12.745 ;
+      RECT 50.575 6.900 50.835 12.745 ;
+      RECT 51.215 7.360 51.475 12.745 ;
+      RECT 51.855 7.360 52.115 12.745 ;
     LAYER met2 ;
-      RECT 16.705 0.030 17.025 0.290 ;
-      RECT 16.065 0.490 66.990 0.750 ;
-      RECT 12.365 1.410 12.685 1.670 ;
-      RECT 14.535 1.870 14.855 2.130 ;
-      RECT 29.035 2.330 64.235 2.590 ;
-      RECT 31.845 2.790 42.875 3.050 ;
-      RECT 11.725 3.250 66.390 3.510 ;
-      RECT 11.725 4.170 66.390 4.430 ;
-      RECT 0.975 4.630 8.195 4.890 ;
-      RECT 31.095 5.090 63.595 5.350 ;
-      RECT 2.255 5.550 54.270 5.810 ;
-      RECT 0.225 6.010 28.065 6.270 ;
-      RECT 2.255 6.470 54.270 6.730 ;
-      RECT 31.095 6.930 63.595 7.190 ;
-      RECT 20.810 7.390 44.800 7.650 ;
-      RECT 0.225 7.850 28.065 8.110 ;
-      RECT 20.810 8.310 44.800 8.570 ;
-      RECT 31.095 8.770 63.595 9.030 ;
-      RECT 31.095 15.880 54.805 16.140 ;
-      RECT 20.810 16.340 49.855 16.600 ;
-      RECT 0.225 16.800 21.665 17.060 ;
-      RECT 20.810 17.260 49.855 17.520 ;
-      RECT 31.095 17.720 54.805 17.980 ;
-      RECT 1.935 18.180 60.855 18.440 ;
-      RECT 1.935 19.100 60.855 19.360 ;
-      RECT 4.105 20.480 30.760 20.740 ;
-      RECT 18.880 23.700 66.990 23.960 ;
+      RECT 3.795 0.030 4.115 0.290 ;
+      RECT 3.155 0.490 26.205 0.750 ;
+      RECT 8.135 1.410 8.455 1.670 ;
+      RECT 5.965 1.870 6.285 2.130 ;
+      RECT 38.850 2.330 44.355 2.590 ;
+      RECT 54.395 2.790 69.665 3.050 ;
+      RECT 5.325 3.250 24.035 3.510 ;
+      RECT 5.325 4.170 24.035 4.430 ;
+      RECT 30.225 4.630 37.445 4.890 ;
+      RECT 9.220 5.090 20.140 5.350 ;
+      RECT 9.220 5.550 20.140 5.810 ;
+      RECT 7.050 6.010 22.310 6.270 ;
+      RECT 7.050 6.470 22.310 6.730 ;
+      RECT 15.175 6.930 66.065 7.190 ;
+      RECT 28.820 7.390 52.145 7.650 ;
+      RECT 0.225 7.850 72.135 8.110 ;
+      RECT 28.820 8.310 52.145 8.570 ;
+      RECT 15.175 8.770 66.065 9.030 ;
+      RECT 55.975 9.230 74.605 9.490 ;
+      RECT 0.225 9.690 72.135 9.950 ;
+      RECT 55.975 10.150 74.605 10.410 ;
+      RECT 15.175 10.610 66.065 10.870 ;
+      RECT 15.175 17.720 62.220 17.980 ;
+      RECT 48.055 18.180 67.470 18.440 ;
+      RECT 0.225 18.640 68.125 18.900 ;
+      RECT 48.055 19.100 67.470 19.360 ;
+      RECT 15.175 19.560 62.220 19.820 ;
+      RECT 12.155 20.020 51.185 20.280 ;
+      RECT 12.155 20.940 51.185 21.200 ;
+      RECT 33.355 22.320 39.170 22.580 ;
+      RECT 7.050 22.780 22.310 23.040 ;
+      RECT 7.050 23.240 22.310 23.500 ;
+      RECT 3.475 23.700 25.885 23.960 ;
+      RECT 3.475 24.160 25.885 24.420 ;
+      RECT 1.620 27.380 27.415 27.640 ;
   END
 END comparator
 

@@ -25,9 +25,10 @@ PORTS = [Port("INP", "INPUT"), Port("INN", "INPUT"), Port("CLK", "INPUT"),
 
 # Tracks nearest the row get the shortest stubs, so the first-stage nodes,
 # whose capacitance sets the integration time, come first.
-ORDER_DOWN = ["VSS", "DN", "VDD", "DP", "VSS", "OUTP", "VDD", "OUTN", "VSS", "TOP", "Q", "", "QB", "TAIL"]
+ORDER_DOWN = ["VSS", "DN", "VDD", "DP", "VSS", "OUTP", "VDD", "OUTN", "VSS", "SP", "SN", "SETP", "SETN",
+              "TOP", "Q", "", "QB", "TAIL"]
 ORDER_UP   = ["VSS", "DN", "VDD", "DP", "VSS", "OUTP", "VDD", "OUTN", "VSS", "CLK", "CLKB",
-              "Q", "", "QB", "INP", "", "INN"]
+              "SP", "SN", "SETP", "SETN", "Q", "", "QB", "INP", "", "INN"]
 
 
 class Comparator(Cell):
@@ -42,9 +43,12 @@ class Comparator(Cell):
     tail_w:    float = width(2.0)
     tail_l:    float = length(0.35)
     tail_nf:   int   = Field(default=4, ge=1, le=16)
-    reset_w:   float = width(2.0)       # on DN and DP
-    reset_l:   float = length(1.0)
+    reset_w:   float = width(4.0)       # on DN and DP
+    reset_l:   float = length(0.5)
     equal_w:   float = width(1.0)       # DN to DP during reset
+    charge_w:  float = width(2.0)       # TAIL to VDD during reset
+    charge_l:  float = length(0.5)
+    charge_nf: int   = Field(default=2, ge=1, le=8)
 
     # second stage
     gate_w:    float = width(2.0)       # DN and DP release OUTP and OUTN
@@ -60,6 +64,12 @@ class Comparator(Cell):
     clock_n_w: float = width(2.0)
     clock_p_w: float = width(1.68)
     clock_p_l: float = length(1.0)
+
+    # output buffers, two inverters on each latch output
+    buffer_n_w: float = width(1.26)
+    buffer_p_w: float = width(1.68)
+    drive_n_w:  float = width(1.68)
+    drive_p_w:  float = width(2.52)
 
     # SR latch and ready gate
     logic_n_w: float = width(0.84)
@@ -84,6 +94,11 @@ class Comparator(Cell):
             tail=Mosfet(kind="n", w=self.tail_w, l=self.tail_l, nf=self.tail_nf),
             reset=SharedPair(kind="p", w=self.reset_w, l=self.reset_l),
             equal=Mosfet(kind="p", w=self.equal_w, l=self.reset_l),
+            charge=Mosfet(kind="p", w=self.charge_w, l=self.charge_l, nf=self.charge_nf),
+            buffer_n=SharedPair(kind="n", w=self.buffer_n_w, l=self.logic_n_l),
+            buffer_p=SharedPair(kind="p", w=self.buffer_p_w, l=self.logic_p_l),
+            drive_n=SharedPair(kind="n", w=self.drive_n_w, l=self.logic_n_l),
+            drive_p=SharedPair(kind="p", w=self.drive_p_w, l=self.logic_p_l),
             gates=SharedPair(kind="n", w=self.gate_w, l=self.gate_l),
             latch_n=LatchPair(kind="n", w=self.latch_n_w, l=self.latch_n_l, nf=self.latch_nf),
             latch_p=LatchPair(kind="p", w=self.latch_p_w, l=self.latch_p_l, nf=self.latch_nf),
@@ -115,6 +130,7 @@ class Comparator(Cell):
         sheet.add(part["pair"].devices("in", d_a="DN", g_a="INP", d_b="DP", g_b="INN", s="TAIL", **rails))
         sheet.add(part["reset"].devices("rd", "DN", "CLK", "VDD", "CLK", "DP", **rails))
         sheet.add(part["equal"].devices("eq", d="DN", g="CLK", s="DP", **rails))
+        sheet.add(part["charge"].devices("tc", d="TAIL", g="CLK", s="VDD", **rails))
 
         # second stage, DN falling first releases OUTP
         sheet.add(part["gates"].devices("rel", "OUTP", "DN", "VSS", "DP", "OUTN", **rails))
@@ -124,14 +140,22 @@ class Comparator(Cell):
         sheet.add(part["clock_n"].devices("ckn", d="CLKB", g="CLK", s="VSS", **rails))
         sheet.add(part["clock_p"].devices("ckp", d="CLKB", g="CLK", s="VDD", **rails))
 
-        # SR latch, Q = NOR(OUTN, QB) and QB = NOR(OUTP, Q)
-        for name, out, a, b in (("q", "Q", "OUTN", "QB"), ("qb", "QB", "OUTP", "Q")):
+        # output buffers
+        # The latch outputs see only inverters that are reset with them, so
+        # their load does not depend on the last decision.
+        sheet.add(part["buffer_n"].devices("bn", "SP", "OUTP", "VSS", "OUTN", "SN", **rails))
+        sheet.add(part["buffer_p"].devices("bp", "SP", "OUTP", "VDD", "OUTN", "SN", **rails))
+        sheet.add(part["drive_n"].devices("dvn", "SETP", "SP", "VSS", "SN", "SETN", **rails))
+        sheet.add(part["drive_p"].devices("dvp", "SETP", "SP", "VDD", "SN", "SETN", **rails))
+
+        # SR latch, Q = NOR(SETN, QB) and QB = NOR(SETP, Q)
+        for name, out, a, b in (("q", "Q", "SETN", "QB"), ("qb", "QB", "SETP", "Q")):
             sheet.add(part["nor_n"].devices(f"{name}n", out, a, "VSS", b, out, **rails))
             sheet.add(part["nor_p"].devices(f"{name}p", out, a, b, f"{out}_M", "VDD", **rails))
 
-        # ready, RDY = OR(OUTP, OUTN)
-        sheet.add(part["ready_nor_n"].devices("rnn", "RN", "OUTP", "VSS", "OUTN", "RN", **rails))
-        sheet.add(part["ready_nor_p"].devices("rnp", "RN", "OUTP", "OUTN", "RN_M", "VDD", **rails))
+        # ready, RDY = OR(SETP, SETN)
+        sheet.add(part["ready_nor_n"].devices("rnn", "RN", "SETP", "VSS", "SETN", "RN", **rails))
+        sheet.add(part["ready_nor_p"].devices("rnp", "RN", "SETP", "SETN", "RN_M", "VDD", **rails))
         sheet.add(part["ready_n"].devices("rdn", d="RDY", g="RN", s="VSS", **rails))
         sheet.add(part["ready_p"].devices("rdp", d="RDY", g="RN", s="VDD", **rails))
         return sheet
@@ -144,27 +168,37 @@ class Comparator(Cell):
         part = self._parts()
         rails = dict(vss="VSS", vdd="VDD")
 
-        logic_p, logic_n = [], []
-        for out, a, b in (("Q", "OUTN", "QB"), ("QB", "OUTP", "Q")):
+        # output logic, the buffers of both kinds meeting at the well edge
+        logic_n = (part["buffer_n"].islands("SP", "OUTP", "VSS", "OUTN", "SN", **rails)
+                   + part["drive_n"].islands("SETP", "SP", "VSS", "SN", "SETN", **rails))
+        logic_p = (part["buffer_p"].islands("SP", "OUTP", "VDD", "OUTN", "SN", **rails)
+                   + part["drive_p"].islands("SETP", "SP", "VDD", "SN", "SETN", **rails))
+        for out, a, b in (("Q", "SETN", "QB"), ("QB", "SETP", "Q")):
             logic_n += part["nor_n"].islands(out, a, "VSS", b, out, **rails)
             logic_p += part["nor_p"].islands(out, a, b, f"{out}_M", "VDD", **rails)
-        logic_n += part["ready_nor_n"].islands("RN", "OUTP", "VSS", "OUTN", "RN", **rails)
-        logic_p += part["ready_nor_p"].islands("RN", "OUTP", "OUTN", "RN_M", "VDD", **rails)
+        logic_n += part["ready_nor_n"].islands("RN", "SETP", "VSS", "SETN", "RN", **rails)
+        logic_p += part["ready_nor_p"].islands("RN", "SETP", "SETN", "RN_M", "VDD", **rails)
         logic_n += part["ready_n"].islands("RDY", "RN", "VSS", **rails)
         logic_p += part["ready_p"].islands("RDY", "RN", "VDD", **rails)
+        logic_p.reverse()
 
-        supply_p = (part["reset"].islands("DN", "CLK", "VDD", "CLK", "DP", **rails)
-                    + part["equal"].islands("DN", "CLK", "DP", **rails)
-                    + part["clock_p"].islands("CLKB", "CLK", "VDD", **rails))
+        # second stage, the clock inverter beside the tail that it drives
         halves = part["latch_p"].islands("OUTP", "TOP", "OUTN", "TOP", **rails)
-        latch_p = halves[:1] + part["top"].islands("TOP", "CLKB", "VDD", **rails) + halves[1:]
+        latch_p = (halves[:1] + part["top"].islands("TOP", "CLKB", "VDD", **rails) + halves[1:]
+                   + part["clock_p"].islands("CLKB", "CLK", "VDD", **rails))
         halves = part["latch_n"].islands("OUTP", "VSS", "OUTN", "VSS", **rails)
-        latch_n = halves[:1] + part["gates"].islands("OUTP", "DN", "VSS", "DP", "OUTN", **rails) + halves[1:]
-        logic_n += part["clock_n"].islands("CLKB", "CLK", "VSS", **rails)
+        latch_n = (part["clock_n"].islands("CLKB", "CLK", "VSS", **rails)
+                   + halves[:1] + part["gates"].islands("OUTP", "DN", "VSS", "DP", "OUTN", **rails)
+                   + halves[1:])
+
+        # first stage and its reset devices
         inputs = (part["pair"].islands("DN", "INP", "DP", "INN", "TAIL", **rails)
                   + part["tail"].islands("TAIL", "CLK", "VSS", **rails))
-        return [Group("p", latch_p, "VDD"), Group("p", logic_p, "VDD"), Group("p", supply_p, "VDD"),
-                Group("n", inputs, "VSS"), Group("n", latch_n, "VSS"), Group("n", logic_n, "VSS")]
+        supply_p = (part["charge"].islands("TAIL", "CLK", "VDD", **rails)
+                    + part["reset"].islands("DN", "CLK", "VDD", "CLK", "DP", **rails)
+                    + part["equal"].islands("DN", "CLK", "DP", **rails))
+        return [Group("p", logic_p, "VDD"), Group("n", logic_n, "VSS"), Group("p", latch_p, "VDD"),
+                Group("n", latch_n, "VSS"), Group("n", inputs, "VSS"), Group("p", supply_p, "VDD")]
 
     def layout(self) -> Drawing:
         drawing = Drawing(self.cell_name)
@@ -178,6 +212,7 @@ class Comparator(Cell):
                 slots.append(round(x + gap / 2, 3))
                 x += gap
             item = draw_group(drawing, group, x, 0.0, ring)
+            slots += item.gaps
             pins += item.pins
             pins += draw_ring(drawing, item, ring)
             well(drawing, item, ring)
@@ -188,7 +223,8 @@ class Comparator(Cell):
         bottom = min(item.y0 for item in placed) - GuardRing(kind="n").width
         top = max(item.y1 for item in placed) + GuardRing(kind="n").width
         tracks = route(drawing, pins, bottom, top, x + 0.6, ORDER_DOWN, ORDER_UP,
-                       pairs=[("DN", "DP"), ("OUTP", "OUTN"), ("INP", "INN"), ("Q", "QB")],
+                       pairs=[("DN", "DP"), ("OUTP", "OUTN"), ("INP", "INN"), ("Q", "QB"),
+                              ("SP", "SN"), ("SETP", "SETN")],
                        slots=slots)
         label_ports(drawing, tracks, [port.name for port in PORTS])
         _merge_wells(drawing)

@@ -86,6 +86,7 @@ class Placed:
     y0:      float
     x1:      float
     y1:      float
+    gaps:    list[float]              # centres of the gaps between islands
 
 
 def draw_group(drawing: Drawing, group: Group, x0: float, diff_y: float,
@@ -98,11 +99,12 @@ def draw_group(drawing: Drawing, group: Group, x0: float, diff_y: float,
     head_y = level + HEAD_RISE
     inner_y1 = head_y + HEAD_CUT + 0.09 + INNER_TOP
 
-    pins = []
+    pins, gaps = [], []
     x = inner_x0 + INNER_SIDE
     for island in group.islands:
         pins += draw_island(drawing, island, x, diff_y, head_y)
         x += island.width + ISLAND_GAP
+        gaps.append(round(x - ISLAND_GAP / 2, 4))
 
     # implant, threshold and gate contact layers
     if group.kind == "n":
@@ -112,7 +114,7 @@ def draw_group(drawing: Drawing, group: Group, x0: float, diff_y: float,
     drawing.rect("lvtn", inner_x0 + 0.1, inner_y0 + 0.1, inner_x1 - 0.1, level + 0.2)
     heads = [pin.x for pin in pins if pin.side == "up"]
     drawing.rect("npc", min(heads) - 0.185, head_y - 0.1, max(heads) + 0.185, head_y + HEAD_CUT + 0.1)
-    return Placed(group, pins, inner_x0, inner_y0, inner_x1, inner_y1)
+    return Placed(group, pins, inner_x0, inner_y0, inner_x1, inner_y1, gaps[:-1])
 
 
 def draw_ring(drawing: Drawing, placed: Placed, ring: GuardRing) -> list[Pin]:
