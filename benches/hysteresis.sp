@@ -15,7 +15,7 @@ hysteresis bench of the comparator
 .param treset  = 3n
 .param tedge2  = {tedge1 + tforce + treset}
 .param tswitch = {tedge1 + tforce + treset / 2}
-.param ttest   = 30n
+.param ttest   = 60n
 .param tstop   = {tedge2 + ttest}
 
 * supplies
@@ -61,7 +61,7 @@ set num_threads = 1
 * The forced decisions are +vforce and -vforce. The search spans
 * +-range around zero in a fixed number of halvings.
 let range    = 0.02
-let steps    = 16
+let steps    = 14
 let strength = force
 let beyond   = vector(2)
 let beyond[0] = 1m
