@@ -74,6 +74,7 @@ xqb2p   QBL2  QB2   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1
 .csparam cal_after  = {tcal + 1n - trise}
 .csparam first_edge = {tedge - trise}
 .csparam first_end  = {tedge + teval}
+.csparam eval_end   = {tedge + teval - trise}
 .csparam cycle      = {tcycle}
 
 .control
@@ -102,7 +103,8 @@ end
 
 * drift after each reset
 * Every decision is checked too: one that went the other way would make
-* the drift of another pattern.
+* the drift of another pattern, and Q alone would hold a decision that
+* was never made, so RDY is read at the end of each evaluation.
 let worst1 = 0
 let worst2 = 0
 let half   = v(VDD)[0] / 2
@@ -114,8 +116,19 @@ while index <= 9
   meas tran bot_now find v(BOT) at=$&at_end
   meas tran decision1 find v(Q1) at=$&at_end
   meas tran decision2 find v(Q2) at=$&at_end
+  let at_ready = eval_end + (index - 1) * cycle
+  meas tran ready1 find v(RDY1) at=$&at_ready
+  meas tran ready2 find v(RDY2) at=$&at_ready
+  if ready1 < half
+    echo "kickback decision $&index of the all-high pattern made no decision: no drift figure"
+    quit 1
+  end
+  if ready2 < half
+    echo "kickback decision $&index of the alternating pattern made no decision: no drift figure"
+    quit 1
+  end
   if decision1 < half
-    echo "kickback decision $&index of the all-high pattern went low: no drift figure"
+    echo "kickback decision $&index of the all-high pattern went the wrong way: no drift figure"
     quit 1
   end
   let expected = 1

@@ -12,7 +12,16 @@ tail, whose drains DN and DP are reset to VDD while CLK is low and discharge at 
 the inputs while CLK is high. The second stage is a cross-coupled latch with its own PMOS
 tail, switched on by CLKB. Two NMOS devices gated by DN and DP hold the latch outputs OUTP
 and OUTN at VSS during reset, and the side whose first-stage node falls first is released
-first. A NOR SR latch holds the result, and RDY is the OR of the two latch outputs.
+first. Each latch output drives two inverters in series (SP, then SETP, and SN, then SETN),
+a NOR SR latch on SETP and SETN holds the result, and RDY is the OR of SETP and SETN.
+
+Two devices keep the comparator from carrying charge or state from one decision to the next.
+A PMOS pulls the first-stage tail to VDD while CLK is low, so the input devices return to
+the same terminal voltages after every reset whatever the length of the reset before it,
+and draw no net charge from the floating inputs over a cycle. The inverters isolate the
+regenerating nodes from the SR latch. Their outputs are reset together with OUTP and OUTN,
+so the load on the latch does not depend on the last decision, as the load of a NOR gate
+whose output holds that decision does.
 
 The StrongARM latch of the plan was built and laid out first. Its input pair runs just below
 threshold at the slow corner (common mode 0.54 V, threshold 0.56 V at ss and -40 C), and the
@@ -45,6 +54,9 @@ The cell has the following ports.
      - supply
      - 1.08 V to 1.32 V
 
+RDY passes through the same number of gates after the latch as Q and QB (two inverters and
+a NOR), so it rises together with the first edge of the SR latch.
+
 The devices are listed below (W per finger and L in um). Every transistor is
 ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``.
 
@@ -60,9 +72,12 @@ The devices are listed below (W per finger and L in um). Every transistor is
    * - first-stage tail
      - NMOS, gate CLK
      - 2.0 x 4 / 0.35
+   * - tail precharge
+     - PMOS from TAIL to VDD, gate CLK
+     - 2.0 x 2 / 0.5
    * - first-stage reset
      - PMOS on DN and DP, PMOS from DN to DP
-     - 2.0 / 1.0, 1.0 / 1.0
+     - 4.0 / 0.5, 1.0 / 0.5
    * - release devices
      - NMOS, gates DN and DP
      - 2.0 / 0.35
@@ -75,6 +90,10 @@ The devices are listed below (W per finger and L in um). Every transistor is
    * - clock inverter
      - NMOS 2.0 / 0.35, PMOS 1.68 / 1.0
      -
+   * - output buffers
+     - first inverter NMOS 1.26 / 0.35, PMOS 1.68 / 0.35; second inverter NMOS
+       1.68 / 0.35, PMOS 2.52 / 0.35
+     - one of each per side
    * - SR latch
      - two NOR2, NMOS 0.84 / 0.35, PMOS stack 1.26 / 0.35
      -
@@ -82,6 +101,11 @@ The devices are listed below (W per finger and L in um). Every transistor is
      - NOR2 (NMOS 0.84 / 0.35, PMOS stack 2.0 / 0.35) and inverter (NMOS 0.84 / 0.35,
        PMOS 2.0 / 1.0)
      -
+
+The buffers are sized for the reset path at the slow corner. With the first sizes (0.84 um
+devices) the extracted cell took 5 ns to bring RDY low after CLK fell, so a 3 ns reset left
+SP at 0.73 V and the latch saw a load that followed the last decision (2.55 mV of memory).
+The reset devices on DN and DP were widened and shortened for the same reason.
 
 1.2 Layout
 ~~~~~~~~~~

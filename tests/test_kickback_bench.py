@@ -26,6 +26,7 @@ PLANT_DELAY = "{tedge + teval + 500p}"
 WORST = {"high_larger": (400.0, -150.0), "alt_larger": (150.0, -400.0)}
 NEAR = {"just_above": (2, -520.0), "just_below": (1, 480.0)}
 WRONG_STEP_V = -0.06
+SILENT_STEP_V = -0.5
 LIMIT_UV = 500.0
 
 
@@ -102,12 +103,15 @@ def runs(tmp_path_factory):
         return
     directory = tmp_path_factory.mktemp("kickback")
     wrong_high = _source("wrong", "INP1", WRONG_STEP_V, "{tedge + 3 * tcycle - treset + 500p}", "1")
-    with ThreadPoolExecutor(max_workers=7) as pool:
+    silent = [_source(f"silent{node}", node, SILENT_STEP_V, "{tedge + 3 * tcycle - treset + 500p}", "1")
+              for node in ("INP1", "INN1")]
+    with ThreadPoolExecutor(max_workers=8) as pool:
         futures = {"plain": pool.submit(_run, directory, "plain", _deck())}
         for name, (high, alt) in WORST.items():
             futures[name] = pool.submit(_run, directory, name, _deck([_drift(1, high), _drift(2, alt)]))
         futures["wrong_alt"] = pool.submit(_run, directory, "wrong_alt", _deck(edit=_small_bot_steps))
         futures["wrong_high"] = pool.submit(_run, directory, "wrong_high", _deck([wrong_high]))
+        futures["silent"] = pool.submit(_run, directory, "silent", _deck(silent))
         for name in NEAR:
             futures[name] = pool.submit(_near, directory, name, futures["plain"])
         yield futures
@@ -179,7 +183,17 @@ def test_negative_step_on_inp1_fails_the_run(runs):
     result = _result(runs, "wrong_high")
     assert result.returncode != 0
     assert "drift_uv" not in _figures(result.stdout)
-    assert "decision 4 of the all-high pattern went low" in result.stdout
+    assert "decision 4 of the all-high pattern went the wrong way" in result.stdout
+
+
+# no decision
+def test_inputs_below_threshold_fail_the_run(runs):
+    """Both inputs of the all-high instance 0.5 V down leave the first stage off, and Q
+    still holds the last decision, so only RDY shows that decision 4 was never made."""
+    result = _result(runs, "silent")
+    assert result.returncode != 0
+    assert "drift_uv" not in _figures(result.stdout)
+    assert "decision 4 of the all-high pattern made no decision" in result.stdout
 
 
 # missing netlist
