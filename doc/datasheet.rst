@@ -54,8 +54,9 @@ The cell has the following ports.
      - supply
      - 1.08 V to 1.32 V
 
-RDY passes through the same number of gates after the latch as Q and QB (two inverters and
-a NOR), so it rises together with the first edge of the SR latch.
+RDY passes through the two inverters, a NOR and one more inverter after the latch, one gate
+more than the first edge of the SR latch, so it rises between the two edges of the SR
+latch. Logic that stores Q on the rising edge of RDY must allow for the second edge.
 
 The devices are listed below (W per finger and L in um). Every transistor is
 ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``.
@@ -110,15 +111,19 @@ The reset devices on DN and DP were widened and shortened for the same reason.
 1.2 Layout
 ~~~~~~~~~~
 
-Each device group sits in its own tap ring, and the groups form one row: the PMOS latch pair
-with the second-stage tail, the SR latch and ready PMOS, the first-stage reset and clock PMOS,
-then the input pair with its tail, the NMOS latch pair with the release devices, and the NMOS
-logic. Sources and drains are routed on met2 tracks below the row and gates on met2 tracks
-above it. Each of DN, DP, OUTP and OUTN lies between one VSS and one VDD track, and the
-tracks of each pair have the same span, so the two halves see the same wiring. Ports are
-labelled on met2.
+Each device group sits in its own tap ring, and the groups form one row. From left to right
+they are the output logic (PMOS, then NMOS, with the buffers of both kinds on either side
+of the well edge), the PMOS latch pair with the second-stage tail and the clock inverter
+PMOS, the NMOS latch pair with the release devices and the clock inverter NMOS, the input
+pair with its tail, and the reset and tail precharge PMOS. Each group thus lies next to the
+groups that share its nets. Sources and drains are routed on met2 tracks below the row and
+gates on met2 tracks above it. A net with pins in both channels is joined by a met1 column
+in the gap between two groups or between two diffusion islands of one group, whichever is
+nearest the middle of its pins. Each of DN, DP, OUTP and OUTN lies between one VSS and one
+VDD track, and the tracks of each pair have the same span. Ports are labelled on met2.
 
-The figures below come from ``signoff run signoff/nssar.toml`` on this revision.
+The figures below come from ``signoff run signoff/nssar.toml`` on this revision, and the
+capacitance of each net is the sum of the extracted capacitors on it.
 
 .. list-table::
    :header-rows: 1
@@ -126,20 +131,24 @@ The figures below come from ``signoff run signoff/nssar.toml`` on this revision.
    * - Figure
      - Value
    * - size
-     - 66.99 um x 23.99 um (1607 um2)
+     - 75.58 um x 27.67 um (2091 um2)
    * - devices
-     - 51 (with dummies)
+     - 61 (with dummies)
    * - extracted wiring capacitance
-     - 219 fF in all; 34 fF on OUTP, 35 fF on OUTN, 16 fF on DN, 17 fF on DP
+     - 277 fF in all; 26.5 fF on OUTP, 28.6 fF on OUTN, 15.5 fF on DN, 15.8 fF on DP,
+       15.8 fF on SP, 17.5 fF on SN, 20.7 fF on SETP, 20.5 fF on SETN
    * - DRC (KLayout deck and Magic full rules), LVS, extraction, LEF
      - clean
+
+With the groups in the order of the previous revision and joins only between groups, the
+buffer nets carried 35 fF to 46 fF each, because most joins fell past the end of the row.
 
 2 Comparator performance
 ------------------------
 
-All figures in this section are from the extracted netlist. The offset and decision rows are
-the sign-off rows of ``signoff run signoff/nssar.toml``. The other runs are ``signoff sim
-signoff/nssar.toml BENCH`` with the corner and ``--at`` values given.
+All figures in this section are from the extracted netlist. The offset, decision, kickback
+and hysteresis rows are the sign-off rows of ``signoff run signoff/nssar.toml``. The other
+runs are ``signoff sim signoff/nssar.toml BENCH`` with the corner and ``--at`` values given.
 
 2.1 Offset
 ~~~~~~~~~~
@@ -156,10 +165,10 @@ run.
      - Value
      - Limit
    * - sigma of 40 mismatch samples, tt, 1.08 V
-     - 3.51 mV
+     - 3.65 mV
      - 5 mV
    * - mean of the same samples
-     - -0.94 mV
+     - -1.19 mV
      -
    * - Pelgrom estimate of the input pair alone, sqrt(2) x 5.46 / sqrt(8)
      - 2.73 mV
@@ -167,6 +176,12 @@ run.
 
 The rest of the sigma comes from the release devices and the latch, divided by the gain of
 the first stage.
+
+The transient of each step is run with a step limit of 100 ps. The same 40 samples were run
+with limits of 10 ps, 50 ps and 100 ps in plain ngspice with the sign-off decks. Every trip
+point agreed with the 10 ps run within one final search step (36.6 uV), and the sigma was
+3.650 mV, 3.646 mV and 3.651 mV. One sample takes 3.6 s at 100 ps against 18.6 s at 10 ps
+on one core.
 
 2.2 Decision time
 ~~~~~~~~~~~~~~~~~
@@ -182,105 +197,240 @@ decision and a 4 ns reset, so the SR latch must flip.
      - 10 mV at 1.08 V
      - 10 mV at the corner's supply
    * - tt, 27 C
-     - 3.08 ns
-     - 2.38 ns at 1.2 V
+     - 3.39 ns
+     - 2.57 ns at 1.2 V
    * - slow, ss, -40 C
-     - 6.18 ns
+     - 6.47 ns
      - (1.08 V)
    * - fast, ff, 85 C
-     - 2.51 ns
-     - 1.85 ns at 1.32 V
+     - 2.76 ns
+     - 1.96 ns at 1.32 V
 
 The limit is 10 ns at 10 mV and 1.08 V at every corner.
 
-2.3 Decision at 1 mV and the bit-cycle budget
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+2.3 Decision just beyond the trip point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan gives the comparator 3 ns of each 12 ns bit cycle at 1 mV. The decision bench at
-1 mV (``--at overdrive_mv=1``) gives 8.3 ns at the slow corner, nearly three times that share. At tt
-and fast it gives no figure: 1 mV is the input itself, not the input beyond the trip point,
-and the systematic offset and the memory of the opposite decision after a 4 ns reset together
-exceed 1 mV there. The share therefore remains open. A measurement relative to each run's trip
-point and a faster first stage at the slow corner are needed before the SAR logic is timed.
-
-2.4 Kickback
-~~~~~~~~~~~~
-
-The kickback bench loads INP with 2.4 pF (TOP) and INN with 1.2 pF (B), both floating at the
-common mode, and runs one decision after a long reset and then a 5 ns reset.
+The bit-cycle budget gives the comparator 9 ns at the slow corner for an input 1 mV beyond
+its trip point. The hysteresis bench finds the trip point after a high and after a low
+decision, and then runs a decision 1 mV and 0.1 mV beyond each of them against the last
+decision, so that the SR latch must flip. The slower of the two sides is given below
+(``tdec_1mv_ns`` and ``tdec_100uv_ns`` of the hysteresis rows, 1.08 V).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - peak of INP - INN during evaluation
-     - INP - INN after reset
-     - TOP after reset
-     - B after reset
-   * - slow
-     - 2.35 mV
-     - 1.24 mV
-     - -1.49 mV
-     - -2.73 mV
+     - 1 mV beyond the trip point
+     - 0.1 mV beyond the trip point
    * - tt
-     - 7.67 mV
-     - 1.57 mV
-     - -1.69 mV
-     - -3.26 mV
+     - 4.56 ns
+     - 5.85 ns
+   * - slow
+     - 7.62 ns
+     - 10.70 ns
    * - fast
-     - 9.90 mV
-     - 1.27 mV
-     - -2.01 mV
-     - -3.28 mV
+     - 3.35 ns
+     - 4.06 ns
 
-The plan's budget is 0.6 mV of TOP minus B over a whole conversion, so one decision after a
-long reset already uses twice the budget. The charge comes from the first-stage tail, which
-floats up during reset and is pulled to VSS when CLK rises. Through the gate-source
-capacitance of the input devices this draws equal charge from both inputs, which the 2:1
-ratio of the source capacitances turns into a differential step.
+The 9 ns share holds at 1 mV. Each decade of overdrive below that adds about 3.1 ns at the
+slow corner, so a decision within about 0.4 mV of the trip point overruns the share, and the
+bit cycle absorbs it only from the logic and settling time.
 
-The peak was compared with a hand calculation at tt, where the bench prints a tail start of
-512 mV (``tail_start_mv``). The charge drawn from each input has three parts: the gate-source
-overlap (0.239 fF/um in the kit's model, 3.8 fF for 16 um) times the tail step, 2.0 fC; the
-gate-drain overlap times the fall of DN or DP from VDD to VSS, 4.1 fC; and the inversion
-charge of the gate, 66.6 fF (8 um2 at 8.3 fF/um2) times about 0.12 V above threshold, 8 fC.
-That gives about 14 fC, and the differential peak is that charge times (1/1.2 pF - 1/2.4 pF),
-5.8 mV with B falling further than TOP. The bench gives 7.67 mV in the same sense, which
-corresponds to 18.4 fC. The two agree within 25 %, close enough to rule out a factor of 2 or a
-swapped sense.
+2.4 Memory
+~~~~~~~~~~
 
-2.5 Supply current at rest
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+The hysteresis bench forces a decision with +100 mV or -100 mV for 12 ns, resets the
+comparator for 3 ns while the input moves to the test value, and finds the trip point of the
+next decision by bisection over +-20 mV in 14 steps (2.44 uV). Every forced decision must
+go the forced way and every step must decide within 60 ns. The memory is the magnitude of
+the trip point after a high decision less the trip point after a low one.
 
-A DC operating point of the extracted netlist at ff, 85 C and 1.32 V, run in plain ngspice
-with the kit's fast models, gives 2.0 uA from VDD with CLK low and 1.0 uA with CLK high after
-a decision. In reset the second-stage tail PMOS is off with about 1 V across it, and its
-leakage flows through the latch PMOS and the release devices to VSS.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (1.08 V)
+     - Trip point after high
+     - Trip point after low
+     - Memory
+     - Limit
+   * - tt
+     - -1.896 mV
+     - -1.893 mV
+     - 2.4 uV
+     - 500 uV
+   * - slow
+     - -1.298 mV
+     - -1.298 mV
+     - 0 uV
+     - 500 uV
+   * - fast
+     - -2.670 mV
+     - -2.672 mV
+     - 2.4 uV
+     - 500 uV
+
+The memory is at the resolution of the search. The previous revision, whose NOR SR latch
+loaded OUTP and OUTN directly and whose tail floated in reset, gave 3790 uV at tt and
+3925 uV at fast on an earlier form of the bench (+-50 mV, 30 ns test window). The trip points themselves show a systematic offset of
+-1.3 mV to -2.7 mV, which the layout's unequal coupling of CLKB and the SR latch outputs to
+OUTP and OUTN leaves. It is a fixed offset of the converter and is not judged by any row.
+
+2.5 Kickback
+~~~~~~~~~~~~
+
+The kickback bench runs nine decisions with 12 ns evaluations and 3 ns resets after a long
+reset. INP sees 2.4 pF (TOP) and INN 1.2 pF (B), floating at the common mode with TOP 20 mV
+above B. In one instance every decision is high. In the other, the bottom terminal of the
+TOP capacitor steps by -40 mV in the reset before each low decision, so that decisions
+alternate, and the share of a step that reaches TOP (measured in the long reset) is taken
+out of the drift. The drift is the change of TOP minus B from before the first decision to
+the end of each reset. A decision that does not follow its pattern, or whose RDY stays low
+at the end of the evaluation, fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (1.08 V)
+     - all-high
+     - alternating
+     - drift
+     - peak in the first evaluation
+   * - tt
+     - -18.6 uV
+     - 55.1 uV
+     - 55.1 uV
+     - 7.41 mV
+   * - slow
+     - -4.7 uV
+     - 57.0 uV
+     - 57.0 uV
+     - 3.73 mV
+   * - fast
+     - -21.0 uV
+     - 54.7 uV
+     - 54.7 uV
+     - 8.78 mV
+
+The limit is 500 uV. The alternating figure is near 55 uV at every corner, which points at
+the removal of the programmed steps rather than at the comparator. The share is taken from
+one step in the long reset (98.97 %), and a change of the input capacitance with the input
+voltage of 0.14 % over the 40 mV step leaves that much. The previous revision drifted by
+1.2 mV to 1.6 mV after a single decision on its one-decision bench, because its tail floated
+in reset.
+
+The peak was compared with a hand calculation at tt. In reset the tail, DN and DP sit at
+VDD, and during the evaluation all three fall to VSS while a channel forms under each input
+gate. The charge drawn from each input has three parts: the gate-source overlap (0.239 fF/um
+in the kit's model, 3.8 fF for 16 um) times the 1.08 V fall of the tail, 4.1 fC; the
+gate-drain overlap times the 1.08 V fall of DN or DP, 4.1 fC; and the inversion charge of
+the gate, 66.6 fF (8 um2 at 8.3 fF/um2) times about 0.12 V above threshold, 8 fC. That gives
+16.2 fC, and the differential peak is that charge times (1/1.2 pF - 1/2.4 pF), 6.8 mV with B
+falling further than TOP. The bench gives 7.41 mV in the same sense, which corresponds to
+17.8 fC. The two agree within 10 %, close enough to rule out a factor of 2 or a swapped
+sense. The charge returns in the next reset, so the peak is no drift.
+
+2.6 Supply current
+~~~~~~~~~~~~~~~~~~
+
+The supply bench drives CLK through two lvt inverters (0.84/1.68 um, then 2/4 um, L 0.35 um)
+on the comparator's own supply, and runs eight decisions in 15 ns bit cycles within one
+200 ns period. The input flips before each decision, so the SR latch toggles every time,
+and the load inverters of the logic have a supply of their own
+(``signoff sim signoff/nssar.toml supply --corner C``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Average current over 200 ns
+     - In reset after the decisions
+   * - tt, 1.2 V
+     - 29.5 uA
+     - 0.05 uA
+   * - fast, 1.32 V
+     - 39.1 uA
+     - 4.04 uA
+
+The plan's count of 223 fF per decision, which takes the first-stage nodes, the latch
+outputs with their wiring, CLK and CLKB, gives 10.7 uA at tt. The bench gives 5.90 pC per
+period at tt, or 614 fF per decision at 1.2 V, and a fuller count explains it. The table
+below sums, for each node that is charged once from VDD per decision, its extracted wiring
+and its gate area at 8.3 fF/um2, with a few femtofarads of junction and overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Capacitance charged per decision
+   * - CLK (11.7 um2 of gates, 16 fF of wiring)
+     - 115 fF
+   * - clock driver's inner node
+     - 22 fF
+   * - CLKB (second-stage tail gates, 11 fF of wiring)
+     - 37 fF
+   * - DN and DP, both
+     - 54 fF
+   * - TAIL (swing of VDD, junctions and the gate-source charge of the pair)
+     - 95 fF
+   * - second-stage tail node
+     - 15 fF
+   * - OUTP or OUTN
+     - 47 fF
+   * - SP or SN
+     - 31 fF
+   * - SETP or SETN
+     - 37 fF
+   * - RN and RDY
+     - 57 fF
+   * - Q or QB
+     - 35 fF
+   * - total
+     - 545 fF
+
+The count gives 26.2 uA at tt, 11 % under the bench, and the rest is the crossover current
+of the gates. Against the current budget of the converter the comparator line of 11 uA at
+tt and 12 uA at fast is therefore short by about 19 uA and 27 uA. The previous revision gave
+22.5 uA and 30.0 uA on the same bench, so most of the shortfall is in the plan's count,
+and about 7 uA at tt comes from the tail precharge, which now swings the tail over the full
+supply, and from the buffers. The fast-corner leakage in reset grew from 2.8 uA to 4.0 uA,
+mostly in the second buffer PMOS (2.52 um at L 0.35 um), which is off through every reset.
 
 3 Crossings
 -----------
 
 The crossings that the operating range allows and the corners leave out were run once with
-the decision bench at 10 mV (``signoff sim signoff/nssar.toml decision --corner C --at
-temp=T [--at vdd=V]``).
+the decision, hysteresis and kickback benches (``signoff sim signoff/nssar.toml BENCH --corner
+C --at temp=T --at vdd=V``, with ``--at overdrive_mv=10`` for the decision bench).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Decision time at 10 mV
+     - Memory
+     - Drift
    * - ss, 85 C, 1.08 V
-     - 3.68 ns
+     - 4.09 ns
+     - 7.3 uV
+     - 55.9 uV
    * - ff, -40 C, 1.08 V
-     - 2.77 ns
+     - 3.01 ns
+     - 0 uV
+     - 55.3 uV
    * - ff, -40 C, 1.32 V
-     - 1.55 ns
+     - 1.66 ns
+     - not run
+     - not run
    * - ff, 85 C, 1.08 V
-     - 2.51 ns
+     - 2.76 ns
+     - 2.4 uV
+     - 54.7 uV
 
-The crossing of passives against transistors does not apply to the comparator, which has no
-resistor or capacitor device. At 1 mV the crossings give no figure, as at tt and fast
-(section 2.3).
+The hysteresis and kickback rows are defined at 1.08 V, so they were not run at 1.32 V. The
+crossing ff, 85 C, 1.08 V is also the fast corner of every row at 1.08 V. The crossing of
+passives against transistors does not apply to the comparator, which has no resistor or
+capacitor device.
 
 4 Faults
 --------
@@ -302,3 +452,27 @@ The faults of the comparator are run by sign-off in a patched copy of the projec
    * - input_missized
      - the INP device drawn at W 0.42 um and L 0.35 um in both views
      - spec:offset_sigma
+
+5 Tests of the benches
+----------------------
+
+The search and measurement logic of the offset, hysteresis and kickback benches is tested
+on the schematic netlist at tt and 1.08 V (``make test``). Each test plants a known input
+in a copy of the deck and reads the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cases
+   * - offset
+     - plants of +-400 mV, 290 mV and 310 mV; a 100 mV shift; a step with no decision; a
+       missing netlist
+   * - hysteresis
+     - memory planted as (-1.0, +1.0) mV and (+1.0, -1.0) mV; 520 uV and 480 uV; an offset
+       past the range; a forced decision and a test step with no decision; a missing
+       netlist; the unplanted cell
+   * - kickback
+     - a larger drift on either pattern, one of them negative; 520 uV and 480 uV; a
+       decision of either pattern that goes the wrong way; a decision that is never made
+       while Q holds the last one; a missing netlist; the unplanted cell

@@ -61,9 +61,9 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - Every comparator bench takes its common mode as VDD/2, and the bit-cycle budget rests
        on the decision time at 0.54 V and 1 mV.
      - decision bench at 10 mV and 1 mV, common mode VDD/2, every corner
-     - open; the StrongARM was replaced by the double-tail latch, which meets 10 ns at
-       10 mV at every corner, but at 1 mV it takes 8.3 ns at the slow corner and gives no
-       decision at tt and fast (datasheet section 2.3)
+     - closed for the comparator; the double-tail latch takes 6.47 ns at 10 mV and
+       7.62 ns at 1 mV beyond its trip point at the slow corner, within the 9 ns share of
+       the 15 ns bit cycle (datasheet sections 2.2 and 2.3)
    * - R7
      - Statically closed bootstrapped switches lose their boosted gate to leakage.
      - blocks transfer
@@ -75,8 +75,9 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - degrades transfer
      - The change of TOP minus B over a conversion is budgeted at LSB/8.
      - kickback bench over eight decisions, both patterns, slow and fast corners
-     - open; one decision after a long reset moves TOP minus B by 1.2 mV to 1.6 mV, twice
-       the budget for a whole conversion (datasheet section 2.4)
+     - closed for the comparator; with the tail held at VDD in reset, TOP minus B drifts
+       by at most 57 uV over nine decisions at every corner, row kickback_drift (datasheet
+       section 2.5)
    * - R9
      - The comparator's gate capacitance on B exceeds its share of the zero budget.
      - degrades ntf_zero
@@ -163,3 +164,59 @@ each held. They are listed below in the same form.
      - ff, 85 C and 1.08 V joins the crossings run for every block.
      - crossing runs of each block's shortest bench outside CI
      - comparator run at 10 mV (datasheet section 3); other blocks open
+
+3 Findings on revision C
+------------------------
+
+A reading of revision C, with the comparator's datasheet, gave four more findings. They are
+listed below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - Plates driven to VREFP while S0 is still open lift a floating TOP by VREFP, to
+       1.94 V at code 0 and 1.32 V, and the lowest bench code (31) hides it at 1.78 V.
+     - blocks the safe-operating-area row
+     - S0 closes first, then every plate goes to VREFP, then the input bus is boosted;
+       code 0 joins the conversion bench.
+     - safe-operating-area check on the conversion bench at the fast corner and at ff,
+       -40 C, 1.32 V with code 0
+     - open; the switch cells and the top cell are not built
+   * - D2
+     - Signed memory and drift figures let -2000 uV pass a 500 uV maximum while the loop
+       sees 2 mV.
+     - degrades hysteresis and kickback_drift
+     - Both figures are magnitudes.
+     - tests of both benches with values in both orders, (-1.0, +1.0) and (+1.0, -1.0) mV
+       of memory, and a larger negative drift picked over a smaller positive one
+     - closed; the tests are in ``tests/test_hysteresis_bench.py`` and
+       ``tests/test_kickback_bench.py`` (datasheet section 5)
+   * - D3
+     - The comparator's current was budgeted at a third of its switched charge, 4 uA
+       against about 223 fF per decision, 11.8 uA at 1.32 V.
+     - degrades the total_current margin
+     - Comparator line of 11 uA and 12 uA, totals 48 uA and 70 uA.
+     - supply bench, eight decisions in 200 ns at tt and fast with the clock driver,
+       against a hand count
+     - open; the bench gives 29.5 uA at tt and 39.1 uA at fast, and a fuller hand count
+       of 545 fF per decision agrees within 11 %, so the comparator line is short by 19 uA
+       and 27 uA and the fast total of the budget reaches about 97 uA (datasheet section
+       2.6)
+   * - D4
+     - The ns_decision figure taken about the sample mean fails a correct converter: from
+       an empty C_R at the mid-scale code edge e runs -1.000, -0.659, -0.210, -0.067 LSB,
+       0.754 LSB from its mean.
+     - degrades ns_decision
+     - e is taken against the centre of its ideal window, with the offset from the
+       plain-mode fit.
+     - test of the figure on that sequence (must pass) and on the same with one value
+       0.3 LSB outside the window (must fail)
+     - open; the conversion bench is not built

@@ -32,15 +32,15 @@ commands above and then `signoff run` whole.
 
 The package is laid out as follows.
 
-| Path                | Contents                                                          |
-|---------------------|-------------------------------------------------------------------|
-| matsar/tech.py      | SKY130 layers, rules and device names                             |
-| matsar/cell.py      | cell base class, SPICE, GDS and LEF writers                       |
-| matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, met2 track channels |
-| matsar/blocks/      | comparator                                                        |
-| matsar/analysis/    | guard ring rule (`python -m matsar.analysis.guard_ring GDS`)      |
-| benches/            | ngspice testbenches: offset, decision, kickback                   |
-| signoff/            | sign-off configuration, locked limits, pending list               |
-| spice/, lef/        | committed netlist and LEF views, held equal to the built ones     |
-| tests/              | unit tests, own cases, external fixtures, fault patches           |
-| doc/                | datasheet and design review table                                 |
+| Path                | Contents                                                            |
+|---------------------|---------------------------------------------------------------------|
+| matsar/tech.py      | SKY130 layers, rules and device names                               |
+| matsar/cell.py      | cell base class, SPICE, GDS and LEF writers                         |
+| matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, met2 track channels   |
+| matsar/blocks/      | comparator                                                          |
+| matsar/analysis/    | guard ring rule (`python -m matsar.analysis.guard_ring GDS`)        |
+| benches/            | ngspice testbenches: offset, decision, hysteresis, kickback, supply |
+| signoff/            | sign-off configuration, locked limits, pending list                 |
+| spice/, lef/        | committed netlist and LEF views, held equal to the built ones       |
+| tests/              | unit tests, own cases, external fixtures, fault patches             |
+| doc/                | datasheet and design review table                                   |
