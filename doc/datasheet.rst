@@ -470,8 +470,8 @@ in a copy of the deck and reads the figure.
        missing netlist
    * - hysteresis
      - memory planted as (-1.0, +1.0) mV and (+1.0, -1.0) mV; 520 uV and 480 uV; an offset
-       past the range; a forced decision and a test step with no decision; a missing
-       netlist; the unplanted cell
+       past the range; a forced decision and a test step with no decision; a forced
+       decision that goes the wrong way; a missing netlist; the unplanted cell
    * - kickback
      - a larger drift on either pattern, one of them negative; 520 uV and 480 uV; a
        decision of either pattern that goes the wrong way; a decision that is never made

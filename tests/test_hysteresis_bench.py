@@ -124,6 +124,17 @@ def test_test_step_without_decision_fails_the_run(tmp_path):
     assert re.search(r"^hysteresis step at .* made no decision", result.stdout, re.MULTILINE)
 
 
+# forced decision the wrong way
+def test_forced_decision_the_wrong_way_fails_the_run(tmp_path):
+    """A 300 mV plant against the forced input, removed in the reset, turns the forced
+    high decision low while the test steps see no plant."""
+    push = "pwl(0 {0} {{tswitch}} {0} {{tswitch + trise}} 0)"
+    result = _run(tmp_path, [f"vplantp PLANTP INP {push.format(-0.15)}",
+                             f"vplantn PLANTN INN {push.format(0.15)}"])
+    _no_figure(result)
+    assert "forced decision at 0.1 V went the wrong way" in result.stdout
+
+
 # missing netlist
 def test_missing_netlist_fails_the_run(tmp_path):
     result = _run(tmp_path, [], netlist=tmp_path / "missing.spice")
