@@ -48,8 +48,8 @@ def route(drawing: Drawing, pins: list[Pin], row_bottom: float, row_top: float,
     """Route every pin to its net's tracks; join nets that use both channels.
 
     A net in both channels is joined by a met1 column in the free slot (a gap
-    between groups) nearest the middle of its pins, or past join_x when no slot
-    is left. The tracks of each net pair in one channel are given the same span,
+    between groups or islands) nearest the middle of its pins, or past join_x
+    when no slot is left. The tracks of each net pair in one channel are given the same span,
     so that a differential pair sees the same wiring capacitance.
     """
     levels = {
