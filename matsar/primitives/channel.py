@@ -49,8 +49,8 @@ def route(drawing: Drawing, pins: list[Pin], row_bottom: float, row_top: float,
 
     A net in both channels is joined by a met1 column in the free slot (a gap
     between groups or islands) nearest the middle of its pins, or past join_x
-    when no slot is left. The tracks of each net pair in one channel are given the same span,
-    so that a differential pair sees the same wiring capacitance.
+    when no slot is left. The tracks of each net pair in one channel are given
+    the same span, so that a differential pair sees the same wiring capacitance.
     """
     levels = {
         "down": _levels({pin.net for pin in pins if pin.side == "down"}, list(order_down),
