@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -17,7 +18,8 @@ DUT = "xdut    INP INN "
 FIGURES = ("trip_high_mv", "trip_low_mv", "tdec_1mv_ns", "tdec_100uv_ns", "memory_uv")
 
 
-def _run(tmp_path: Path, plants: list[str], netlist: Path = NETLIST) -> subprocess.CompletedProcess:
+def _run(tmp_path: Path, plants: list[str], netlist: Path = NETLIST,
+         name: str = "hysteresis_planted") -> subprocess.CompletedProcess:
     """Hysteresis deck at tt and 1.08 V with the planted sources in front of the DUT.
 
     With plants, the DUT's inputs move to PLANTP and PLANTN, which the plants
@@ -41,7 +43,7 @@ def _run(tmp_path: Path, plants: list[str], netlist: Path = NETLIST) -> subproce
              ".temp 27",
              *plants,
              body]
-    path = tmp_path / "hysteresis_planted.sp"
+    path = tmp_path / f"{name}.sp"
     path.write_text("\n".join(lines))
     return subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
 
@@ -76,10 +78,28 @@ def _no_figure(result: subprocess.CompletedProcess) -> None:
         assert _figure(result.stdout, name) is None
 
 
+# whole searches
+ORDERS = [(-1.0, 1.0), (1.0, -1.0)]
+NEAR = [(520.0, 260.0), (480.0, -240.0)]
+
+
+@pytest.fixture(scope="module")
+def searches(tmp_path_factory):
+    """The decks that search both sides start at once, each on one thread."""
+    directory = tmp_path_factory.mktemp("hysteresis")
+    plants = {"plain": [], "range": _offset(25.0)}
+    for high, low in ORDERS:
+        plants[f"order_{high}"] = _memory((low - high) / 2 * 1e3)
+    for memory_uv, planted_uv in NEAR:
+        plants[f"near_{memory_uv}"] = _memory(planted_uv)
+    with ThreadPoolExecutor(max_workers=len(plants)) as pool:
+        yield {name: pool.submit(_run, directory, lines, NETLIST, name) for name, lines in plants.items()}
+
+
 # memory in both orders
-@pytest.mark.parametrize("trip_high_mv, trip_low_mv", [(-1.0, 1.0), (1.0, -1.0)])
-def test_planted_memory_is_found_in_both_orders(tmp_path, trip_high_mv, trip_low_mv):
-    result = _run(tmp_path, _memory((trip_low_mv - trip_high_mv) / 2 * 1e3))
+@pytest.mark.parametrize("trip_high_mv, trip_low_mv", ORDERS)
+def test_planted_memory_is_found_in_both_orders(searches, trip_high_mv, trip_low_mv):
+    result = searches[f"order_{trip_high_mv}"].result()
     assert result.returncode == 0, result.stdout[-2000:]
     found_high = _figure(result.stdout, "trip_high_mv")
     found_low = _figure(result.stdout, "trip_low_mv")
@@ -91,9 +111,9 @@ def test_planted_memory_is_found_in_both_orders(tmp_path, trip_high_mv, trip_low
 
 
 # either side of the limit
-@pytest.mark.parametrize("memory_uv, planted_uv", [(520.0, 260.0), (480.0, -240.0)])
-def test_memory_either_side_of_500_uv(tmp_path, memory_uv, planted_uv):
-    result = _run(tmp_path, _memory(planted_uv))
+@pytest.mark.parametrize("memory_uv, planted_uv", NEAR)
+def test_memory_either_side_of_500_uv(searches, memory_uv, planted_uv):
+    result = searches[f"near_{memory_uv}"].result()
     assert result.returncode == 0, result.stdout[-2000:]
     memory = _figure(result.stdout)
     assert memory == pytest.approx(memory_uv, abs=5.0)
@@ -101,8 +121,8 @@ def test_memory_either_side_of_500_uv(tmp_path, memory_uv, planted_uv):
 
 
 # trip point past the range
-def test_offset_past_the_range_fails_the_run(tmp_path):
-    result = _run(tmp_path, _offset(25.0))
+def test_offset_past_the_range_fails_the_run(searches):
+    result = searches["range"].result()
     _no_figure(result)
     assert "range end" in result.stdout
 
@@ -142,8 +162,8 @@ def test_missing_netlist_fails_the_run(tmp_path):
 
 
 # unplanted baseline
-def test_unplanted_comparator_gives_a_figure(tmp_path):
-    result = _run(tmp_path, [])
+def test_unplanted_comparator_gives_a_figure(searches):
+    result = searches["plain"].result()
     assert result.returncode == 0, result.stdout[-2000:]
     for name in FIGURES:
         assert _figure(result.stdout, name) is not None, name
