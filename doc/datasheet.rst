@@ -476,3 +476,6 @@ in a copy of the deck and reads the figure.
      - a larger drift on either pattern, one of them negative; 520 uV and 480 uV; a
        decision of either pattern that goes the wrong way; a decision that is never made
        while Q holds the last one; a missing netlist; the unplanted cell
+   * - supply
+     - 500 fF planted on CLK, which must add 8 x 500 fF x 1.2 V per 200 ns (3.0 uA) within
+       5 %; a period in which no decision is made; a missing netlist
