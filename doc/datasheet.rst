@@ -435,7 +435,7 @@ capacitor device.
 4 Faults
 --------
 
-The faults of the comparator are run by sign-off in a patched copy of the project.
+The faults are run by sign-off in a patched copy of the project.
 
 .. list-table::
    :header-rows: 1
@@ -452,6 +452,9 @@ The faults of the comparator are run by sign-off in a patched copy of the projec
    * - input_missized
      - the INP device drawn at W 0.42 um and L 0.35 um in both views
      - spec:offset_sigma
+   * - unit_moved
+     - one unit of b7 given to b0 in the centroid map, which both views read
+     - spec:dnl
 
 5 Tests of the benches
 ----------------------
@@ -479,3 +482,261 @@ in a copy of the deck and reads the figure.
    * - supply
      - 500 fF planted on CLK, which must add 8 x 500 fF x 1.2 V per 200 ns (3.0 uA) within
        5 %; a period in which no decision is made; a missing netlist
+   * - dnl
+     - an ideal weight set; b7 0.5 and 0.505 units heavy (DNL 0.497 and 0.502 LSB); DNL of
+       +0.3 and -0.4 LSB in both orders; one unit moved from b7 to b0 against the hand
+       calculation (every odd code missing, largest INL 381/253 = 1.506 LSB); a missing,
+       a garbled and a portless netlist; whole runs on capacitors and on MIM units at tt
+   * - capacitance reading
+     - the sign of self and mutual readings by hand on a three-capacitor netlist; one MIM
+       unit against the model's area law; nine garbled netlists
+   * - zero prediction
+     - two capacitors (C_R 1 pF, C_T 2 pF, k2 1/3) and the same with 0.5 pF on B
+       (k2 2/9) against hand calculations; a garbled netlist
+   * - centroid map
+     - every committed map equal to its generator's output and common-centroid; one unit
+       moved from b7 to b0; a b7 and a b6 unit swapped in both orders; the termination off
+       the centre; garbled maps
+
+6 Capacitor array
+-----------------
+
+6.1 Design
+~~~~~~~~~~
+
+The capacitor array ``cdac`` holds the binary DAC groups b7 to b0, the termination unit and
+the residue capacitor C_R, all of ``cap_mim_m3_1`` units of 2.0 um by 2.0 um (9.245 fF at
+tt). The bottom plates (met3) of each group are joined into one port. The top plates (capm)
+of the DAC units are joined to TOP, and those of the C_R units to CR_B, whose bottom plates
+form CR_A. The unit's side and the number of C_R units (32, 64 or 128, default 128) are
+parameters.
+
+The cell has the following ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - TOP
+     - inout
+     - top plate of the DAC, to the comparator and S0
+   * - BP7 to BP0
+     - input
+     - bottom plates of b7 to b0 (128 to 1 units)
+   * - BPT
+     - input
+     - bottom plate of the termination unit
+   * - CR_A
+     - inout
+     - bottom plate (met3) of C_R, to S1 and S2
+   * - CR_B
+     - inout
+     - top plate (capm) of C_R, to the comparator and S3 (met5 pin)
+   * - VSS
+     - ground
+     - dummy ring and substrate
+
+The places of the units are read from a centroid map, which is data
+(``matsar/data/cdac_r128.map`` and its 32 and 64 unit forms) written by ``python -m
+matsar.primitives.centroid --residue N --write``. The schematic and the layout both read
+it. The DAC places form 16 columns of 17 rows. b0 and the termination unit take the two
+places at the centre, b1 the two places next to them on the centre row, and every other
+group is placed symmetrically in both axes, in shares of four places dealt out from the
+centre so that each group spans the whole array. The 16 places left over at the four
+corners are dummies. C_R sits in column pairs of its own (4 pairs for 128 units),
+interleaved with the DAC pairs symmetrically about the centre and filled from the centre
+row outwards. Every unit of the map is a real unit, and a ring of dummy units surrounds
+the whole map.
+
+6.2 Layout
+~~~~~~~~~~
+
+The columns are drawn in pairs, with a channel between the two columns of a pair. Each
+unit's plate reaches its channel through a met3 stub and a via2 onto a met2 track of its
+group, and each track runs down to a met3 bus of its group below the array, where the
+ports are labelled. A DAC channel carries up to six tracks. A stub ends at least 1.34 um
+from any other capm, and plates of different nets are 1.2 um apart.
+
+The top plates of a column are joined by a met4 strap 1.0 um wide over the units' centre
+line. The DAC straps end in a met4 TOP bus above the array, and the C_R straps in a met5
+CR_B bus below it. Three kinds of VSS met4 keep the wiring apart: a shield 0.4 um wide in
+each gap between a C_R column and a DAC column, a cover over each DAC channel 0.6 um clear
+of the plates, and a strip along the bottom dummy row that joins them. The dummy units have
+both plates on one net (VSS in the ring, TOP or CR_B under a strap), so they add no
+capacitance between ports. A P+ tap ring ties the substrate to VSS.
+
+The cover over the channels was added after the first extraction, which gave 0.22 LSB of DNL
+at tt and 0.27 LSB at the fast corner. The tracks' coupling to TOP does not scale with a
+group's units, so b0 carried 8.0 % of its unit in wiring and b7 6.5 %. The first shields
+took the coupling from CR_B to TOP from 26 fF to 4.2 fF.
+
+The figures below are from ``signoff extract signoff/nssar.toml cdac`` and the dnl bench at
+tt on this revision. The wiring is the sum of the 78 extracted capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 127.19 um x 78.12 um (9936 um2)
+   * - devices
+     - 384 units, 110 shorted dummies
+   * - wiring
+     - 1027 fF
+   * - C_DAC (TOP to the groups and BPT)
+     - 2479.7 fF
+   * - C_T (all of TOP)
+     - 2597.6 fF, of which 114.5 fF to VSS
+   * - C_R (CR_A to CR_B)
+     - 1241.9 fF
+   * - CR_B to TOP
+     - 2.6 fF
+   * - CR_B to the bottom plates, all groups
+     - 2.0 fF, of which BP7 1.1 fF
+   * - extraction
+     - about 1 s (capacitance only)
+
+Each group's weight carries wiring to TOP in proportion to its units, within 0.5 % of a unit,
+as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units
+     - Weight at tt (fF)
+     - Wiring to TOP (fF)
+     - Wiring per MIM (%)
+   * - b7
+     - 128
+     - 1240.06
+     - 56.70
+     - 4.79
+   * - b6
+     - 64
+     - 619.62
+     - 27.94
+     - 4.72
+   * - b5
+     - 32
+     - 310.01
+     - 14.17
+     - 4.79
+   * - b4
+     - 16
+     - 154.87
+     - 6.95
+     - 4.70
+   * - b3
+     - 8
+     - 77.48
+     - 3.52
+     - 4.76
+   * - b2
+     - 4
+     - 38.83
+     - 1.85
+     - 5.00
+   * - b1
+     - 2
+     - 19.34
+     - 0.85
+     - 4.61
+   * - b0
+     - 1
+     - 9.72
+     - 0.47
+     - 5.10
+   * - termination
+     - 1
+     - 9.72
+     - 0.47
+     - 5.10
+
+6.3 Linearity
+~~~~~~~~~~~~~
+
+The dnl bench (``python -m matsar.analysis.dnl``, a command bench of cell ``cdac``) reads the
+extracted netlist, drops every transistor, and measures with one ngspice AC point per
+driven node at the corner's models the self capacitance of TOP and its mutual capacitance
+to every group, and C_R. A behavioural SAR loop with an ideal comparator then runs over
+those weights. The groups sample VIN with TOP at VCM, the termination unit goes to VSS, and
+each trial is kept while TOP stays at or below VCM. The code transitions are found exactly
+from the trial levels, so missing and non-monotonic codes are seen. DNL and INL are taken
+against the end-point line from the first to the last transition.
+
+The sign-off row gives the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL (LSB)
+     - INL (LSB)
+     - C_T (fF)
+     - C_R (fF)
+     - C_DAC / C_T
+   * - tt
+     - 0.051
+     - 0.046
+     - 2597.6
+     - 1241.8
+     - 0.955
+   * - slow (cap high)
+     - 0.042
+     - 0.038
+     - 3108.1
+     - 1497.1
+     - 0.962
+   * - fast (cap low)
+     - 0.062
+     - 0.056
+     - 2155.2
+     - 1020.7
+     - 0.945
+
+The worst DNL is at the carry from code 127 to 128. The array has no transistor, so its
+corners differ only in the MIM's capacitance per area, and the crossings of section 1.2 of
+the plan reduce to the high and low capacitance that the slow and fast corners run. A
+gradient of 1 %/100 um changes the DNL by less than 0.001 LSB, and the kit's MIM mismatch
+gives 0.123 LSB at the 99th percentile of 1000 samples (``doc/cdac_gradient.rst``).
+
+The bench reads TOP alone, which is the plain SAR's case. With noise shaping on, B floats
+and the comparator sees TOP less B. The bottom plates couple 2.0 fF into B against about
+1310 fF on B, so a full b7 step moves B by 1.0 mV. The groups' couplings into B are near
+their share of units (b7 1.07 fF of 2.0 fF), so their effect on DNL is estimated at under
+0.05 LSB. It is not measured here, and the ns_decision row of the conversion bench will
+judge it.
+
+6.4 Predicted zero of the array alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The zero prediction (``python -m matsar.analysis.zero NETLIST``) reads C_T, C_R, C_A and C_B
+from the extracted nodes as the dnl bench does. On the array alone at tt it gives the
+following values. The comparator, S0 to S3 and their wiring are not in it, so C_T, C_A and
+C_B will grow in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - C_T
+     - 2597.6 fF
+   * - C_R
+     - 1241.9 fF
+   * - C_A
+     - 86.8 fF
+   * - C_B
+     - 66.4 fF
+   * - alpha
+     - 0.949
+   * - k1
+     - 0.662
+   * - k2 (zero)
+     - 0.300
+   * - pole
+     - -0.328

@@ -25,7 +25,9 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - blocks ntf_zero
      - k1, k2 and the NTF carry alpha and C_A, read from extracted nodes.
      - zero prediction on a two-capacitor netlist; fit on an ideal-switch run
-     - open
+     - open; the prediction reads C_T, C_R, C_A and C_B from extracted nodes and matches
+       the hand calculation on two capacitors (datasheet sections 5 and 6.4); the fit
+       waits for the conversion bench
    * - R2
      - PMOS leakage at the fast corner took the total to 120 uA to 150 uA.
      - blocks total_current

@@ -7,10 +7,11 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
+from matsar.blocks.cdac import Cdac
 from matsar.blocks.comparator import Comparator
 from matsar.cell import Cell
 
-CELLS = {"comparator": Comparator}
+CELLS = {"comparator": Comparator, "cdac": Cdac}
 
 
 def write_views(cell: Cell, out: Path) -> str:

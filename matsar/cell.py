@@ -38,6 +38,27 @@ class Mos:
         return (f"X{self.name} {self.d} {self.g} {self.s} {self.b} {model} "
                 f"w={_num(self.w)} l={_num(self.l)}")
 
+    @property
+    def nets(self) -> tuple[str, ...]:
+        return (self.d, self.g, self.s, self.b)
+
+
+@dataclass(frozen=True)
+class Mim:
+    name:   str
+    top:    str         # capm plate
+    bottom: str         # met3 plate
+    w:      float       # um
+    l:      float       # um
+
+    def spice(self) -> str:
+        return (f"X{self.name} {self.top} {self.bottom} {tech.MIM} "
+                f"w={_num(self.w)} l={_num(self.l)}")
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        return (self.top, self.bottom)
+
 
 @dataclass(frozen=True)
 class Port:
@@ -50,9 +71,9 @@ class Port:
 class Schematic:
     """Flat device list of one cell, with its port order."""
     ports:   list[str]
-    devices: list[Mos] = field(default_factory=list)
+    devices: list[Mos | Mim] = field(default_factory=list)
 
-    def add(self, devices: list[Mos]) -> None:
+    def add(self, devices: list[Mos | Mim]) -> None:
         names = {device.name for device in self.devices}
         for device in devices:
             if device.name in names:
@@ -63,7 +84,7 @@ class Schematic:
     def nets(self) -> set[str]:
         found = set()
         for device in self.devices:
-            found.update((device.d, device.g, device.s, device.b))
+            found.update(device.nets)
         return found
 
 
@@ -202,8 +223,8 @@ def _bounds(info) -> str:
 # LEF
 # ---------------------------------------------------------------------------
 
-PIN_LAYERS = ("met1", "met2", "met3", "met4")
-OBS_LAYERS = ("li", "met1", "met2", "met3", "met4")
+PIN_LAYERS = ("met1", "met2", "met3", "met4", "met5")
+OBS_LAYERS = ("li", "met1", "met2", "met3", "met4", "met5")
 
 
 def _rects(region: db.Region) -> list[db.Box]:

@@ -32,6 +32,10 @@ LAYERS = {
     "met4":      (71, 20),
     "met4.label": (71, 5),
     "met4.pin":  (71, 16),
+    "via4":      (71, 44),
+    "met5":      (72, 20),
+    "met5.label": (72, 5),
+    "met5.pin":  (72, 16),
     "capm":      (89, 44),
     "nsdm":      (93, 44),
     "psdm":      (94, 20),
@@ -41,7 +45,8 @@ LAYERS = {
 }
 
 # LEF names of the routing layers
-LEF_LAYER = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+LEF_LAYER = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4",
+             "met5": "met5"}
 
 # ---------------------------------------------------------------------------
 # Grid

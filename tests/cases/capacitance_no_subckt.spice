@@ -1,0 +1,2 @@
+* elements without a subcircuit
+C1 TOP VSS 1p

@@ -36,11 +36,12 @@ The package is laid out as follows.
 |---------------------|---------------------------------------------------------------------|
 | matsar/tech.py      | SKY130 layers, rules and device names                               |
 | matsar/cell.py      | cell base class, SPICE, GDS and LEF writers                         |
-| matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, met2 track channels   |
-| matsar/blocks/      | comparator                                                          |
-| matsar/analysis/    | guard ring rule (`python -m matsar.analysis.guard_ring GDS`)        |
+| matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, met2 track channels, MIM unit, centroid map |
+| matsar/blocks/      | comparator, capacitor array (`cdac`)                                |
+| matsar/data/        | centroid maps of the capacitor array, with their generator's note   |
+| matsar/analysis/    | guard ring rule, capacitance reading, DNL bench, zero prediction, gradient study |
 | benches/            | ngspice testbenches: offset, decision, hysteresis, kickback, supply |
 | signoff/            | sign-off configuration, locked limits, pending list                 |
 | spice/, lef/        | committed netlist and LEF views, held equal to the built ones       |
 | tests/              | unit tests, own cases, external fixtures, fault patches             |
-| doc/                | datasheet and design review table                                   |
+| doc/                | datasheet, design review table, capacitor array gradient study      |
