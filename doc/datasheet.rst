@@ -561,7 +561,9 @@ from any other capm, and plates of different nets are 1.2 um apart.
 
 The top plates of a column are joined by a met4 strap 1.0 um wide over the units' centre
 line. The DAC straps end in a met4 TOP bus above the array, and the C_R straps in a met5
-CR_B bus below it. Three kinds of VSS met4 keep the wiring apart: a shield 0.4 um wide in
+CR_B bus below it. Inside the dummy ring no bottom-plate wire runs under a capm or a strap
+(``tests/test_cdac.py``), but below the array the tracks pass under the CR_B bus on their
+way to their buses, with the VSS covers between them. Three kinds of VSS met4 keep the wiring apart: a shield 0.4 um wide in
 each gap between a C_R column and a DAC column, a cover over each DAC channel 0.6 um clear
 of the plates, and a strip along the bottom dummy row that joins them. The dummy units have
 both plates on one net (VSS in the ring, TOP or CR_B under a strap), so they add no
