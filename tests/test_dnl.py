@@ -187,24 +187,16 @@ def test_bench_reads_signoff_environment(tmp_path):
     assert (tmp_path / "run/dnl.log").is_file()
 
 
-def test_bench_without_netlist_fails(tmp_path):
-    result = _bench(tmp_path, tmp_path / "missing.spice")
+@pytest.mark.parametrize("netlist, message", [
+    ("missing.spice", "no such file"),
+    ("dnl_garbled.spice", "dnl_garbled.spice:5"),
+    ("dnl_no_bpt.spice", "lacks the ports BPT"),
+])
+def test_bench_on_bad_netlist_fails(tmp_path, netlist, message):
+    path = CASES / netlist if (CASES / netlist).exists() else tmp_path / netlist
+    result = _bench(tmp_path, path)
     assert result.returncode != 0
-    assert "no such file" in result.stderr
-    assert _figures(result.stdout) == {}
-
-
-def test_bench_on_garbled_netlist_fails(tmp_path):
-    result = _bench(tmp_path, CASES / "dnl_garbled.spice")
-    assert result.returncode != 0
-    assert "dnl_garbled.spice:5" in result.stderr
-    assert _figures(result.stdout) == {}
-
-
-def test_bench_without_termination_port_fails(tmp_path):
-    result = _bench(tmp_path, CASES / "dnl_no_bpt.spice")
-    assert result.returncode != 0
-    assert "lacks the ports BPT" in result.stderr
+    assert message in result.stderr
     assert _figures(result.stdout) == {}
 
 
