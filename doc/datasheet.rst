@@ -488,7 +488,8 @@ in a copy of the deck and reads the figure.
        calculation (every odd code missing, largest INL 381/253 = 1.506 LSB); a missing,
        a garbled and a portless netlist; whole runs on capacitors and on MIM units at tt
    * - capacitance reading
-     - the sign of self and mutual readings by hand on a three-capacitor netlist; one MIM
+     - self and mutual readings, with their signs, against a hand calculation on a
+       three-capacitor netlist; one MIM
        unit against the model's area law; nine garbled netlists
    * - zero prediction
      - two capacitors (C_R 1 pF, C_T 2 pF, k2 1/3) and the same with 0.5 pF on B

@@ -2,16 +2,14 @@
 # test_capacitance.py  netlist reading and ngspice capacitance measurement
 # ---------------------------------------------------------------------------
 
-import os
 from pathlib import Path
 
 import pytest
 
 from matsar.analysis.capacitance import CapacitanceError, measure, parse_log, parse_value, read
+from tests.paths import CASES, KIT
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+COMBINED = KIT.parent
 
 FF = 1e-15
 PF = 1e-12
@@ -19,16 +17,16 @@ PF = 1e-12
 
 def _slow_header(tmp_path: Path) -> Path:
     """Model header of the slow corner (ss, res and cap high, -40 C)."""
-    continuous = KIT / "continuous"
+    continuous = COMBINED / "continuous"
     files = [continuous / "parameters_fet_ss.spice",
              continuous / "parameters_res_high.spice",
              continuous / "parameters_cap_high.spice",
              *(continuous / f"models_{kind}.spice"
                for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
-             KIT / "corners/ss.spice",
-             KIT / "corners/ss/specialized_cells.spice",
-             KIT / "rescap/res_high__cap_high.spice",
-             KIT / "rescap/res_high__cap_high__lin.spice"]
+             COMBINED / "corners/ss.spice",
+             COMBINED / "corners/ss/specialized_cells.spice",
+             COMBINED / "rescap/res_high__cap_high.spice",
+             COMBINED / "rescap/res_high__cap_high__lin.spice"]
     lines = ["* slow",
              ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
              *(f".include {path}" for path in files),

@@ -11,10 +11,8 @@ from pathlib import Path
 import pytest
 
 from matsar.analysis.dnl import DnlError, Weights, largest, linearity
+from tests.paths import CASES, KIT, ROOT
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 BINARY = (128, 64, 32, 16, 8, 4, 2, 1)
 

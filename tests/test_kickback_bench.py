@@ -2,7 +2,6 @@
 # test_kickback_bench.py  the nine-decision drift figures on planted drift
 # ---------------------------------------------------------------------------
 
-import os
 import re
 import shutil
 import subprocess
@@ -11,9 +10,8 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-NETLIST = ROOT / "build/spice/comparator.spice"
+from tests.paths import COMPARATOR as NETLIST, KIT, ROOT
+
 DECK = ROOT / "benches/kickback.sp"
 
 # planted charge

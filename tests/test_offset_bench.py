@@ -2,7 +2,6 @@
 # test_offset_bench.py  the offset search on a planted offset
 # ---------------------------------------------------------------------------
 
-import os
 import re
 import shutil
 import subprocess
@@ -10,9 +9,8 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-NETLIST = ROOT / "build/spice/comparator.spice"
+from tests.paths import COMPARATOR as NETLIST, KIT, ROOT
+
 
 
 def _run(tmp_path: Path, planted_mv: float, common_mv: float = 0.0) -> subprocess.CompletedProcess:

@@ -3,15 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import re
-from pathlib import Path
 
 import pytest
 
 from matsar.analysis.capacitance import CapacitanceError
 from matsar.analysis.zero import ZeroError, from_netlist, main, plate_load, predict
+from tests.paths import CASES
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
 
 PF = 1e-12
 

@@ -7,7 +7,6 @@ import math
 import sys
 import tempfile
 from dataclasses import dataclass
-from pathlib import Path
 
 from matsar.analysis.capacitance import CapacitanceError, measure, read
 
