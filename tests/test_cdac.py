@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_cdac.py  centroid maps, capacitor array views and geometry
+# test_cdac.py  centroid maps, capacitor array netlist and geometry
 # ---------------------------------------------------------------------------
 
 import re
@@ -10,8 +10,6 @@ import pytest
 
 from matsar import tech
 from matsar.blocks.cdac import Cdac
-from matsar.build import write_views
-from matsar.cell import ParameterError
 from matsar.primitives.centroid import (RESIDUE_UNITS, CentroidMap, MapError, generate,
                                         map_path)
 
@@ -87,25 +85,6 @@ def test_wrong_residue_count_fails():
 # ---------------------------------------------------------------------------
 # Cell
 # ---------------------------------------------------------------------------
-
-
-def test_default_views(tmp_path):
-    line = write_views(Cdac(), tmp_path)
-    assert "cdac" in line
-    for view in ("spice/cdac.spice", "gds/cdac.gds", "lef/cdac.lef"):
-        assert (tmp_path / view).stat().st_size > 0
-
-
-@pytest.mark.parametrize("values, parameter", [
-    (dict(unit=1.45), "unit"),
-    (dict(unit=10.5), "unit"),
-    (dict(residue_units=48), "residue_units"),
-])
-def test_parameter_out_of_range_writes_nothing(tmp_path, values, parameter):
-    with pytest.raises(ParameterError) as error:
-        write_views(Cdac(**values), tmp_path)
-    assert parameter in str(error.value)
-    assert list(tmp_path.iterdir()) == []
 
 
 def test_netlist_groups():

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_comparator.py  comparator parameters, views and writers
+# test_comparator.py  comparator netlist, devices and layout
 # ---------------------------------------------------------------------------
 
 import re
@@ -9,28 +9,6 @@ import pytest
 from matsar import tech
 from matsar.blocks.comparator import Comparator
 from matsar.build import write_views
-from matsar.cell import ParameterError
-
-
-def test_default_views(tmp_path):
-    line = write_views(Comparator(), tmp_path)
-    assert "comparator" in line
-    for view in ("spice/comparator.spice", "gds/comparator.gds", "lef/comparator.lef"):
-        assert (tmp_path / view).stat().st_size > 0
-
-
-@pytest.mark.parametrize("values, parameter", [
-    (dict(input_l=0.45), "input_l"),
-    (dict(input_w=0.41), "input_w"),
-    (dict(input_nf=6), "input_nf"),
-    (dict(reset_l=0.30), "reset_l"),
-    (dict(input_w=3.9, input_l=0.5, input_nf=4), "area"),
-])
-def test_parameter_out_of_range_writes_nothing(tmp_path, values, parameter):
-    with pytest.raises(ParameterError) as error:
-        write_views(Comparator(**values), tmp_path)
-    assert parameter in str(error.value)
-    assert list(tmp_path.iterdir()) == []
 
 
 def test_input_area_at_limit():

@@ -1,0 +1,35 @@
+# ---------------------------------------------------------------------------
+# test_build.py  views of every cell and refused parameters
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from matsar.blocks.cdac import Cdac
+from matsar.blocks.comparator import Comparator
+from matsar.build import CELLS, write_views
+from matsar.cell import ParameterError
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_default_views(tmp_path, name):
+    line = write_views(CELLS[name](), tmp_path)
+    assert name in line
+    for view in (f"spice/{name}.spice", f"gds/{name}.gds", f"lef/{name}.lef"):
+        assert (tmp_path / view).stat().st_size > 0
+
+
+@pytest.mark.parametrize("kind, values, parameter", [
+    (Comparator, dict(input_l=0.45), "input_l"),
+    (Comparator, dict(input_w=0.41), "input_w"),
+    (Comparator, dict(input_nf=6), "input_nf"),
+    (Comparator, dict(reset_l=0.30), "reset_l"),
+    (Comparator, dict(input_w=3.9, input_l=0.5, input_nf=4), "area"),
+    (Cdac, dict(unit=1.45), "unit"),
+    (Cdac, dict(unit=10.5), "unit"),
+    (Cdac, dict(residue_units=48), "residue_units"),
+])
+def test_parameter_out_of_range_writes_nothing(tmp_path, kind, values, parameter):
+    with pytest.raises(ParameterError) as error:
+        write_views(kind(**values), tmp_path)
+    assert parameter in str(error.value)
+    assert list(tmp_path.iterdir()) == []
