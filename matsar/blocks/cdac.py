@@ -77,10 +77,9 @@ class Cdac(Cell):
 
     def centroid_map(self) -> CentroidMap:
         found = CentroidMap.load(self.residue_units)
-        kinds = found.column_kinds()
-        for pair in range(found.width // 2):
-            if kinds[2 * pair] != kinds[2 * pair + 1]:
-                raise MapError(f"column pair {pair} mixes residue and DAC columns")
+        problems = found.column_problems()
+        if problems:
+            raise MapError("; ".join(problems))
         return found
 
     def port_list(self) -> list[Port]:

@@ -100,6 +100,19 @@ class CentroidMap:
         row = self.height // 2
         return [(row, self.width // 2 - 1), (row, self.width // 2)]
 
+    def column_problems(self) -> list[str]:
+        """Columns that the layout cannot draw: one kind per column and per pair."""
+        found = []
+        kinds = self.column_kinds()
+        for column, kind in enumerate(kinds):
+            places = {row[column] for row in self.rows} - {DUMMY}
+            if kind == RESIDUE and places != {RESIDUE}:
+                found.append(f"column {column} mixes residue and DAC units")
+        for pair in range(self.width // 2):
+            if kinds[2 * pair] != kinds[2 * pair + 1]:
+                found.append(f"column pair {pair} mixes residue and DAC columns")
+        return found
+
     def problems(self, residue_units: int) -> list[str]:
         """Every way in which the map is not the array of the plan."""
         found = []
@@ -113,15 +126,7 @@ class CentroidMap:
             if self.count(token) != number:
                 found.append(f"group {token} has {self.count(token)} units, not {number}")
 
-        # column kinds, one kind per column pair
-        kinds = self.column_kinds()
-        for column, kind in enumerate(kinds):
-            places = {row[column] for row in self.rows} - {DUMMY}
-            if kind == RESIDUE and places != {RESIDUE}:
-                found.append(f"column {column} mixes residue and DAC units")
-        for pair in range(self.width // 2):
-            if kinds[2 * pair] != kinds[2 * pair + 1]:
-                found.append(f"column pair {pair} mixes residue and DAC columns")
+        found += self.column_problems()
 
         # b0 and the termination in the middle, every other group centred
         central = {self.rows[row][column] for row, column in self.central_places()}
