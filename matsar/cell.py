@@ -126,6 +126,13 @@ class Drawing:
     def region(self, name: str) -> db.Region:
         return db.Region(self.cell.begin_shapes_rec(self.layer(name))).merged()
 
+    def to_origin(self) -> "Drawing":
+        """Move the cell so that its boundary starts at (0, 0), and draw the boundary."""
+        box = self.cell.bbox()
+        self.cell.transform(db.Trans(-box.left, -box.bottom))
+        self.cell.shapes(self.layer("prbndry")).insert(self.cell.bbox())
+        return self
+
     def bbox_um(self) -> tuple[float, float, float, float]:
         box = self.cell.bbox()
         return (box.left * tech.DBU, box.bottom * tech.DBU,

@@ -143,7 +143,7 @@ def test_bottom_plate_wiring_stays_out_of_the_plates():
     cell = Cdac()
     drawing = cell.layout()
     shape = cell.geometry()
-    origin_x, origin_y = cell._origin(shape)
+    origin_x, origin_y = cell.origin(shape)
     active = db.Region(db.Box(tech.nm(shape.columns[0] - origin_x), tech.nm(shape.rows[-1] - origin_y),
                               tech.nm(shape.columns[-1] + shape.plate - origin_x),
                               tech.nm(shape.rows[0] + shape.plate - origin_y)))

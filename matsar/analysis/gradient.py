@@ -30,13 +30,13 @@ def _header(folder: Path) -> Path:
     return path
 
 
-def unit_capacitance(folder: Path, side: float) -> float:
-    """One unit at the typical corner, read by the same AC run as the DNL bench."""
+def unit_capacitance(folder: Path, header: Path, side: float) -> float:
+    """One unit at the corner of the header, read by the same AC run as the DNL bench."""
     netlist = folder / "unit.spice"
     netlist.write_text(".subckt unit A B\n"
                        f"X1 A B sky130_fd_pr__cap_mim_m3_1 w={side} l={side}\n"
                        ".ends unit\n")
-    reading = measure(read(netlist), _header(folder), folder, ["A"], name="unit")
+    reading = measure(read(netlist), header, folder, ["A"], name="unit")
     return next(iter(reading.values())).total
 
 
@@ -86,8 +86,9 @@ def main() -> None:
     centre_y = float(np.mean([y for _, _, y in places]))
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
-        nominal = extracted(args.netlist, _header(folder), folder)
-        unit = unit_capacitance(folder, cell.unit)
+        header = _header(folder)
+        nominal = extracted(args.netlist, header, folder)
+        unit = unit_capacitance(folder, header, cell.unit)
     dnl, inl = figures(nominal)
     print(f"unit {unit * 1e15:.3f} fF, extracted tt: dnl {dnl:.4f} LSB, inl {inl:.4f} LSB")
 

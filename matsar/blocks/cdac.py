@@ -10,7 +10,6 @@ from typing import Literal
 from pydantic import Field
 
 from matsar.cell import Cell, Drawing, Port, Schematic
-from matsar.blocks.comparator import _to_origin
 from matsar.primitives.centroid import (BINARY, DUMMY, RESIDUE, TERMINATION, CentroidMap,
                                         MapError)
 from matsar.primitives.guard_ring import IMPLANT, GuardRing
@@ -170,12 +169,12 @@ class Cdac(Cell):
         """Group token and capm centre of every place in the map, in cell um."""
         grid = self.centroid_map()
         shape = self.geometry()
-        origin_x, origin_y = self._origin(shape)
+        origin_x, origin_y = self.origin(shape)
         half = PLATE_MARGIN + self.unit / 2
         return [(token, shape.columns[column] + half - origin_x, shape.rows[row] + half - origin_y)
                 for row, text in enumerate(grid.rows) for column, token in enumerate(text)]
 
-    def _origin(self, shape: Geometry) -> tuple[float, float]:
+    def origin(self, shape: Geometry) -> tuple[float, float]:
         outside = TAP_GAP + GuardRing(kind="n").width + IMPLANT
         return (shape.ring_x[0] - outside, min(shape.buses.values()) - outside)
 
@@ -242,7 +241,7 @@ class Cdac(Cell):
 
         self._ring(drawing, shape, grid)
         self._tap(drawing, shape)
-        return _to_origin(drawing)
+        return drawing.to_origin()
 
     def _stub(self, drawing: Drawing, shape: Geometry, column: int, centre: float,
               token: str, tracks: dict) -> None:

@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import klayout.db as db
 from pydantic import Field, model_validator
 
 from matsar import tech
@@ -228,7 +227,7 @@ class Comparator(Cell):
                        slots=slots)
         label_ports(drawing, tracks, [port.name for port in PORTS])
         _merge_wells(drawing)
-        return _to_origin(drawing)
+        return drawing.to_origin()
 
 
 def _merge_wells(drawing: Drawing) -> None:
@@ -239,12 +238,3 @@ def _merge_wells(drawing: Drawing) -> None:
     filled = wells.sized(gap // 2).sized(-(gap // 2)).merged()
     drawing.cell.shapes(layer).clear()
     drawing.cell.shapes(layer).insert(filled)
-
-
-def _to_origin(drawing: Drawing) -> Drawing:
-    """Move the cell so that its boundary starts at (0, 0)."""
-    box = drawing.cell.bbox()
-    drawing.cell.transform(db.Trans(-box.left, -box.bottom))
-    box = drawing.cell.bbox()
-    drawing.cell.shapes(drawing.layer("prbndry")).insert(box)
-    return drawing
