@@ -162,6 +162,15 @@ class Cell(Checked):
 
     cell_name: ClassVar[str] = "cell"
 
+    @property
+    def name(self) -> str:
+        """Cell name in every view; a class that makes several cells overrides it."""
+        return self.cell_name
+
+    def supplies(self) -> tuple[str, ...]:
+        """Nets from which an off PMOS leaks, for the leakage count."""
+        return ("VDD", "VREFP")
+
     # interface for subclasses
     def port_list(self) -> list[Port]:
         raise NotImplementedError
@@ -177,11 +186,11 @@ class Cell(Checked):
         schematic = self.schematic()
         names = [port.name for port in self.port_list()]
         if schematic.ports != names:
-            raise ValueError(f"{self.cell_name}: schematic ports {schematic.ports} differ from {names}")
-        lines = [f"* {self.cell_name}: written by matsar from the cell's schematic",
-                 f".subckt {self.cell_name} {' '.join(names)}"]
+            raise ValueError(f"{self.name}: schematic ports {schematic.ports} differ from {names}")
+        lines = [f"* {self.name}: written by matsar from the cell's schematic",
+                 f".subckt {self.name} {' '.join(names)}"]
         lines += [device.spice() for device in schematic.devices]
-        lines += [f".ends {self.cell_name}", ""]
+        lines += [f".ends {self.name}", ""]
         return "\n".join(lines)
 
     def write_spice(self, path: Path) -> None:
@@ -196,7 +205,7 @@ class Cell(Checked):
 
     def write_lef(self, path: Path, drawing: Drawing | None = None) -> None:
         drawing = drawing or self.layout()
-        _write(path, lef_text(self.cell_name, self.port_list(), drawing))
+        _write(path, lef_text(self.name, self.port_list(), drawing))
 
 
 def _write(path: Path, text: str) -> None:

@@ -6,6 +6,8 @@ import pytest
 
 from matsar.blocks.cdac import Cdac
 from matsar.blocks.comparator import Comparator
+from matsar.blocks.residue import Residue
+from matsar.blocks.switches import BootstrapBus, Bpswitch, TopSwitch
 from matsar.build import CELLS, write_views
 from matsar.cell import ParameterError
 
@@ -27,6 +29,17 @@ def test_default_views(tmp_path, name):
     (Cdac, dict(unit=1.45), "unit"),
     (Cdac, dict(unit=10.5), "unit"),
     (Cdac, dict(residue_units=48), "residue_units"),
+    (Bpswitch, dict(units=3), "units"),
+    (Bpswitch, dict(units=256), "units"),
+    (Bpswitch, dict(drive=0.45), "drive"),
+    (Bpswitch, dict(drive=4.5), "drive"),
+    (BootstrapBus, dict(drive=0.45), "drive"),
+    (TopSwitch, dict(switch_w=0.9), "switch_w"),
+    (TopSwitch, dict(switch_w=33.0), "switch_w"),
+    (Residue, dict(s1_w=0.9), "s1_w"),
+    (Residue, dict(s2_w=0.41), "s2_w"),
+    (Residue, dict(window_count=3), "window_count"),
+    (Residue, dict(charge_count=1), "charge_count"),
 ])
 def test_parameter_out_of_range_writes_nothing(tmp_path, kind, values, parameter):
     with pytest.raises(ParameterError) as error:

@@ -17,7 +17,6 @@ SCALE       = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
                "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FREQUENCY   = 1e6
 SHUNT       = "1e15"
-TIME_LIMIT  = 600
 SPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|error:|aborted|interrupted due to error|unable to open|could not find|"
     r"is not a valid|no such (command|vector)|undefined|unknown subckt|singular matrix|"
@@ -326,11 +325,7 @@ def measure(subcircuit: Subcircuit, header, folder, nodes, name: str = "capacita
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(_deck(subcircuit, header, terminals, extra, driven))
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise CapacitanceError(f"{deck}: ngspice did not finish within {TIME_LIMIT} s") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + "\n" + done.stderr
     log.write_text(text)
     if done.returncode != 0:

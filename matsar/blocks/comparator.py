@@ -9,12 +9,11 @@ from pydantic import Field, model_validator
 from matsar import tech
 from matsar.cell import Cell, Drawing, Port, Schematic
 from matsar.primitives.channel import label_ports, route
-from matsar.primitives.guard_ring import GuardRing, Group, draw_group, draw_ring, well
+from matsar.primitives.guard_ring import Group
 from matsar.primitives.mosfet import Mosfet, SeriesPair, SharedPair, length, width
 from matsar.primitives.pair import LatchPair, MatchedPair
+from matsar.primitives.row import merge_wells, place_row
 
-GROUP_GAP     = 0.66     # ring to ring, same kind
-WELL_GAP      = 0.90     # N-well ring to P+ ring
 INPUT_AREA    = 8.0      # um2 per input device, for the offset budget
 INPUT_L_MIN   = 0.5
 
@@ -201,40 +200,11 @@ class Comparator(Cell):
 
     def layout(self) -> Drawing:
         drawing = Drawing(self.cell_name)
-        placed, pins, slots = [], [], []
-        x = 0.0
-        previous = None
-        for group in self.groups():
-            ring = GuardRing(kind=group.kind)
-            if previous is not None:
-                gap = WELL_GAP if previous != group.kind else GROUP_GAP
-                slots.append(round(x + gap / 2, 3))
-                x += gap
-            item = draw_group(drawing, group, x, 0.0, ring)
-            slots += item.gaps
-            pins += item.pins
-            pins += draw_ring(drawing, item, ring)
-            well(drawing, item, ring)
-            placed.append(item)
-            x = item.x1 + ring.width
-            previous = group.kind
-
-        bottom = min(item.y0 for item in placed) - GuardRing(kind="n").width
-        top = max(item.y1 for item in placed) + GuardRing(kind="n").width
-        tracks = route(drawing, pins, bottom, top, x + 0.6, ORDER_DOWN, ORDER_UP,
+        row = place_row(drawing, self.groups())
+        tracks = route(drawing, row.pins, row.bottom, row.top, row.x1 + 0.6, ORDER_DOWN, ORDER_UP,
                        pairs=[("DN", "DP"), ("OUTP", "OUTN"), ("INP", "INN"), ("Q", "QB"),
                               ("SP", "SN"), ("SETP", "SETN")],
-                       slots=slots)
+                       slots=row.slots)
         label_ports(drawing, tracks, [port.name for port in PORTS])
-        _merge_wells(drawing)
+        merge_wells(drawing)
         return drawing.to_origin()
-
-
-def _merge_wells(drawing: Drawing) -> None:
-    """Fill N-well gaps narrower than the well spacing rule."""
-    layer = drawing.layer("nwell")
-    wells = drawing.region("nwell")
-    gap = tech.nm(tech.RULES["nwell.space"])
-    filled = wells.sized(gap // 2).sized(-(gap // 2)).merged()
-    drawing.cell.shapes(layer).clear()
-    drawing.cell.shapes(layer).insert(filled)

@@ -1,0 +1,201 @@
+# ---------------------------------------------------------------------------
+# test_droop_bench.py  S3 gate droop and B error on a leaking stand-in
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from tests.paths import CASES, KIT, ROOT
+
+DECK = ROOT / "benches/droop.sp"
+RESIDUE = CASES / "droop_residue.spice"
+NO_G3 = CASES / "droop_residue_no_g3.spice"
+
+# stand-in values
+VDD        = 1.2
+GATE_F     = 1e-12
+LEAK_A     = 40e-9
+OFFSET_V   = 30e-6
+BOOST_V    = VDD / 2 + VDD
+EARLY      = 3
+LATE       = 48
+MIDDLE     = 25
+
+# read times in one period, from its start
+ARMED_S    = 50e-9
+LAST_S     = 209e-9
+OPEN_S     = 35.3e-9
+
+# limits and targets
+LIMIT_MV   = 10.0
+LIMIT_UV   = 100.0
+PAST_MV    = 10.2
+INSIDE_MV  = 9.8
+PAST_UV    = 102.0
+INSIDE_UV  = 98.0
+
+
+class BenchError(Exception):
+    """A run that leaves no figure to judge."""
+
+
+def _leak(droop_mv: float) -> float:
+    """Leak current that takes droop_mv off the gate from 40 ns after a CLK rise to 1 ns before the next."""
+    return droop_mv * 1e-3 * GATE_F / (LAST_S - ARMED_S)
+
+
+def _vgs_end(leak: float, offset: float) -> float:
+    """Gate less B 1 ns before the next CLK rise, the leak running from the fall of CLK."""
+    return BOOST_V - leak * (LAST_S - OPEN_S) / GATE_F - (VDD / 2 + offset)
+
+
+def _deck(droop_mv: float, leak_period: int, offset_uv: float, offset_period: int,
+          residue: Path = RESIDUE) -> str:
+    title, body = DECK.read_text().split("\n", 1)
+    assert not re.search(r"^\s*\.param\s+vdd\b", body, re.MULTILINE | re.IGNORECASE), "the deck sets vdd"
+    for text in ("vgs[(k - 1) * 200 + 50]", "vgs[k * 200 + 9]", "error[k * 200 + 9]", ".tran 1n 10.02u",
+                 "pulse(0 {vdd} 10n 200p 200p 25n {tclk})"):
+        assert text in body, "the deck's clock or read times changed; update this test"
+    assert re.search(r"^\.param\s+tclk\s*=\s*200n\s*$", body, re.MULTILINE), "the deck's period changed"
+    values = {"gate_farad": GATE_F, "leak_amp": LEAK_A, "worst_leak_amp": _leak(droop_mv),
+              "leak_period": leak_period, "offset_volt": OFFSET_V, "worst_offset_volt": offset_uv * 1e-6,
+              "offset_period": offset_period}
+    return "\n".join([title, f".lib {KIT} tt", f".param vdd={VDD}", ".temp 27",
+                      ".param " + " ".join(f"{name}={value:.8g}" for name, value in values.items()),
+                      f".include {residue}", body])
+
+
+def _run(directory: Path, name: str, text: str) -> subprocess.CompletedProcess:
+    path = directory / f"{name}.sp"
+    path.write_text(text)
+    return subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+
+
+def _printed() -> list[str]:
+    control = DECK.read_text().split(".control", 1)[-1]
+    return [name for line in re.findall(r"^print\s+(.+)$", control, re.MULTILINE) for name in line.split()]
+
+
+def _found(output: str) -> dict[str, str]:
+    return dict(re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE))
+
+
+def _figures(result: subprocess.CompletedProcess) -> dict[str, float]:
+    """Every figure the deck prints, or BenchError for an error, a gap or a nan."""
+    log = result.stdout + result.stderr
+    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)
+              or re.search(r"\bfailed!?\s*$", line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice exit {result.returncode}: {'; '.join(errors[:3])}")
+    found = _found(result.stdout)
+    missing = [name for name in _printed() if name not in found]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    figures = {}
+    for name in _printed():
+        try:
+            figures[name] = float(found[name])
+        except ValueError:
+            raise BenchError(f"{name} printed as {found[name]}") from None
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"{name} printed as {found[name]}")
+    return figures
+
+
+# name: droop of the odd period, its period, B error of the odd period, its period
+RUNS = {
+    "droop_early": (PAST_MV, EARLY, PAST_UV, LATE),
+    "droop_late": (INSIDE_MV, LATE, INSIDE_UV, EARLY),
+    "rising": (-PAST_MV, MIDDLE, PAST_UV, MIDDLE),
+}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Two runs at a time, each on one thread."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    directory = tmp_path_factory.mktemp("droop")
+    decks = {name: _deck(*plant) for name, plant in RUNS.items()}
+    decks["no_g3"] = _deck(*RUNS["droop_early"], residue=NO_G3)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        yield {name: pool.submit(_run, directory, name, text) for name, text in decks.items()}
+
+
+# ---------------------------------------------------------------------------
+# Worst period in both orders
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["droop_early", "droop_late"])
+def test_worst_period_is_picked(runs, name):
+    """The odd period's droop I t / C and B error are compared with the plant.
+
+    Its droop is early when its B error is late, and the other way round.
+    """
+    droop_mv, leak_period, offset_uv, _ = RUNS[name]
+    figures = _figures(runs[name].result())
+    assert figures["droop_mv"] == pytest.approx(droop_mv, rel=0.02)
+    assert figures["b_error_uv"] == pytest.approx(offset_uv, rel=0.02)
+    assert figures["vgs_end_min_v"] == pytest.approx(_vgs_end(_leak(droop_mv), OFFSET_V), abs=1e-4)
+
+
+def test_rising_gate_counts_as_droop(runs):
+    """A charging current in period 25 lifts the gate by 10.2 mV over the read window."""
+    figures = _figures(runs["rising"].result())
+    assert figures["droop_mv"] == pytest.approx(PAST_MV, rel=0.02)
+    assert figures["vgs_end_min_v"] == pytest.approx(_vgs_end(LEAK_A, OFFSET_V), abs=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Around the limits
+# ---------------------------------------------------------------------------
+
+def test_droop_just_past_the_limit(runs):
+    assert _figures(runs["droop_early"].result())["droop_mv"] > LIMIT_MV
+
+
+def test_droop_just_inside_the_limit(runs):
+    assert _figures(runs["droop_late"].result())["droop_mv"] < LIMIT_MV
+
+
+def test_b_error_just_past_the_limit(runs):
+    assert _figures(runs["droop_early"].result())["b_error_uv"] > LIMIT_UV
+
+
+def test_b_error_just_inside_the_limit(runs):
+    assert _figures(runs["droop_late"].result())["b_error_uv"] < LIMIT_UV
+
+
+# ---------------------------------------------------------------------------
+# Missing or garbled
+# ---------------------------------------------------------------------------
+
+def test_missing_gate_node_fails_the_run(runs):
+    with pytest.raises(BenchError, match="g3"):
+        _figures(runs["no_g3"].result())
+
+
+def test_missing_gate_node_prints_no_droop(runs):
+    result = runs["no_g3"].result()
+    assert result.returncode != 0 or "droop_mv" not in _found(result.stdout)
+
+
+@pytest.mark.parametrize("changed, extra, code, message", [
+    ({"droop_mv": "nan"}, "", 0, "droop_mv printed as nan"),
+    ({"droop_mv": None}, "", 0, "not printed: droop_mv"),
+    ({}, "Error: no such vector v(xres.g3)", 0, "no such vector"),
+    ({}, "", 1, "exit 1"),
+])
+def test_garbled_output_raises(changed, extra, code, message):
+    values = {name: "1.0" for name in _printed()} | changed
+    output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
+    with pytest.raises(BenchError, match=message):
+        _figures(subprocess.CompletedProcess([], code, output, ""))

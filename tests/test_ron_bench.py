@@ -1,0 +1,166 @@
+# ---------------------------------------------------------------------------
+# test_ron_bench.py  on-resistance figures on stand-ins of known resistance
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from tests.paths import CASES, KIT, ROOT
+
+DECK = ROOT / "benches/ron.sp"
+SWITCHES = CASES / "ron_switches.spice"
+RESIDUE = CASES / "ron_residue.spice"
+NO_S1_ON = CASES / "ron_residue_no_s1_on.spice"
+
+# stand-in values
+VDD        = 1.2
+INPUT_OHM  = 300.0
+BUMP_OHM   = 100.0
+WIDTH_VOLT = 0.1
+SWITCH_OHM = {"ron_s0_ohm": 250.0, "ron_s1_ohm": 290.0, "ron_s2_ohm": 1600.0, "ron_s3_ohm": 320.0}
+ORDERS     = {"peak_early": (0.3, 0.9), "peak_late": (0.9, 0.3)}
+
+# input ramp
+RAMP_START = 20e-9
+RAMP_END   = 200e-9
+READ_START = 25e-9
+PLATE_F    = 50e-15
+
+
+class BenchError(Exception):
+    """A run that leaves no figure to judge."""
+
+
+def _input_ohm(volts: float, peak: float, dip: float) -> float:
+    def bell(centre: float) -> float:
+        return BUMP_OHM * math.exp(-((volts - centre) / WIDTH_VOLT) ** 2)
+    return INPUT_OHM + bell(peak) - bell(dip)
+
+
+def _expected(peak: float, dip: float) -> dict[str, float]:
+    """The input switch over the deck's read window, from 25 ns to the end of the ramp."""
+    def vin(seconds: float) -> float:
+        return VDD * (seconds - RAMP_START) / (RAMP_END - RAMP_START)
+    steps = 10000
+    window = [_input_ohm(vin(READ_START + (RAMP_END - READ_START) * index / steps), peak, dip)
+              for index in range(steps + 1)]
+    return {"ron_in_max_ohm": max(window), "ron_in_min_ohm": min(window),
+            "ron_in_low_ohm": window[0], "ron_in_high_ohm": window[-1], **SWITCH_OHM}
+
+
+def _deck(peak: float, dip: float, residue: Path = RESIDUE, lines=()) -> str:
+    title, body = DECK.read_text().split("\n", 1)
+    assert not re.search(r"^\s*\.param\s+vdd\b", body, re.MULTILINE | re.IGNORECASE), "the deck sets vdd"
+    assert "pwl(0 0 20n 0 200n {vdd})" in body, "the deck's VIN ramp changed; update this test"
+    assert "from=25n to=200n" in body, "the deck's read window changed; update this test"
+    values = {"input_ohm": INPUT_OHM, "bump_ohm": BUMP_OHM, "width_volt": WIDTH_VOLT,
+              "peak_volt": peak, "dip_volt": dip,
+              **{name.replace("ron_", ""): value for name, value in SWITCH_OHM.items()}}
+    return "\n".join([title, f".lib {KIT} tt", f".param vdd={VDD}", ".temp 27",
+                      ".param " + " ".join(f"{name}={value:.8g}" for name, value in values.items()),
+                      f".include {SWITCHES}", f".include {residue}", *lines, body])
+
+
+def _run(directory: Path, name: str, text: str) -> subprocess.CompletedProcess:
+    path = directory / f"{name}.sp"
+    path.write_text(text)
+    return subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+
+
+def _printed() -> list[str]:
+    control = DECK.read_text().split(".control", 1)[-1]
+    return [name for line in re.findall(r"^print\s+(.+)$", control, re.MULTILINE) for name in line.split()]
+
+
+def _figures(result: subprocess.CompletedProcess) -> dict[str, float]:
+    """Every figure the deck prints, or BenchError for an error, a gap or a nan."""
+    log = result.stdout + result.stderr
+    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)
+              or re.search(r"\bfailed!?\s*$", line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice exit {result.returncode}: {'; '.join(errors[:3])}")
+    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
+    missing = [name for name in _printed() if name not in found]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    figures = {}
+    for name in _printed():
+        try:
+            figures[name] = float(found[name])
+        except ValueError:
+            raise BenchError(f"{name} printed as {found[name]}") from None
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"{name} printed as {found[name]}")
+    return figures
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Two runs at a time, each on one thread."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    directory = tmp_path_factory.mktemp("ron")
+    decks = {name: _deck(*order) for name, order in ORDERS.items()}
+    decks["no_s1_on"] = _deck(*ORDERS["peak_early"], residue=NO_S1_ON)
+    decks["loaded_plate"] = _deck(*ORDERS["peak_early"],
+                                  lines=[f"cplate PLATE 0 {PLATE_F}", f"cplate2 PLATE2 0 {PLATE_F}"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        yield {name: pool.submit(_run, directory, name, text) for name, text in decks.items()}
+
+
+# ---------------------------------------------------------------------------
+# Known resistances
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_input_switch_over_vin(runs, order):
+    """Largest and least resistance early and late in the ramp, and both ends."""
+    figures = _figures(runs[order].result())
+    expected = _expected(*ORDERS[order])
+    for name in ("ron_in_max_ohm", "ron_in_min_ohm", "ron_in_low_ohm", "ron_in_high_ohm"):
+        assert figures[name] == pytest.approx(expected[name], rel=0.01), name
+
+
+def test_s0_to_s3(runs):
+    figures = _figures(runs["peak_early"].result())
+    for name, ohms in SWITCH_OHM.items():
+        assert figures[name] == pytest.approx(ohms, rel=0.01), name
+
+
+def test_plate_capacitance_leaves_the_input_figures(runs):
+    """50 fF on each plate draws 0.33 uA on the ramp, 2 % of the 17 uA through 300 ohms,
+    and the deck's difference of the two plates' currents takes it out."""
+    figures = _figures(runs["loaded_plate"].result())
+    expected = _expected(*ORDERS["peak_early"])
+    for name in ("ron_in_max_ohm", "ron_in_min_ohm", "ron_in_low_ohm", "ron_in_high_ohm"):
+        assert figures[name] == pytest.approx(expected[name], rel=0.01), name
+
+
+# ---------------------------------------------------------------------------
+# Missing or garbled
+# ---------------------------------------------------------------------------
+
+def test_missing_s1_control_fails_the_run(runs):
+    with pytest.raises(BenchError, match="s1_on"):
+        _figures(runs["no_s1_on"].result())
+
+
+@pytest.mark.parametrize("changed, extra, code, message", [
+    ({"ron_s1_ohm": "nan"}, "", 0, "ron_s1_ohm printed as nan"),
+    ({"ron_s1_ohm": None}, "", 0, "not printed: ron_s1_ohm"),
+    ({}, " meas tran s1off when v(xres.s1_on)=0.5 fall=1 failed!", 0, "s1off"),
+    ({}, "", 1, "exit 1"),
+])
+def test_garbled_output_raises(changed, extra, code, message):
+    values = {name: "1.0" for name in _printed()} | changed
+    output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
+    with pytest.raises(BenchError, match=message):
+        _figures(subprocess.CompletedProcess([], code, output, ""))
