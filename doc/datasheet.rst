@@ -743,3 +743,522 @@ C_B will grow in the top cell.
      - 0.300
    * - pole
      - -0.328
+
+7 Switches and residue network
+------------------------------
+
+7.1 Bootstrapped switch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every switch on the input bus and on a node near VCM (S0 to S3) is an NMOS whose gate is
+held at its reference plus nearly VDD while it is on. One primitive (``Bootstrap``) drives
+each of them. While it is off, the capacitor's bottom plate (CB) sits at VSS, its top plate
+(CT) is charged to VDD through a PMOS whose gate is the boosted gate itself, and the gate is
+pulled to VSS through a cascode whose gate is at VDD. When ON rises, two cross-coupled NOR
+gates first release the gate's pull-down and only then connect CT to the gate through a
+second PMOS, so the top plate never drains into VSS. CB is tied to the reference by a plain
+NMOS and by one whose gate is the boosted gate. The plain device is needed because the two
+plates together have almost no capacitance to ground and would be dragged below VSS while
+the gate charges. The two PMOS on CT (L 1 um) sit in an N-well of their own, tied to CT.
+The cascode is eight times wider than the device below it, so its source stays near VDD
+less a threshold while the gate falls from its boosted level.
+
+The input bus refers to VIN. S0 to S3 refer to VCM, because every node that they join sits
+within a few LSB of VCM whenever they close, and CB then draws its charge from VCM instead
+of from TOP, A or B. The capacitor is a square ``cap_mim_m3_1`` of at least ten times the
+gate of the switches that it drives (9 fF/um2 of channel and 0.5 fF/um of overlap, against
+1.78 fF/um2 and 0.055 um of growth per side at the low-capacitance corner). A cell refuses a
+smaller one. The residue cell sizes its capacitors for sixteen times the switch and the
+driver's own gates, because they are recharged in the short window after each CLK rise.
+The table below gives the instances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Cell
+     - Switch (L 0.35 um)
+     - Gate it drives
+     - Capacitor (side, low corner)
+   * - input bus
+     - ``bootstrap``
+     - nine plate switches, 26.4 um in all
+     - 102.2 fF
+     - 25.1 um, 1126 fF
+   * - S0 (TOP to VCM)
+     - ``topswitch``
+     - 16 um
+     - 58.4 fF
+     - 18.9 um, 640 fF
+   * - S1 (A to TOP)
+     - ``residue``
+     - 10 um
+     - 36.5 fF
+     - 27.1 um, 1313 fF
+   * - S2 (A to VCM)
+     - ``residue``
+     - 2 um
+     - 7.3 fF
+     - 16.4 um, 482 fF
+   * - S3 (B to VCM)
+     - ``residue``
+     - 10 um
+     - 36.5 fF
+     - 27.1 um, 1313 fF
+
+7.2 Bottom-plate switch cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each group has one cell ``bpswitch_N`` (N the group's units) of the class ``Bpswitch``, with
+a switch to VIN (an NMOS on the boosted bus), one to VREFP (a PMOS at L 1 um in an N-well tied
+to VREFP) and one to VSS (an NMOS). The termination unit takes a second ``bpswitch_1``. The
+switch widths scale with the group and with the ``drive`` parameter (0.5 to 4, default 1).
+Groups under eight units are sized as eight, because their plates carry more wiring and
+coupling to the neighbouring plates than MIM capacitance. The cell has the following ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - D
+     - input
+     - high selects VREFP, low selects VSS
+   * - EN
+     - input
+     - low opens the VREFP and VSS switches
+   * - BST
+     - input
+     - boosted input bus from ``bootstrap``
+   * - VIN
+     - input
+     - converter input
+   * - VREFP
+     - supply
+     - DAC high reference, also the VREFP switch's N-well
+   * - PLATE
+     - output
+     - the group's bottom plates
+   * - VDD, VSS
+     - supply
+     - driver supply and ground
+
+The driver's last stages are inverters with a second, series device that holds them until
+the other switch's gate has crossed, read back through a small inverter, so that the VREFP
+and VSS switches never conduct together. Turning a switch off is never held. The read-back
+of the PMOS gate has a low threshold, so a returning plate floats for as short a time as
+possible. The switch widths are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - VREFP switch (L 1 um)
+     - VSS switch (L 0.35 um)
+     - VIN switch (L 0.35 um)
+   * - bpswitch_128
+     - 128 um
+     - 25.6 um
+     - 12.8 um
+   * - bpswitch_64
+     - 64 um
+     - 12.8 um
+     - 6.4 um
+   * - bpswitch_32
+     - 32 um
+     - 6.4 um
+     - 3.2 um
+   * - bpswitch_16
+     - 16 um
+     - 3.2 um
+     - 1.6 um
+   * - bpswitch_8 to bpswitch_1
+     - 8 um
+     - 1.6 um
+     - 0.8 um
+
+The cells rest on three rules that the SAR logic must keep. The benches keep them with ideal
+control edges.
+
+- Track starts by closing S0. The plates go to VREFP (D and EN high) only 2.5 ns later,
+  because S0's boost takes about 3 ns at the slow corner and a floating TOP would be lifted
+  to 1.4 V. The input bus is boosted 0.5 ns after EN falls.
+- In the set phase, b7's EN rises 1 ns before the other groups' EN. A b7 plate left
+  floating while the others fall pulls TOP to -0.55 V at codes near full scale.
+- S0 opens before the input bus falls, and the bus falls before the set phase.
+
+7.3 Residue network
+~~~~~~~~~~~~~~~~~~~
+
+The cell ``residue`` holds S1 to S3, their bootstrap drivers and the share sequencer. It has
+the following ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - sample clock; each rise opens S2 and S3 for a charge window and latches NS_EN
+   * - RST_N
+     - input
+     - low closes S2 and S3 after one charge window and clears the latched NS_EN
+   * - NS_EN
+     - input
+     - noise shaping, latched at the rising edge of CLK
+   * - SHARE
+     - input
+     - rises after the residue phase and stays high until CLK rises
+   * - TOP, A, B
+     - inout
+     - DAC top plate and the two plates of C_R
+   * - VCM
+     - input
+     - reference of S0 to S3 and of their boost
+   * - VDD, VSS
+     - supply
+     - supply and ground
+
+SHARE rising starts five steps: S2 opens, S3 closes, S1 closes, S1 opens, then S3 opens and
+S2 closes a short delay later. Only the third step, while S1 shares A with TOP, is set by a
+delay of its own, two inverters at L 1 um each loaded by 2 um of NMOS gate. The other steps
+keep the order through two plain inverters, and each switch's control is as many gates from
+its delay tap as the others'. With the latched NS_EN low, or while RST_N is low, S3 stays
+closed except in the charge window. The phases of the extracted cell
+(``build/extracted/residue.spice``, run with ideal CLK, RST_N, NS_EN and SHARE, C_R of
+1.24 pF and TOP of 2.6 pF) are given below in ns, from the CLK rise for the charge window
+and from SHARE rising for the steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge window
+     - S2 opens
+     - S3 closes
+     - S1 closes
+     - S1 opens
+     - S3 opens
+     - S2 closes
+   * - slow
+     - 4.9 to 19.4
+     - 9.0
+     - 18.0
+     - 20.2
+     - 35.6
+     - 43.4
+     - 58.5
+   * - tt
+     - 3.5 to 12.0
+     - 5.1
+     - 10.1
+     - 11.1
+     - 19.6
+     - 24.1
+     - 26.3
+   * - fast
+     - 2.8 to 9.1
+     - 4.0
+     - 7.1
+     - 7.9
+     - 14.0
+     - 17.0
+     - 18.5
+
+A and TOP, 60 mV apart before the share, end 7 uV, 12 uV and 51 uV apart 0.3 ns before S1
+opens at the slow, tt and fast corners, within the 0.1 % that the residue needs. The share
+takes 58.5 ns at the slow corner against the 20 ns of the plan (design review record,
+finding S7).
+
+7.4 Layout
+~~~~~~~~~~
+
+Every cell is one row of device groups, each inside its own guard ring, with met2 track
+channels above and below the row and the MIM capacitors beside it. The residue cell places
+each cluster of gates as a PMOS group beside an NMOS group, so that their nets stay short,
+and kinds alternate along the row so that no two N-wells meet. All thirteen cells are clean
+in DRC, LVS, extraction and LEF in ``signoff run signoff/nssar.toml``. Their sizes are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Devices
+   * - bootstrap
+     - 59.19 um x 29.48 um
+     - 20
+   * - topswitch
+     - 56.44 um x 26.84 um
+     - 24
+   * - residue
+     - 403.72 um x 90.74 um
+     - 195
+   * - bpswitch_128
+     - 132.30 um x 36.01 um
+     - 114
+   * - bpswitch_64
+     - 82.22 um x 25.93 um
+     - 65
+   * - bpswitch_32
+     - 56.86 um x 21.69 um
+     - 40
+   * - bpswitch_16
+     - 44.50 um x 20.77 um
+     - 28
+   * - bpswitch_8 to bpswitch_1
+     - 41.92 um x 20.77 um
+     - 26
+
+The residue cell's row is long, and its nets carry a median of 29 fF of wiring, which sets
+most of its step times. It is 3.7 times the area of the capacitor array.
+
+7.5 Performance
+~~~~~~~~~~~~~~~
+
+Every figure below comes from ``signoff run signoff/nssar.toml`` on the extracted cells,
+at main after the switch cells landed. The settle bench steps each group alone, down and up,
+on the extracted array, and gives the time from the control edge until TOP stays within
+0.1 LSB of its final value. Its rows hold at tt and fast. At the slow corner eleven of them
+and the set phase miss the 5 ns (section 7.7) and run as printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group and step
+     - tt (ns)
+     - slow (ns)
+     - fast (ns)
+   * - set phase (b7 to VREFP)
+     - 3.66
+     - 5.59
+     - 3.01
+   * - b7 up, down
+     - 3.66, 2.55
+     - 5.88, 3.78
+     - 2.92, 2.00
+   * - b6 up, down
+     - 3.77, 3.81
+     - 6.30, 5.89
+     - 2.94, 2.92
+   * - b5 up, down
+     - 4.24, 3.75
+     - 7.31, 5.86
+     - 3.24, 2.85
+   * - b4 up, down
+     - 4.38, 3.99
+     - 7.67, 6.34
+     - 3.31, 2.97
+   * - b3 up, down
+     - 4.55, 3.91
+     - 8.05, 7.03
+     - 3.40, 2.99
+   * - b2 up, down
+     - 2.96, 3.81
+     - 5.15, 6.20
+     - 2.27, 2.84
+   * - b1 up, down
+     - 2.42, 3.49
+     - 4.23, 5.69
+     - 1.83, 2.60
+   * - b0 up, down
+     - 2.20, 3.19
+     - 3.66, 5.27
+     - 1.68, 2.35
+
+The charge that the array samples at the end of track, against VIN, is within
+0.013 LSB at every corner: 5.0e-5 and 7.2e-5 LSB at tt, 7.2e-4 and 0.013 LSB at the slow
+corner and 0.0084 and 0.0081 LSB at the fast corner, for VIN at 0 and at 3/4 of VREFP. The
+limit is 0.25 LSB.
+
+The ron bench reads each bootstrapped switch with 5 mV across it. The input switch of b7 is
+read over the whole VIN ramp, from the difference of two plates 5 mV either side of VIN, so
+the current that charges the plates cancels. S0 to S3 are read near VCM in the second
+period. The results are listed below. S1's row limit of 690 ohm follows from settling A and
+TOP within 0.1 % in 4 ns through C_R in series with C_T (0.84 pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - tt (ohm)
+     - slow (ohm)
+     - fast (ohm)
+   * - input, VIN 0 to VREFP
+     - 208 to 319
+     - 213 to 393
+     - 205 to 295
+   * - S0
+     - 234
+     - 264
+     - 226
+   * - S1
+     - 312
+     - 345
+     - 299
+   * - S2
+     - 3461
+     - 11038
+     - 2693
+   * - S3
+     - 359
+     - 3663
+     - 604
+
+S2 and S3 are weak at the slow corner, where VCM (0.54 V) leaves them little overdrive. S2
+only restores A over most of a period, but S3 must return B to VCM within the share.
+
+The soa bench runs a code 0 conversion, whose plates all end at VSS, the next track phase,
+a code 255 conversion with VIN at VREFP and the start of the next track phase, and the own
+safe-operating-area check (``python -m matsar.analysis.soa``) reads every device of the
+extracted cells over the last three periods. Its results are given below. The first period
+charges the boost capacitors from the operating point and is not judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - tt
+     - slow
+     - fast
+   * - largest Vgs (1.8 V)
+     - 1.496 V
+     - 1.382 V
+     - 1.590 V
+   * - largest Vgd (1.8 V)
+     - 1.496 V
+     - 1.382 V
+     - 1.649 V
+   * - largest Vds (1.8 V)
+     - 1.670 V
+     - 1.623 V
+     - 1.695 V
+   * - largest junction forward bias (0.3 V)
+     - 0.285 V
+     - 0.233 V
+     - 0.257 V
+
+The largest Vds is the input bus's cascode as the bus falls from VIN + VDD. The largest
+forward bias is a VREFP switch's drain at tt, while its plate floats between the switches,
+the inner node of a NAND in b7's driver at the slow corner, and S2's precharge PMOS in its
+CT well at the fast corner, as its charge window begins. The check's boosted-gate test
+agrees with the hand value VDD Cb/(Cb + Cg + Cgate) within 0.1 %.
+
+The droop bench holds S3 closed in plain mode for 50 periods at the fast corner. The
+boosted gate changes by at most 0.86 mV within a period (row limit 10 mV), and B stays within
+28 uV of VCM before each CLK rise (row limit 100 uV). The least gate-source voltage, 0.79 V,
+is that of the first period, which starts from the operating point. On the schematic netlist
+the gate reaches its steady 1.05 V within about four periods, because each charge window
+tops up the capacitor only partly.
+
+7.6 Leakage and current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The build prints the leakage count of every cell (``python -m matsar.build``): each PMOS
+path from a supply that can sit off, at its width and length, from the table
+``matsar/data/leakage_ff85.toml``, which ``python -m matsar.analysis.leakage --measure``
+writes from the DC deck ``benches/leakage_per_um.sp`` at ff, 85 C and 1.32 V. A boosted
+top plate counts as a supply of its own well. The counts are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count at ff, 85 C (uA)
+   * - comparator
+     - 4.763
+   * - bootstrap, topswitch
+     - 0.401 each
+   * - residue
+     - 3.671
+   * - bpswitch_128, _64, _32, _16
+     - 3.347, 1.809, 1.070, 0.652
+   * - bpswitch_8 to bpswitch_1, and the termination's second bpswitch_1
+     - 0.569 each
+   * - all cells of the converter
+     - 18.96
+
+The count of ``bpswitch_128`` is 3.347 uA, and the sum of the supply currents of a DC run at
+ff, 85 C in its two complementary states (D low and high, EN high) is 3.251 uA, 3 % apart
+(``tests/test_switches.py``). The total stands against the 15 uA leakage line of the
+budget (design review record, finding S6).
+
+The switch cells' current was read once on the soa deck with the schematic netlists and the
+plate switches on a supply of their own (``ngspice`` on that deck with ideal capacitors for
+the array). The averages over one conversion are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - tt, code 0
+     - tt, code 255
+     - fast, code 0
+     - fast, code 255
+   * - plate switch drivers (VDD)
+     - 40.8 uA
+     - 25.0 uA
+     - 57.9 uA
+     - 38.7 uA
+   * - bootstraps and residue (VDD)
+     - 8.7 uA
+     - 8.5 uA
+     - 13.4 uA
+     - 13.2 uA
+   * - array and precharge (VREFP)
+     - 28.7 uA
+     - 27.1 uA
+     - 33.9 uA
+     - 33.0 uA
+
+Against the plan's lines (12 uA and 14 uA for logic and drivers, 4 uA and 5 uA for the
+bootstrapped switches, 20 uA and 24 uA for the DAC) the drivers are over by a factor of
+three, most of it the gate charge of the VREFP switches at L 1 um (design review record,
+finding S5).
+
+7.7 Misses
+~~~~~~~~~~
+
+Settling at the slow corner misses its 5 ns for eleven of the sixteen steps and for the set
+phase, with 8.05 ns at the worst (b3 up). These figures run as printed, and their rows are
+to be locked at the next review. Three attempts were made, each run on the extracted cells
+with the settle bench at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Slow corner, all steps
+   * - switches sized on the schematic (1.0 um of VREFP switch per unit), drivers with
+       minimum gates
+     - 4.7 ns to 11.1 ns
+   * - groups under eight units sized as eight, every driver stage widened, series pairs at
+       L 0.35 um, PMOS gate read back at a low threshold (as built)
+     - 3.66 ns to 8.05 ns
+   * - VREFP switch at L 0.5 um and half the width, outside the plan's L >= 1 um rule
+     - 3.6 ns to 7.5 ns, with the drivers' current at tt and code 0 down from 40.8 uA to
+       22.6 uA
+
+About 2.3 ns of each step is the driver, mostly wiring of the row layout, and about 3.5 ns the
+plate's slew through the VREFP switch at L 1 um. The drivers also draw three times their
+current budget (section 7.6). Both are open in the design review record (findings S5 to
+S7), with the residue's share time and the leakage count.
+
+7.8 Tests
+~~~~~~~~~
+
+The own checks and benches of this section have short tests, which ``make test`` runs:
+``tests/test_soa.py`` (each limit just past and just inside, both orders of the worst
+device and time, missing and garbled decks and waveform files, and the boosted gate against
+its hand value), ``tests/test_leakage.py`` (the counting rules, widths and lengths at the
+table's edges, both orders, garbled netlists, and a DC run of an inverter chain within 25 %),
+``tests/test_settle_bench.py``, ``tests/test_ron_bench.py`` and ``tests/test_droop_bench.py``
+(stand-ins of known time constants, resistances and leakage against hand values, cases
+just past and inside each limit, both orders of the worst pick, and missing cells or
+nodes), and ``tests/test_switches.py`` (the capacitor rule, the plate switches never
+conducting together, the order of the share steps, NS_EN latched at CLK rising, reset,
+and the leakage count against a DC run).

@@ -34,8 +34,10 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - VREFP switches at L >= 1 um, logic PMOS that can sit off with VDD across them at
        L 1 um or stacked, leakage counted from the device list.
      - leakage count against one ff, 85 C DC run
-     - open; the comparator draws 2.0 uA in reset and 1.0 uA after a decision at ff,
-       85 C, 1.32 V (datasheet section 2.5)
+     - open; the leakage count of every built cell at ff, 85 C, 1.32 V sums to 19.0 uA
+       against the 15 uA line, and the count of ``bpswitch_128`` agrees with a DC run of
+       its two states within 3 %; the comparator draws 4.04 uA in reset (datasheet
+       sections 2.6 and 7.6, finding S6)
    * - R3
      - Slow-corner timing did not fit the 200 ns period.
      - blocks transfer
@@ -71,7 +73,10 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - blocks transfer
      - Every bootstrapped switch is re-armed once per period during track.
      - conversion bench from power-up, plain-mode run of 50 conversions
-     - open
+     - open; the residue cell opens S2 and S3 for a charge window after every CLK rise,
+       and the droop bench holds S3 for 50 periods at the fast corner with 0.86 mV of
+       droop per period on the extracted cell (datasheet section 7.5); the power-up run
+       waits for the top cell
    * - R8
      - Kickback adds up over eight bit cycles to about one LSB at 1.08 V.
      - degrades transfer
@@ -104,7 +109,8 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - minor
      - NS_EN is latched at the rising edge of CLK.
      - conversion bench toggles NS_EN between conversions
-     - open
+     - open; the residue cell latches NS_EN in a flip-flop on CLK rising, and a unit test
+       raises NS_EN in mid-period and sees the latch change at the next rise only
    * - R13
      - The zero fit needs residues to about 25 uV, below the default tolerance.
      - degrades ntf_zero
@@ -158,7 +164,9 @@ each held. They are listed below in the same form.
        is driven to VREFP before the input bus is boosted. The step is added to the time
        and current budgets.
      - safe-operating-area check over the conversion bench
-     - open
+     - open; the soa bench runs a code 0 conversion and the next track phase on the
+       extracted switch cells, within 1.8 V at every corner (datasheet section 7.5); the
+       conversion bench waits for the top cell
    * - C4
      - The crossing of fast process, 85 C and 1.08 V, which combines the highest leakage
        with the smallest boosted gate, was never run.
@@ -191,7 +199,9 @@ listed below in the same form.
        code 0 joins the conversion bench.
      - safe-operating-area check on the conversion bench at the fast corner and at ff,
        -40 C, 1.32 V with code 0
-     - open; the switch cells and the top cell are not built
+     - open; the soa bench closes S0 2.5 ns before the precharge, and S0's boost takes
+       about 3 ns at the slow corner (finding S4); the ff, -40 C run and the conversion
+       bench wait for the top cell
    * - D2
      - Signed memory and drift figures let -2000 uV pass a 500 uV maximum while the loop
        sees 2 mV.
@@ -222,3 +232,92 @@ listed below in the same form.
      - test of the figure on that sequence (must pass) and on the same with one value
        0.3 LSB outside the window (must fail)
      - open; the conversion bench is not built
+
+4 Findings of the switch work
+-----------------------------
+
+Building the switch cells and the residue network, and simulating them on their extracted
+netlists, gave the findings below. Each is listed with its failing case, its severity, the
+fix that the cells or the benches now carry and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - In the set phase at a code near full scale, the other groups reach VSS before the
+       b7 switch to VREFP conducts, so b7's floating plate follows them and pulls TOP to
+       -0.55 V, which forward biases S0's junction.
+     - blocks the safe-operating-area row
+     - The set phase connects b7 to VREFP 1 ns before the other groups go to VSS. The SAR
+       logic must keep that order.
+     - soa bench, code 255, every corner
+     - closed for the cells; the SAR logic must carry it
+   * - S2
+     - A returning group's plate floats between its VREFP switch turning off and its VSS
+       switch turning on, and the next trial group's step pushes it 0.36 V above VREFP
+       (tt, extracted).
+     - blocks the safe-operating-area row
+     - The plate switch reads back PG through an inverter with a low threshold, so the VSS
+       switch turns on as soon as the VREFP switch is off, and the VREFP switch's
+       pull-up is a quarter of the switch's width, which limits its charge injection.
+     - soa bench, every corner
+     - closed; 0.28 V at tt and fast
+   * - S3
+     - At turn-on of a bootstrap, the two capacitor plates, which have almost no
+       capacitance to ground, were dragged to -0.48 V while the gate charged, and the
+       gate's pull-down was still on when the top plate reached the gate.
+     - blocks the safe-operating-area row
+     - A plain NMOS holds the bottom plate at the reference while the gate charges, and two
+       cross-coupled NOR gates keep the release of the top plate and the gate's pull-down
+       from overlapping.
+     - soa bench, every corner
+     - closed
+   * - S4
+     - S0's boosted gate needs about 3 ns at the slow corner, so a precharge that starts
+       earlier lifts TOP to 1.4 V while S0 is still open.
+     - degrades the safe-operating-area margin and tracking
+     - The benches close S0 at the start of track and precharge 2.5 ns later. The SAR
+       logic must wait for S0 at least as long.
+     - settle and soa benches
+     - open; the SAR logic is not built
+   * - S5
+     - With the VREFP switch at L 1 um, the plate switches settle TOP within 0.1 LSB in
+       3.7 ns to 8.0 ns at the slow corner after extraction, against 5 ns. Sized for that,
+       their drivers draw 41 uA at tt and 58 uA at fast over a code 0 conversion (25 uA
+       and 39 uA at code 255), against the 12 uA and 14 uA line of the budget.
+     - blocks total_current; degrades transfer at the slow corner
+     - None in this step. Three attempts are recorded in datasheet section 7.7. A
+       bootstrapped NMOS VREFP switch, a longer bit cycle at the slow corner, or a
+       precharge through a small device are the candidates for the next review.
+     - settle bench on the extracted cells; current of the switch cells on the soa bench
+     - open; eleven settling figures and the set phase miss at the slow corner and run
+       as printed until the next review locks their rows
+   * - S6
+     - The leakage count at ff, 85 C, 1.32 V is 19.0 uA over the built cells against the
+       15 uA line: 9.7 uA in the plate switches (drivers' PMOS at L 0.5 um), 3.7 uA in
+       the residue cell, 0.8 uA in the two other bootstraps and 4.8 uA in the
+       comparator.
+     - degrades the total_current margin
+     - None in this step. The sequencer's PMOS are at L 0.5 um, not 1 um, because at
+       L 1 um its share took about 60 ns at the slow corner after extraction.
+     - leakage count printed by the build, checked against a DC run
+     - open
+   * - S7
+     - The residue sequencer is drawn as a row of ringed groups with met2 channels, which
+       gives a median of 29 fF of wiring on each net. Its share then takes 58.5 ns at
+       the slow corner, 26.3 ns at tt and 18.5 ns at the fast corner after extraction,
+       against the 20 ns of the plan, which leaves no idle time in the slow corner's
+       period.
+     - degrades the time budget of the conversion at the slow corner
+     - None in this step. The gates of the logic step, drawn to one row height, are
+       expected to cut the wiring.
+     - share timing of the extracted residue cell (datasheet section 7.3)
+     - open
+

@@ -36,11 +36,11 @@ The package is laid out as follows.
 |---------------------|---------------------------------------------------------------------|
 | matsar/tech.py      | SKY130 layers, rules and device names                               |
 | matsar/cell.py      | cell base class, SPICE, GDS and LEF writers                         |
-| matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, met2 track channels, MIM unit, centroid map |
-| matsar/blocks/      | comparator, capacitor array (`cdac`)                                |
-| matsar/data/        | centroid maps of the capacitor array, with their generator's note   |
-| matsar/analysis/    | guard ring rule, capacitance reading, DNL bench, zero prediction, gradient study |
-| benches/            | ngspice testbenches: offset, decision, hysteresis, kickback, supply |
+| matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, row of ringed groups, met2 track channels, MIM unit, centroid map, static CMOS stages, bootstrapped gate driver |
+| matsar/blocks/      | comparator, capacitor array (`cdac`), plate switches (`bpswitch_N`), input bootstrap (`bootstrap`), S0 (`topswitch`), residue network (`residue`) |
+| matsar/data/        | centroid maps of the capacitor array and the PMOS leakage table, with their generators' notes |
+| matsar/analysis/    | guard ring rule, capacitance reading, DNL bench, zero prediction, gradient study, safe-operating-area check, leakage count |
+| benches/            | ngspice testbenches: offset, decision, hysteresis, kickback, supply, settle, ron, soa, droop, leakage per um |
 | signoff/            | sign-off configuration, locked limits, pending list                 |
 | spice/, lef/        | committed netlist and LEF views, held equal to the built ones       |
 | tests/              | unit tests, own cases, external fixtures, fault patches             |
