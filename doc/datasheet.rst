@@ -1187,9 +1187,10 @@ ff, 85 C in its two complementary states (D low and high, EN high) is 3.251 uA, 
 (``tests/test_switches.py``). The total stands against the 15 uA leakage line of the
 budget (design review record, finding S6).
 
-The switch cells' current was read once on the soa deck with the schematic netlists and the
-plate switches on a supply of their own (``ngspice`` on that deck with ideal capacitors for
-the array). The averages over one conversion are given below.
+The switch_current bench runs the soa bench's controls and array with the plate switches on
+a supply of their own, on the extracted cells
+(``signoff sim signoff/nssar.toml switch_current --corner C``). The averages over one
+conversion are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1200,25 +1201,29 @@ the array). The averages over one conversion are given below.
      - fast, code 0
      - fast, code 255
    * - plate switch drivers (VDD)
-     - 40.8 uA
-     - 25.0 uA
-     - 57.9 uA
-     - 38.7 uA
+     - 62.3 uA
+     - 40.3 uA
+     - 81.7 uA
+     - 55.7 uA
    * - bootstraps and residue (VDD)
-     - 8.7 uA
-     - 8.5 uA
-     - 13.4 uA
-     - 13.2 uA
+     - 21.0 uA
+     - 21.0 uA
+     - 27.5 uA
+     - 27.5 uA
    * - array and precharge (VREFP)
-     - 28.7 uA
-     - 27.1 uA
-     - 33.9 uA
-     - 33.0 uA
+     - 31.0 uA
+     - 26.7 uA
+     - 36.6 uA
+     - 33.3 uA
 
 Against the plan's lines (12 uA and 14 uA for logic and drivers, 4 uA and 5 uA for the
-bootstrapped switches, 20 uA and 24 uA for the DAC) the drivers are over by a factor of
-three, most of it the gate charge of the VREFP switches at L 1 um (design review record,
-finding S5).
+bootstrapped switches, 20 uA and 24 uA for the DAC) every line is over, and the switch cells
+alone draw more than the 100 uA limit at the fast corner. Most of the drivers' current is
+the gate charge of the VREFP switches at L 1 um and the wiring of the row layout, and most
+of the residue's is its sequencer's wiring (design review record, findings S5 and S7). On
+the schematic netlists the same bench gives 40.8 uA and 8.7 uA for the drivers and the
+bootstraps at tt and code 0, so the wiring adds about half again to the drivers and more
+than doubles the residue's share.
 
 7.7 Misses
 ~~~~~~~~~~
@@ -1241,10 +1246,10 @@ with the settle bench at the slow corner.
      - 3.66 ns to 8.05 ns
    * - VREFP switch at L 0.5 um and half the width, outside the plan's L >= 1 um rule
      - 3.6 ns to 7.5 ns, with the drivers' current at tt and code 0 down from 40.8 uA to
-       22.6 uA
+       22.6 uA on the schematic netlists
 
 About 2.3 ns of each step is the driver, mostly wiring of the row layout, and about 3.5 ns the
-plate's slew through the VREFP switch at L 1 um. The drivers also draw three times their
+plate's slew through the VREFP switch at L 1 um. The drivers also draw five times their
 current budget (section 7.6). Both are open in the design review record (findings S5 to
 S7), with the residue's share time and the leakage count.
 

@@ -290,13 +290,15 @@ fix that the cells or the benches now carry and the run that shows it.
    * - S5
      - With the VREFP switch at L 1 um, the plate switches settle TOP within 0.1 LSB in
        3.7 ns to 8.0 ns at the slow corner after extraction, against 5 ns. Sized for that,
-       their drivers draw 41 uA at tt and 58 uA at fast over a code 0 conversion (25 uA
-       and 39 uA at code 255), against the 12 uA and 14 uA line of the budget.
+       their drivers draw 62 uA at tt and 82 uA at fast over a code 0 conversion (40 uA
+       and 56 uA at code 255) on the extracted cells, against the 12 uA and 14 uA line of
+       the budget, and the switch cells with the residue network and the array draw more
+       than the 100 uA limit at the fast corner on their own.
      - blocks total_current; degrades transfer at the slow corner
      - None in this step. Three attempts are recorded in datasheet section 7.7. A
        bootstrapped NMOS VREFP switch, a longer bit cycle at the slow corner, or a
        precharge through a small device are the candidates for the next review.
-     - settle bench on the extracted cells; current of the switch cells on the soa bench
+     - settle and switch_current benches on the extracted cells
      - open; eleven settling figures and the set phase miss at the slow corner and run
        as printed until the next review locks their rows
    * - S6

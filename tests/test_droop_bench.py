@@ -2,8 +2,6 @@
 # test_droop_bench.py  S3 gate droop and B error on a leaking stand-in
 # ---------------------------------------------------------------------------
 
-import math
-import os
 import re
 import shutil
 import subprocess
@@ -12,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from tests import bench
 from tests.paths import CASES, KIT, ROOT
 
 DECK = ROOT / "benches/droop.sp"
@@ -42,10 +41,6 @@ PAST_UV    = 102.0
 INSIDE_UV  = 98.0
 
 
-class BenchError(Exception):
-    """A run that leaves no figure to judge."""
-
-
 def _leak(droop_mv: float) -> float:
     """Leak current that takes droop_mv off the gate from 40 ns after a CLK rise to 1 ns before the next."""
     return droop_mv * 1e-3 * GATE_F / (LAST_S - ARMED_S)
@@ -72,50 +67,20 @@ def _deck(droop_mv: float, leak_period: int, offset_uv: float, offset_period: in
                       f".include {residue}", body])
 
 
-def _run(directory: Path, name: str, text: str) -> subprocess.CompletedProcess:
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    return subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-
-
-def _printed() -> list[str]:
-    control = DECK.read_text().split(".control", 1)[-1]
-    return [name for line in re.findall(r"^print\s+(.+)$", control, re.MULTILINE) for name in line.split()]
-
-
-def _found(output: str) -> dict[str, str]:
-    return dict(re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE))
-
-
-def _figures(result: subprocess.CompletedProcess) -> dict[str, float]:
-    """Every figure the deck prints, or BenchError for an error, a gap or a nan."""
-    log = result.stdout + result.stderr
-    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)
-              or re.search(r"\bfailed!?\s*$", line)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice exit {result.returncode}: {'; '.join(errors[:3])}")
-    found = _found(result.stdout)
-    missing = [name for name in _printed() if name not in found]
-    if missing:
-        raise BenchError(f"not printed: {', '.join(missing)}")
-    figures = {}
-    for name in _printed():
-        try:
-            figures[name] = float(found[name])
-        except ValueError:
-            raise BenchError(f"{name} printed as {found[name]}") from None
-        if not math.isfinite(figures[name]):
-            raise BenchError(f"{name} printed as {found[name]}")
-    return figures
-
-
 # name: droop of the odd period, its period, B error of the odd period, its period
 RUNS = {
     "droop_early": (PAST_MV, EARLY, PAST_UV, LATE),
     "droop_late": (INSIDE_MV, LATE, INSIDE_UV, EARLY),
     "rising": (-PAST_MV, MIDDLE, PAST_UV, MIDDLE),
 }
+
+
+def _printed() -> list[str]:
+    return bench.printed(DECK)
+
+
+def _figures(result: subprocess.CompletedProcess) -> dict[str, float]:
+    return bench.figures(result, DECK)
 
 
 @pytest.fixture(scope="module")
@@ -127,7 +92,7 @@ def runs(tmp_path_factory):
     decks = {name: _deck(*plant) for name, plant in RUNS.items()}
     decks["no_g3"] = _deck(*RUNS["droop_early"], residue=NO_G3)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        yield {name: pool.submit(_run, directory, name, text) for name, text in decks.items()}
+        yield {name: pool.submit(bench.run, directory, name, text) for name, text in decks.items()}
 
 
 # ---------------------------------------------------------------------------
@@ -179,13 +144,13 @@ def test_b_error_just_inside_the_limit(runs):
 # ---------------------------------------------------------------------------
 
 def test_missing_gate_node_fails_the_run(runs):
-    with pytest.raises(BenchError, match="g3"):
+    with pytest.raises(bench.BenchError, match="g3"):
         _figures(runs["no_g3"].result())
 
 
 def test_missing_gate_node_prints_no_droop(runs):
     result = runs["no_g3"].result()
-    assert result.returncode != 0 or "droop_mv" not in _found(result.stdout)
+    assert result.returncode != 0 or "droop_mv" not in bench.found(result.stdout)
 
 
 @pytest.mark.parametrize("changed, extra, code, message", [
@@ -197,5 +162,5 @@ def test_missing_gate_node_prints_no_droop(runs):
 def test_garbled_output_raises(changed, extra, code, message):
     values = {name: "1.0" for name in _printed()} | changed
     output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
-    with pytest.raises(BenchError, match=message):
+    with pytest.raises(bench.BenchError, match=message):
         _figures(subprocess.CompletedProcess([], code, output, ""))

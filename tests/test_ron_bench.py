@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -12,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from tests import bench
 from tests.paths import CASES, KIT, ROOT
 
 DECK = ROOT / "benches/ron.sp"
@@ -32,10 +32,6 @@ RAMP_START = 20e-9
 RAMP_END   = 200e-9
 READ_START = 25e-9
 PLATE_F    = 50e-15
-
-
-class BenchError(Exception):
-    """A run that leaves no figure to judge."""
 
 
 def _input_ohm(volts: float, peak: float, dip: float) -> float:
@@ -68,38 +64,12 @@ def _deck(peak: float, dip: float, residue: Path = RESIDUE, lines=()) -> str:
                       f".include {SWITCHES}", f".include {residue}", *lines, body])
 
 
-def _run(directory: Path, name: str, text: str) -> subprocess.CompletedProcess:
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    return subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-
-
 def _printed() -> list[str]:
-    control = DECK.read_text().split(".control", 1)[-1]
-    return [name for line in re.findall(r"^print\s+(.+)$", control, re.MULTILINE) for name in line.split()]
+    return bench.printed(DECK)
 
 
 def _figures(result: subprocess.CompletedProcess) -> dict[str, float]:
-    """Every figure the deck prints, or BenchError for an error, a gap or a nan."""
-    log = result.stdout + result.stderr
-    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)
-              or re.search(r"\bfailed!?\s*$", line)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice exit {result.returncode}: {'; '.join(errors[:3])}")
-    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
-    missing = [name for name in _printed() if name not in found]
-    if missing:
-        raise BenchError(f"not printed: {', '.join(missing)}")
-    figures = {}
-    for name in _printed():
-        try:
-            figures[name] = float(found[name])
-        except ValueError:
-            raise BenchError(f"{name} printed as {found[name]}") from None
-        if not math.isfinite(figures[name]):
-            raise BenchError(f"{name} printed as {found[name]}")
-    return figures
+    return bench.figures(result, DECK)
 
 
 @pytest.fixture(scope="module")
@@ -113,7 +83,7 @@ def runs(tmp_path_factory):
     decks["loaded_plate"] = _deck(*ORDERS["peak_early"],
                                   lines=[f"cplate PLATE 0 {PLATE_F}", f"cplate2 PLATE2 0 {PLATE_F}"])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        yield {name: pool.submit(_run, directory, name, text) for name, text in decks.items()}
+        yield {name: pool.submit(bench.run, directory, name, text) for name, text in decks.items()}
 
 
 # ---------------------------------------------------------------------------
@@ -149,7 +119,7 @@ def test_plate_capacitance_leaves_the_input_figures(runs):
 # ---------------------------------------------------------------------------
 
 def test_missing_s1_control_fails_the_run(runs):
-    with pytest.raises(BenchError, match="s1_on"):
+    with pytest.raises(bench.BenchError, match="s1_on"):
         _figures(runs["no_s1_on"].result())
 
 
@@ -162,5 +132,5 @@ def test_missing_s1_control_fails_the_run(runs):
 def test_garbled_output_raises(changed, extra, code, message):
     values = {name: "1.0" for name in _printed()} | changed
     output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
-    with pytest.raises(BenchError, match=message):
+    with pytest.raises(bench.BenchError, match=message):
         _figures(subprocess.CompletedProcess([], code, output, ""))

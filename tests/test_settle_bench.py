@@ -3,15 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
 import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
+from tests import bench
 from tests.paths import CASES, KIT, ROOT
 
 DECK = ROOT / "benches/settle.sp"
@@ -36,10 +35,6 @@ INSIDE_LSB   = 0.245
 TRACK_S      = 19.4e-9
 BAND_LSB     = 0.1
 SLOW_FIGURES = ("b6_up_ns", "b6_down_ns")
-
-class BenchError(Exception):
-    """A run that leaves no figure to judge."""
-
 
 def _slow_ohm(figure_ns: float) -> float:
     """Rail resistance of group b6 that puts its settling figure at figure_ns.
@@ -74,38 +69,12 @@ def _deck(parameters: dict, cells=(ARRAY, BOOTSTRAP)) -> str:
                       *(f".include {path}" for path in cells), body])
 
 
-def _run(directory: Path, name: str, text: str) -> subprocess.CompletedProcess:
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    return subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-
-
 def _printed() -> list[str]:
-    control = DECK.read_text().split(".control", 1)[-1]
-    return [name for line in re.findall(r"^print\s+(.+)$", control, re.MULTILINE) for name in line.split()]
+    return bench.printed(DECK)
 
 
 def _figures(result: subprocess.CompletedProcess) -> dict[str, float]:
-    """Every figure the deck prints, or BenchError for an error, a gap or a nan."""
-    log = result.stdout + result.stderr
-    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)
-              or re.search(r"\bfailed!?\s*$", line)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice exit {result.returncode}: {'; '.join(errors[:3])}")
-    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
-    missing = [name for name in _printed() if name not in found]
-    if missing:
-        raise BenchError(f"not printed: {', '.join(missing)}")
-    figures = {}
-    for name in _printed():
-        try:
-            figures[name] = float(found[name])
-        except ValueError:
-            raise BenchError(f"{name} printed as {found[name]}") from None
-        if not math.isfinite(figures[name]):
-            raise BenchError(f"{name} printed as {found[name]}")
-    return figures
+    return bench.figures(result, DECK)
 
 
 @pytest.fixture(scope="module")
@@ -123,7 +92,7 @@ def runs(tmp_path_factory):
         "no_bootstrap": _deck({}, cells=(ARRAY,)),
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
-        yield {name: pool.submit(_run, directory, name, text) for name, text in decks.items()}
+        yield {name: pool.submit(bench.run, directory, name, text) for name, text in decks.items()}
 
 
 def _result(runs, name: str) -> dict[str, float]:
@@ -197,7 +166,7 @@ def test_tracking_just_inside_the_limit(runs):
 # ---------------------------------------------------------------------------
 
 def test_missing_bootstrap_fails_the_run(runs):
-    with pytest.raises(BenchError, match="bootstrap"):
+    with pytest.raises(bench.BenchError, match="bootstrap"):
         _result(runs, "no_bootstrap")
 
 
@@ -210,5 +179,5 @@ def test_missing_bootstrap_fails_the_run(runs):
 def test_garbled_output_raises(changed, extra, code, message):
     values = {name: "1.0" for name in _printed()} | changed
     output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
-    with pytest.raises(BenchError, match=message):
+    with pytest.raises(bench.BenchError, match=message):
         _figures(subprocess.CompletedProcess([], code, output, ""))

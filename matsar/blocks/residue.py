@@ -28,23 +28,23 @@ SWITCHES = (("s1", "A", "TOP"), ("s2", "A", "VCM"), ("s3", "B", "VCM"))
 class Residue(Cell):
     """Residue network switches, each boosted from VCM, and their sequencer.
 
-    SHARE rising starts five steps of one share delay each: S2 opens, S3
-    closes, S1 closes, S1 opens, then S3 opens and S2 closes a short delay
-    later. Every CLK rise opens S2 and S3 for one charge delay, so that
+    SHARE rising starts five steps: S2 opens, S3 closes, S1 closes, S1
+    opens one window delay later, then S3 opens and S2 closes a short delay
+    after it. Every CLK rise opens S2 and S3 for one charge delay, so that
     their boost capacitors are topped up while A and B sit at VCM. With
-    the latched NS_EN low, or while RST_N is low, S3 stays closed; reset
+    the latched NS_EN low, or while RST_N is low, S3 stays closed. Reset
     first holds S2 and S3 open for one charge delay.
     """
 
     cell_name = "residue"
 
-    s1_w:       float = Field(default=10.0, ge=1.0, le=32.0)
-    s2_w:       float = Field(default=2.0, ge=tech.MOS_W_MIN, le=16.0)
-    s3_w:       float = Field(default=10.0, ge=tech.MOS_W_MIN, le=16.0)
-    step_l:     float = Field(default=0.35, ge=0.35, le=8.0)   # NMOS length, order-keeping steps
-    window_l:   float = Field(default=1.0, ge=0.35, le=8.0)    # length of the S1 window stages
-    window_count: int = Field(default=2, ge=2, le=8, multiple_of=2)
-    charge_count: int = Field(default=2, ge=2, le=16, multiple_of=2)
+    s1_w:         float = Field(default=10.0, ge=1.0, le=32.0)
+    s2_w:         float = Field(default=2.0, ge=tech.MOS_W_MIN, le=16.0)
+    s3_w:         float = Field(default=10.0, ge=tech.MOS_W_MIN, le=16.0)
+    step_l:       float = Field(default=0.35, ge=0.35, le=8.0)  # NMOS length, order-keeping steps
+    window_l:     float = Field(default=1.0, ge=0.35, le=8.0)   # length of the window stages
+    window_count: int   = Field(default=2, ge=2, le=8, multiple_of=2)
+    charge_count: int   = Field(default=2, ge=2, le=16, multiple_of=2)
 
     def supplies(self) -> tuple[str, ...]:
         return ("VDD",) + tuple(booster.nets(f"{name}b")["CT"] for name, booster in self.boosters().items())

@@ -109,7 +109,6 @@ class Bpswitch(Cell):
         crossed (read back through a small inverter), so the VREFP and VSS
         switches never conduct together. Turning a switch off is never held.
         """
-        least = tech.MOS_W_MIN
         refp, vss = self.refp_w, self.vss_w
         logic = Stages()
 
@@ -141,8 +140,8 @@ class Bpswitch(Cell):
         # NMOS switches
         logic.add(device("sn", "n", "PLATE", "NG", "VSS", "VSS", self.vss_w, tech.MOS_L_MIN))
         logic.add(device("si", "n", "PLATE", "BST", "VIN", "VSS", self.vin_w, tech.MOS_L_MIN))
-        refp = device("sp", "p", "PLATE", "PG", "VREFP", "VREFP", self.refp_w, 1.0)
-        return logic, refp
+        switch = device("sp", "p", "PLATE", "PG", "VREFP", "VREFP", self.refp_w, 1.0)
+        return logic, switch
 
     def schematic(self) -> Schematic:
         logic, refp = self._stages()

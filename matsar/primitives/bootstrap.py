@@ -135,7 +135,6 @@ INSET   = 0.14     # capm around via3, and the pitch gap
 CLEAR   = 1.40     # capm to met3 of another net
 ISLAND  = 0.60     # met3 landing of the top-plate connection
 TAB     = 0.60     # met3 tab of the bottom plate
-CAP_GAP = 2 * CLEAR + ISLAND
 
 
 @dataclass

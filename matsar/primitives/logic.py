@@ -13,11 +13,11 @@ from matsar.primitives.mosfet import Island
 # Default sizes (um)
 # ---------------------------------------------------------------------------
 
-N_W    = 0.84
-P_W    = 1.00
-N_L    = 0.35
-P_L    = 0.50      # a lone PMOS from VDD, kept off the shortest length for its leakage
-STACK_L = 0.35     # two PMOS in series leak little at the shortest length
+N_W       = 0.84
+P_W       = 1.00
+N_L       = 0.35
+P_L       = 0.50   # a lone PMOS from VDD, kept off the shortest length for its leakage
+STACK_L   = 0.35   # two PMOS in series leak little at the shortest length
 DELAY_L   = 1.00   # delay stage NMOS
 DELAY_N_W = 0.42
 DELAY_P_W = 0.84
@@ -77,19 +77,6 @@ def nand2(name: str, a: str, b: str, y: str, n_w: float = N_W, p_w: float = P_W,
                    Mos(f"{name}_pb", "p", y, b, "VDD", "VDD", p_w, p_l)],
                   [Island("n", n_w, N_L, (y, middle, "VSS"), (a, b))],
                   [Island("p", p_w, p_l, (y, "VDD", y), (a, b))])
-
-
-def nand3(name: str, a: str, b: str, c: str, y: str, n_w: float = N_W, p_w: float = P_W,
-          p_l: float = P_L) -> Stages:
-    upper, lower = f"{name}_m1", f"{name}_m2"
-    return Stages([Mos(f"{name}_na", "n", y, a, upper, "VSS", n_w, N_L),
-                   Mos(f"{name}_nb", "n", upper, b, lower, "VSS", n_w, N_L),
-                   Mos(f"{name}_nc", "n", lower, c, "VSS", "VSS", n_w, N_L),
-                   Mos(f"{name}_pa", "p", y, a, "VDD", "VDD", p_w, p_l),
-                   Mos(f"{name}_pb", "p", y, b, "VDD", "VDD", p_w, p_l),
-                   Mos(f"{name}_pc", "p", "VDD", c, y, "VDD", p_w, p_l)],
-                  [Island("n", n_w, N_L, (y, upper, lower, "VSS"), (a, b, c))],
-                  [Island("p", p_w, p_l, (y, "VDD", y, "VDD"), (a, b, c))])
 
 
 def nor2(name: str, a: str, b: str, y: str, n_w: float = N_W, p_w: float = P_W) -> Stages:

@@ -40,7 +40,7 @@ The package is laid out as follows.
 | matsar/blocks/      | comparator, capacitor array (`cdac`), plate switches (`bpswitch_N`), input bootstrap (`bootstrap`), S0 (`topswitch`), residue network (`residue`) |
 | matsar/data/        | centroid maps of the capacitor array and the PMOS leakage table, with their generators' notes |
 | matsar/analysis/    | guard ring rule, capacitance reading, DNL bench, zero prediction, gradient study, safe-operating-area check, leakage count |
-| benches/            | ngspice testbenches: offset, decision, hysteresis, kickback, supply, settle, ron, soa, droop, leakage per um |
+| benches/            | ngspice testbenches: offset, decision, hysteresis, kickback, supply, settle, ron, soa, droop, switch current, leakage per um |
 | signoff/            | sign-off configuration, locked limits, pending list                 |
 | spice/, lef/        | committed netlist and LEF views, held equal to the built ones       |
 | tests/              | unit tests, own cases, external fixtures, fault patches             |
