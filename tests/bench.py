@@ -5,8 +5,12 @@
 import math
 import os
 import re
+import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import pytest
 
 
 class BenchError(Exception):
@@ -19,6 +23,15 @@ def run(directory: Path, name: str, text: str) -> subprocess.CompletedProcess:
     path.write_text(text)
     return subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True,
                           env={**os.environ, "OMP_NUM_THREADS": "1"})
+
+
+def launch(factory, label: str, decks: dict[str, str]):
+    """Run the decks two at a time, each on one thread, and yield their futures by name."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    directory = factory.mktemp(label)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        yield {name: pool.submit(run, directory, name, text) for name, text in decks.items()}
 
 
 def printed(deck: Path) -> list[str]:

@@ -3,9 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import re
-import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -75,24 +73,12 @@ RUNS = {
 }
 
 
-def _printed() -> list[str]:
-    return bench.printed(DECK)
-
-
-def _figures(result: subprocess.CompletedProcess) -> dict[str, float]:
-    return bench.figures(result, DECK)
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Two runs at a time, each on one thread."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    directory = tmp_path_factory.mktemp("droop")
     decks = {name: _deck(*plant) for name, plant in RUNS.items()}
     decks["no_g3"] = _deck(*RUNS["droop_early"], residue=NO_G3)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        yield {name: pool.submit(bench.run, directory, name, text) for name, text in decks.items()}
+    yield from bench.launch(tmp_path_factory, "droop", decks)
 
 
 # ---------------------------------------------------------------------------
@@ -106,7 +92,7 @@ def test_worst_period_is_picked(runs, name):
     Its droop is early when its B error is late, and the other way round.
     """
     droop_mv, leak_period, offset_uv, _ = RUNS[name]
-    figures = _figures(runs[name].result())
+    figures = bench.figures(runs[name].result(), DECK)
     assert figures["droop_mv"] == pytest.approx(droop_mv, rel=0.02)
     assert figures["b_error_uv"] == pytest.approx(offset_uv, rel=0.02)
     assert figures["vgs_end_min_v"] == pytest.approx(_vgs_end(_leak(droop_mv), OFFSET_V), abs=1e-4)
@@ -114,7 +100,7 @@ def test_worst_period_is_picked(runs, name):
 
 def test_rising_gate_counts_as_droop(runs):
     """A charging current in period 25 lifts the gate by 10.2 mV over the read window."""
-    figures = _figures(runs["rising"].result())
+    figures = bench.figures(runs["rising"].result(), DECK)
     assert figures["droop_mv"] == pytest.approx(PAST_MV, rel=0.02)
     assert figures["vgs_end_min_v"] == pytest.approx(_vgs_end(LEAK_A, OFFSET_V), abs=1e-4)
 
@@ -124,19 +110,19 @@ def test_rising_gate_counts_as_droop(runs):
 # ---------------------------------------------------------------------------
 
 def test_droop_just_past_the_limit(runs):
-    assert _figures(runs["droop_early"].result())["droop_mv"] > LIMIT_MV
+    assert bench.figures(runs["droop_early"].result(), DECK)["droop_mv"] > LIMIT_MV
 
 
 def test_droop_just_inside_the_limit(runs):
-    assert _figures(runs["droop_late"].result())["droop_mv"] < LIMIT_MV
+    assert bench.figures(runs["droop_late"].result(), DECK)["droop_mv"] < LIMIT_MV
 
 
 def test_b_error_just_past_the_limit(runs):
-    assert _figures(runs["droop_early"].result())["b_error_uv"] > LIMIT_UV
+    assert bench.figures(runs["droop_early"].result(), DECK)["b_error_uv"] > LIMIT_UV
 
 
 def test_b_error_just_inside_the_limit(runs):
-    assert _figures(runs["droop_late"].result())["b_error_uv"] < LIMIT_UV
+    assert bench.figures(runs["droop_late"].result(), DECK)["b_error_uv"] < LIMIT_UV
 
 
 # ---------------------------------------------------------------------------
@@ -145,7 +131,7 @@ def test_b_error_just_inside_the_limit(runs):
 
 def test_missing_gate_node_fails_the_run(runs):
     with pytest.raises(bench.BenchError, match="g3"):
-        _figures(runs["no_g3"].result())
+        bench.figures(runs["no_g3"].result(), DECK)
 
 
 def test_missing_gate_node_prints_no_droop(runs):
@@ -160,7 +146,7 @@ def test_missing_gate_node_prints_no_droop(runs):
     ({}, "", 1, "exit 1"),
 ])
 def test_garbled_output_raises(changed, extra, code, message):
-    values = {name: "1.0" for name in _printed()} | changed
+    values = {name: "1.0" for name in bench.printed(DECK)} | changed
     output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
     with pytest.raises(bench.BenchError, match=message):
-        _figures(subprocess.CompletedProcess([], code, output, ""))
+        bench.figures(subprocess.CompletedProcess([], code, output, ""), DECK)

@@ -4,9 +4,7 @@
 
 import math
 import re
-import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -64,26 +62,14 @@ def _deck(peak: float, dip: float, residue: Path = RESIDUE, lines=()) -> str:
                       f".include {SWITCHES}", f".include {residue}", *lines, body])
 
 
-def _printed() -> list[str]:
-    return bench.printed(DECK)
-
-
-def _figures(result: subprocess.CompletedProcess) -> dict[str, float]:
-    return bench.figures(result, DECK)
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Two runs at a time, each on one thread."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    directory = tmp_path_factory.mktemp("ron")
     decks = {name: _deck(*order) for name, order in ORDERS.items()}
     decks["no_s1_on"] = _deck(*ORDERS["peak_early"], residue=NO_S1_ON)
     decks["loaded_plate"] = _deck(*ORDERS["peak_early"],
                                   lines=[f"cplate PLATE 0 {PLATE_F}", f"cplate2 PLATE2 0 {PLATE_F}"])
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        yield {name: pool.submit(bench.run, directory, name, text) for name, text in decks.items()}
+    yield from bench.launch(tmp_path_factory, "ron", decks)
 
 
 # ---------------------------------------------------------------------------
@@ -93,14 +79,14 @@ def runs(tmp_path_factory):
 @pytest.mark.parametrize("order", ORDERS)
 def test_input_switch_over_vin(runs, order):
     """Largest and least resistance early and late in the ramp, and both ends."""
-    figures = _figures(runs[order].result())
+    figures = bench.figures(runs[order].result(), DECK)
     expected = _expected(*ORDERS[order])
     for name in ("ron_in_max_ohm", "ron_in_min_ohm", "ron_in_low_ohm", "ron_in_high_ohm"):
         assert figures[name] == pytest.approx(expected[name], rel=0.01), name
 
 
 def test_s0_to_s3(runs):
-    figures = _figures(runs["peak_early"].result())
+    figures = bench.figures(runs["peak_early"].result(), DECK)
     for name, ohms in SWITCH_OHM.items():
         assert figures[name] == pytest.approx(ohms, rel=0.01), name
 
@@ -108,7 +94,7 @@ def test_s0_to_s3(runs):
 def test_plate_capacitance_leaves_the_input_figures(runs):
     """50 fF on each plate draws 0.33 uA on the ramp, 2 % of the 17 uA through 300 ohms,
     and the deck's difference of the two plates' currents takes it out."""
-    figures = _figures(runs["loaded_plate"].result())
+    figures = bench.figures(runs["loaded_plate"].result(), DECK)
     expected = _expected(*ORDERS["peak_early"])
     for name in ("ron_in_max_ohm", "ron_in_min_ohm", "ron_in_low_ohm", "ron_in_high_ohm"):
         assert figures[name] == pytest.approx(expected[name], rel=0.01), name
@@ -120,7 +106,7 @@ def test_plate_capacitance_leaves_the_input_figures(runs):
 
 def test_missing_s1_control_fails_the_run(runs):
     with pytest.raises(bench.BenchError, match="s1_on"):
-        _figures(runs["no_s1_on"].result())
+        bench.figures(runs["no_s1_on"].result(), DECK)
 
 
 @pytest.mark.parametrize("changed, extra, code, message", [
@@ -130,7 +116,7 @@ def test_missing_s1_control_fails_the_run(runs):
     ({}, "", 1, "exit 1"),
 ])
 def test_garbled_output_raises(changed, extra, code, message):
-    values = {name: "1.0" for name in _printed()} | changed
+    values = {name: "1.0" for name in bench.printed(DECK)} | changed
     output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
     with pytest.raises(bench.BenchError, match=message):
-        _figures(subprocess.CompletedProcess([], code, output, ""))
+        bench.figures(subprocess.CompletedProcess([], code, output, ""), DECK)

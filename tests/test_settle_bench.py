@@ -4,9 +4,7 @@
 
 import math
 import re
-import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -69,20 +67,9 @@ def _deck(parameters: dict, cells=(ARRAY, BOOTSTRAP)) -> str:
                       *(f".include {path}" for path in cells), body])
 
 
-def _printed() -> list[str]:
-    return bench.printed(DECK)
-
-
-def _figures(result: subprocess.CompletedProcess) -> dict[str, float]:
-    return bench.figures(result, DECK)
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Two runs at a time, each on one thread."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    directory = tmp_path_factory.mktemp("settle")
     decks = {
         "settle_past": _deck({"slow_ohm": _slow_ohm(PAST_NS), "slow_weight": SLOW_WEIGHT}),
         "settle_inside": _deck({"slow_ohm": _slow_ohm(INSIDE_NS), "slow_weight": SLOW_WEIGHT}),
@@ -91,12 +78,11 @@ def runs(tmp_path_factory):
         "track_high_past": _deck({"track_ohm": _track_ohm(PAST_LSB, 64)}),
         "no_bootstrap": _deck({}, cells=(ARRAY,)),
     }
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        yield {name: pool.submit(bench.run, directory, name, text) for name, text in decks.items()}
+    yield from bench.launch(tmp_path_factory, "settle", decks)
 
 
 def _result(runs, name: str) -> dict[str, float]:
-    return _figures(runs[name].result())
+    return bench.figures(runs[name].result(), DECK)
 
 
 # ---------------------------------------------------------------------------
@@ -177,7 +163,7 @@ def test_missing_bootstrap_fails_the_run(runs):
     ({}, "", 1, "exit 1"),
 ])
 def test_garbled_output_raises(changed, extra, code, message):
-    values = {name: "1.0" for name in _printed()} | changed
+    values = {name: "1.0" for name in bench.printed(DECK)} | changed
     output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
     with pytest.raises(bench.BenchError, match=message):
-        _figures(subprocess.CompletedProcess([], code, output, ""))
+        bench.figures(subprocess.CompletedProcess([], code, output, ""), DECK)
