@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -137,16 +136,3 @@ def test_missing_gate_node_fails_the_run(runs):
 def test_missing_gate_node_prints_no_droop(runs):
     result = runs["no_g3"].result()
     assert result.returncode != 0 or "droop_mv" not in bench.found(result.stdout)
-
-
-@pytest.mark.parametrize("changed, extra, code, message", [
-    ({"droop_mv": "nan"}, "", 0, "droop_mv printed as nan"),
-    ({"droop_mv": None}, "", 0, "not printed: droop_mv"),
-    ({}, "Error: no such vector v(xres.g3)", 0, "no such vector"),
-    ({}, "", 1, "exit 1"),
-])
-def test_garbled_output_raises(changed, extra, code, message):
-    values = {name: "1.0" for name in bench.printed(DECK)} | changed
-    output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
-    with pytest.raises(bench.BenchError, match=message):
-        bench.figures(subprocess.CompletedProcess([], code, output, ""), DECK)

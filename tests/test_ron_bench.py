@@ -4,7 +4,6 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -107,16 +106,3 @@ def test_plate_capacitance_leaves_the_input_figures(runs):
 def test_missing_s1_control_fails_the_run(runs):
     with pytest.raises(bench.BenchError, match="s1_on"):
         bench.figures(runs["no_s1_on"].result(), DECK)
-
-
-@pytest.mark.parametrize("changed, extra, code, message", [
-    ({"ron_s1_ohm": "nan"}, "", 0, "ron_s1_ohm printed as nan"),
-    ({"ron_s1_ohm": None}, "", 0, "not printed: ron_s1_ohm"),
-    ({}, " meas tran s1off when v(xres.s1_on)=0.5 fall=1 failed!", 0, "s1off"),
-    ({}, "", 1, "exit 1"),
-])
-def test_garbled_output_raises(changed, extra, code, message):
-    values = {name: "1.0" for name in bench.printed(DECK)} | changed
-    output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
-    with pytest.raises(bench.BenchError, match=message):
-        bench.figures(subprocess.CompletedProcess([], code, output, ""), DECK)

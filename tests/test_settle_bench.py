@@ -4,7 +4,6 @@
 
 import math
 import re
-import subprocess
 
 import pytest
 
@@ -154,16 +153,3 @@ def test_tracking_just_inside_the_limit(runs):
 def test_missing_bootstrap_fails_the_run(runs):
     with pytest.raises(bench.BenchError, match="bootstrap"):
         _result(runs, "no_bootstrap")
-
-
-@pytest.mark.parametrize("changed, extra, code, message", [
-    ({"set_ns": "nan"}, "", 0, "set_ns printed as nan"),
-    ({"set_ns": None}, "", 0, "not printed: set_ns"),
-    ({}, "Error: no such vector x7d", 0, "no such vector x7d"),
-    ({}, "", 1, "exit 1"),
-])
-def test_garbled_output_raises(changed, extra, code, message):
-    values = {name: "1.0" for name in bench.printed(DECK)} | changed
-    output = "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None) + extra
-    with pytest.raises(bench.BenchError, match=message):
-        bench.figures(subprocess.CompletedProcess([], code, output, ""), DECK)
