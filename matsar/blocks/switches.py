@@ -192,7 +192,33 @@ def _cap(load_ff: float, ratio: float = 11.0) -> float:
     return round(max(2.0, side), 1)
 
 
-class BootstrapBus(Cell):
+class _Boosted(Cell):
+    """A bootstrap driver and its MIM in one row, beside what it drives."""
+
+    def booster(self) -> Bootstrap:
+        raise NotImplementedError
+
+    def _stages(self) -> tuple[Stages, list[Island]]:
+        raise NotImplementedError
+
+    def supplies(self) -> tuple[str, ...]:
+        return ("VDD", self.booster().nets("b")["CT"])
+
+    def schematic(self) -> Schematic:
+        stages, _ = self._stages()
+        sheet = Schematic([port.name for port in self.port_list()])
+        sheet.add(stages.devices + [self.booster().mim("b")])
+        return sheet
+
+    def layout(self) -> Drawing:
+        stages, boosted = self._stages()
+        booster = self.booster()
+        groups = [Group("p", stages.p, "VDD"), Group("n", stages.n, "VSS"),
+                  Group("p", boosted, booster.nets("b")["CT"])]
+        return row_layout(self.cell_name, groups, self.port_list(), [booster.mim("b")])
+
+
+class BootstrapBus(_Boosted):
     """Boosted gate bus of every input switch, referred to VIN."""
 
     cell_name = "bootstrap"
@@ -213,29 +239,15 @@ class BootstrapBus(Cell):
         self.booster().check_load(self.load(), self.cell_name)
         return self
 
-    def supplies(self) -> tuple[str, ...]:
-        return ("VDD", self.booster().nets("b")["CT"])
-
     def port_list(self) -> list[Port]:
         return [Port("ON", "INPUT"), Port("VIN", "INPUT"), Port("BST", "OUTPUT"),
                 Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
 
-    def schematic(self) -> Schematic:
-        booster = self.booster()
-        stages, _ = booster.stages("b", "ON", "VIN", "BST")
-        sheet = Schematic([port.name for port in self.port_list()])
-        sheet.add(stages.devices + [booster.mim("b")])
-        return sheet
-
-    def layout(self) -> Drawing:
-        booster = self.booster()
-        stages, boosted = booster.stages("b", "ON", "VIN", "BST")
-        groups = [Group("p", stages.p, "VDD"), Group("n", stages.n, "VSS"),
-                  Group("p", boosted, booster.nets("b")["CT"])]
-        return row_layout(self.cell_name, groups, self.port_list(), [booster.mim("b")])
+    def _stages(self) -> tuple[Stages, list[Island]]:
+        return self.booster().stages("b", "ON", "VIN", "BST")
 
 
-class TopSwitch(Cell):
+class TopSwitch(_Boosted):
     """S0, the bootstrapped switch from TOP to VCM."""
 
     cell_name = "topswitch"
@@ -251,27 +263,11 @@ class TopSwitch(Cell):
         self.booster().check_load(gate_cap(self.switch_w, tech.MOS_L_MIN), self.cell_name)
         return self
 
-    def supplies(self) -> tuple[str, ...]:
-        return ("VDD", self.booster().nets("b")["CT"])
-
     def port_list(self) -> list[Port]:
         return [Port("ON", "INPUT"), Port("TOP", "INOUT"), Port("VCM", "INPUT"),
                 Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
 
-    def _stages(self):
-        booster = self.booster()
-        stages, boosted = booster.stages("b", "ON", "VCM", "G")
+    def _stages(self) -> tuple[Stages, list[Island]]:
+        stages, boosted = self.booster().stages("b", "ON", "VCM", "G")
         stages.add(device("s0", "n", "TOP", "G", "VCM", "VSS", self.switch_w, tech.MOS_L_MIN))
-        return booster, stages, boosted
-
-    def schematic(self) -> Schematic:
-        booster, stages, _ = self._stages()
-        sheet = Schematic([port.name for port in self.port_list()])
-        sheet.add(stages.devices + [booster.mim("b")])
-        return sheet
-
-    def layout(self) -> Drawing:
-        booster, stages, boosted = self._stages()
-        groups = [Group("p", stages.p, "VDD"), Group("n", stages.n, "VSS"),
-                  Group("p", boosted, booster.nets("b")["CT"])]
-        return row_layout(self.cell_name, groups, self.port_list(), [booster.mim("b")])
+        return stages, boosted
