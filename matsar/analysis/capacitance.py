@@ -9,6 +9,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from matsar.analysis.spice import logical_lines
+
 MIM_MODEL   = "sky130_fd_pr__cap_mim_m3_1"
 MOS_MODEL   = re.compile(r"sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
 MIM_KEYS    = {"w", "l", "m", "mult"}
@@ -96,22 +98,10 @@ def parse_value(text: str) -> float:
 def _logical_lines(path: Path):
     """Lines with their continuations joined, each with the number of its first line."""
     try:
-        raw = path.read_text().splitlines()
+        raw = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise CapacitanceError(f"{path}: cannot read ({error})") from error
-
-    joined: list[list] = []
-    for number, text in enumerate(raw, start=1):
-        stripped = text.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise CapacitanceError(f"{path}:{number}: continuation line with nothing to continue")
-            joined[-1][1] += " " + stripped[1:].strip()
-            continue
-        joined.append([number, stripped])
-    return [(number, text) for number, text in joined]
+    return logical_lines(raw, str(path), CapacitanceError)
 
 
 def _element(path, number, tokens):

@@ -16,6 +16,7 @@ from pathlib import Path
 
 from matsar import tech
 from matsar.analysis.capacitance import SPICE_ERROR, parse_value
+from matsar.analysis.spice import logical_lines
 
 ROOT        = Path(__file__).resolve().parents[2]
 TABLE       = ROOT / "matsar/data/leakage_ff85.toml"
@@ -164,21 +165,6 @@ class Cell:
     devices: tuple[Device, ...]
 
 
-def _logical_lines(text: str, source: str):
-    joined: list[list] = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise LeakageError(f"{source}:{number}: continuation line with nothing to continue")
-            joined[-1][1] += " " + stripped[1:].strip()
-            continue
-        joined.append([number, stripped])
-    return joined
-
-
 def _number(text, key, name, where) -> float:
     try:
         value = parse_value(text)
@@ -260,7 +246,7 @@ def read(text: str, source: str = "netlist") -> Cell:
     ended = False
     ports: tuple[str, ...] = ()
     devices: list[Device] = []
-    for number, line in _logical_lines(text, source):
+    for number, line in logical_lines(text, source, LeakageError):
         where = f"{source}:{number}"
         tokens = line.split()
         keyword = tokens[0].lower()

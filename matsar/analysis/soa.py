@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from matsar.analysis.spice import logical_lines
+
 TERMINAL_LIMIT = 1.8
 FORWARD_LIMIT  = 0.3
 MOS_MODEL      = re.compile(r"sky130_fd_pr__([np])fet_[\w.]+$", re.IGNORECASE)
@@ -18,7 +20,6 @@ KIT_FET        = re.compile(r"sky130_fd_pr__\w*fet", re.IGNORECASE)
 KIT_DEVICE     = re.compile(r"sky130_fd_pr__[\w.]+$", re.IGNORECASE)
 GROUND         = frozenset({"0", "gnd"})
 TOKEN          = re.compile(r"(?:\{[^}]*\}|'[^']*'|\"[^\"]*\"|[^\s={'\"])+|=")
-COMMENT        = re.compile(r";|(?:^|(?<=\s))(?:\$|//)(?=\s|$)")
 VOLTAGE        = re.compile(r"v\(([^,()]+)\)")
 HEADER_LINES   = 10000
 LINE_LIMIT     = 1 << 16
@@ -237,32 +238,14 @@ def _tokens(text: str) -> list[str]:
     return tokens
 
 
-def _logical_lines(path: Path, title: bool) -> list[list[str]]:
+def _logical_lines(path: Path, title: bool) -> list[tuple[str, str]]:
     """Lines of one file with comments dropped and continuations joined."""
     try:
         raw = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise SoaError(f"{path}: cannot read ({error})") from error
-
-    lines: list[list[str]] = []
-    for number, text in enumerate(raw.splitlines(), start=1):
-        if title and number == 1:
-            continue
-        text = text.strip()
-        if text.startswith("*"):
-            continue
-        match = COMMENT.search(text)
-        if match:
-            text = text[:match.start()].rstrip()
-        if not text:
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise SoaError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1][1] += " " + text[1:].strip()
-            continue
-        lines.append([f"{path}:{number}", text])
-    return lines
+    return [(f"{path}:{number}", text)
+            for number, text in logical_lines(raw, str(path), SoaError, skip_title=title, inline=True)]
 
 
 def _included(text: str, where: str, current: Path, folder: Path) -> Path | None:
