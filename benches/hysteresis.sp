@@ -6,13 +6,14 @@ hysteresis bench of the comparator
 * parameters
 * vdd comes from the corner and the row, so the deck must not set it.
 * The forced decision lasts as long as the comparator's share of a bit
-* cycle with the logic after it, then a 3 ns reset precedes the test.
+* cycle with the logic after it, then a 1.5 ns reset, the shortest that
+* the SAR logic may give, precedes the test.
 .param vdiff   = 0
 .param vforce  = 0.1
 .param trise   = 100p
 .param tedge1  = 1n
 .param tforce  = 12n
-.param treset  = 3n
+.param treset  = 1.5n
 .param tedge2  = {tedge1 + tforce + treset}
 .param tswitch = {tedge1 + tforce + treset / 2}
 .param ttest   = 60n

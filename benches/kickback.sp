@@ -7,15 +7,18 @@ kickback of the comparator onto its floating sources
 * vdd comes from the corner and the row, so the deck must not set it.
 * The sources are the array's top plate (INP) and the residue plate B
 * (INN), floating at the common mode. Each decision lasts as long as the
-* comparator's share of a bit cycle with the logic after it.
-.param ctop    = 2.4p
-.param cb      = 1.2p
+* comparator's share of a bit cycle with the logic after it, and each
+* reset is the shortest that the SAR logic may give.
+* ctop and cb are C_T and C_R + C_B of the extracted array as the dnl
+* bench prints them at tt (2.0 um unit, 128 residue units).
+.param ctop    = 2.598p
+.param cb      = 1.308p
 .param vstep   = 20m
 .param trise   = 100p
 .param tcal    = 1n
 .param tedge   = 4n
 .param teval   = 12n
-.param treset  = 3n
+.param treset  = 1.5n
 .param tcycle  = {teval + treset}
 .param tstop   = {tedge + 9 * tcycle}
 

@@ -215,7 +215,8 @@ The bit-cycle budget gives the comparator 9 ns at the slow corner for an input 1
 its trip point. The hysteresis bench finds the trip point after a high and after a low
 decision, and then runs a decision 1 mV and 0.1 mV beyond each of them against the last
 decision, so that the SR latch must flip. The slower of the two sides is given below
-(``tdec_1mv_ns`` and ``tdec_100uv_ns`` of the hysteresis rows, 1.08 V).
+(``tdec_1mv_ns`` and ``tdec_100uv_ns`` of the hysteresis rows, 1.08 V, 1.5 ns reset, from
+``signoff run signoff/nssar.toml`` on this revision).
 
 .. list-table::
    :header-rows: 1
@@ -227,11 +228,11 @@ decision, so that the SR latch must flip. The slower of the two sides is given b
      - 4.56 ns
      - 5.85 ns
    * - slow
-     - 7.62 ns
-     - 10.70 ns
+     - 7.64 ns
+     - 10.75 ns
    * - fast
      - 3.35 ns
-     - 4.06 ns
+     - 4.05 ns
 
 The 9 ns share holds at 1 mV. Each decade of overdrive below that adds about 3.1 ns at the
 slow corner, so a decision within about 0.4 mV of the trip point overruns the share, and the
@@ -241,10 +242,12 @@ bit cycle absorbs it only from the logic and settling time.
 ~~~~~~~~~~
 
 The hysteresis bench forces a decision with +100 mV or -100 mV for 12 ns, resets the
-comparator for 3 ns while the input moves to the test value, and finds the trip point of the
-next decision by bisection over +-20 mV in 14 steps (2.44 uV). Every forced decision must
-go the forced way and every step must decide within 60 ns. The memory is the magnitude of
-the trip point after a high decision less the trip point after a low one.
+comparator for 1.5 ns while the input moves to the test value, and finds the trip point of
+the next decision by bisection over +-20 mV in 14 steps (2.44 uV). The reset is the shortest
+that the SAR logic may give at any corner. Every forced decision must go the forced way and
+every step must decide within 60 ns. The memory is the magnitude of the trip point after a
+high decision less the trip point after a low one. The figures below come from ``signoff run
+signoff/nssar.toml`` on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -255,38 +258,43 @@ the trip point after a high decision less the trip point after a low one.
      - Memory
      - Limit
    * - tt
-     - -1.896 mV
-     - -1.893 mV
-     - 2.4 uV
+     - -1.903 mV
+     - -1.823 mV
+     - 80.6 uV
      - 500 uV
    * - slow
-     - -1.298 mV
-     - -1.298 mV
-     - 0 uV
+     - -1.232 mV
+     - -1.185 mV
+     - 46.4 uV
      - 500 uV
    * - fast
-     - -2.670 mV
-     - -2.672 mV
-     - 2.4 uV
+     - -2.653 mV
+     - -2.592 mV
+     - 61.0 uV
      - 500 uV
 
-The memory is at the resolution of the search. The previous revision, whose NOR SR latch
-loaded OUTP and OUTN directly and whose tail floated in reset, gave 3790 uV at tt and
-3925 uV at fast on an earlier form of the bench (+-50 mV, 30 ns test window). The trip points themselves show a systematic offset of
--1.3 mV to -2.7 mV, which the layout's unequal coupling of CLKB and the SR latch outputs to
-OUTP and OUTN leaves. It is a fixed offset of the converter and is not judged by any row.
+With the 3 ns reset of revision C the memory was 2.4 uV or less at every corner, at the
+resolution of the search, so most of the 46 uV to 81 uV above is reset time that the shorter
+reset no longer gives. The previous comparator, whose NOR SR latch loaded OUTP and OUTN
+directly and whose tail floated in reset, gave 3790 uV at tt and 3925 uV at fast on an
+earlier form of the bench (+-50 mV, 30 ns test window, 3 ns reset). The trip points
+themselves show a systematic offset of -1.2 mV to -2.7 mV, which the layout's unequal
+coupling of CLKB and the SR latch outputs to OUTP and OUTN leaves. It is a fixed offset of
+the converter and is not judged by any row.
 
 2.5 Kickback
 ~~~~~~~~~~~~
 
-The kickback bench runs nine decisions with 12 ns evaluations and 3 ns resets after a long
-reset. INP sees 2.4 pF (TOP) and INN 1.2 pF (B), floating at the common mode with TOP 20 mV
-above B. In one instance every decision is high. In the other, the bottom terminal of the
-TOP capacitor steps by -40 mV in the reset before each low decision, so that decisions
-alternate, and the share of a step that reaches TOP (measured in the long reset) is taken
-out of the drift. The drift is the change of TOP minus B from before the first decision to
-the end of each reset. A decision that does not follow its pattern, or whose RDY stays low
-at the end of the evaluation, fails the run.
+The kickback bench runs nine decisions with 12 ns evaluations and 1.5 ns resets after a long
+reset. INP sees 2.598 pF (TOP) and INN 1.308 pF (B), the C_T and C_R + C_B that the dnl bench
+gives for the extracted array at tt, floating at the common mode with TOP 20 mV above B. In
+one instance every decision is high. In the other, the bottom terminal of the TOP capacitor
+steps by -40 mV in the reset before each low decision, so that decisions alternate, and the
+share of a step that reaches TOP (measured in the long reset) is taken out of the drift. The
+drift is the change of TOP minus B from before the first decision to the end of each reset.
+A decision that does not follow its pattern, or whose RDY stays low at the end of the
+evaluation, fails the run. The figures below come from ``signoff run signoff/nssar.toml`` on
+this revision.
 
 .. list-table::
    :header-rows: 1
@@ -297,27 +305,28 @@ at the end of the evaluation, fails the run.
      - drift
      - peak in the first evaluation
    * - tt
-     - -18.6 uV
-     - 55.1 uV
-     - 55.1 uV
-     - 7.41 mV
+     - 12.5 uV
+     - 65.4 uV
+     - 65.4 uV
+     - 6.78 mV
    * - slow
-     - -4.7 uV
-     - 57.0 uV
-     - 57.0 uV
-     - 3.73 mV
+     - 80.3 uV
+     - 134.0 uV
+     - 134.0 uV
+     - 3.42 mV
    * - fast
-     - -21.0 uV
-     - 54.7 uV
-     - 54.7 uV
-     - 8.78 mV
+     - -13.8 uV
+     - 56.1 uV
+     - 56.1 uV
+     - 8.04 mV
 
-The limit is 500 uV. The alternating figure is near 55 uV at every corner, which points at
-the removal of the programmed steps rather than at the comparator. The share is taken from
-one step in the long reset (98.97 %), and a change of the input capacitance with the input
-voltage of 0.14 % over the 40 mV step leaves that much. The previous revision drifted by
-1.2 mV to 1.6 mV after a single decision on its one-decision bench, because its tail floated
-in reset.
+The limit is 500 uV. The alternating figure was near 55 uV at every corner with 3 ns resets,
+which points at the removal of the programmed steps rather than at the comparator. The
+share is taken from one step in the long reset (99.05 %), and a change of the input
+capacitance with the input voltage over the 40 mV step leaves part of it. At the slow corner
+both patterns drift by about 80 uV more than with 3 ns resets. The cause was not traced in
+this revision. The previous revision drifted by 1.2 mV to 1.6 mV
+after a single decision on its one-decision bench, because its tail floated in reset.
 
 The peak was compared with a hand calculation at tt. In reset the tail, DN and DP sit at
 VDD, and during the evaluation all three fall to VSS while a channel forms under each input
@@ -325,10 +334,10 @@ gate. The charge drawn from each input has three parts: the gate-source overlap 
 in the kit's model, 3.8 fF for 16 um) times the 1.08 V fall of the tail, 4.1 fC; the
 gate-drain overlap times the 1.08 V fall of DN or DP, 4.1 fC; and the inversion charge of
 the gate, 66.6 fF (8 um2 at 8.3 fF/um2) times about 0.12 V above threshold, 8 fC. That gives
-16.2 fC, and the differential peak is that charge times (1/1.2 pF - 1/2.4 pF), 6.8 mV with B
-falling further than TOP. The bench gives 7.41 mV in the same sense, which corresponds to
-17.8 fC. The two agree within 10 %, close enough to rule out a factor of 2 or a swapped
-sense. The charge returns in the next reset, so the peak is no drift.
+16.2 fC, and the differential peak is that charge times (1/1.308 pF - 1/2.598 pF), 6.15 mV
+with B falling further than TOP. The bench gives 6.78 mV in the same sense, which
+corresponds to 17.9 fC. The two agree within 10 %, close enough to rule out a factor of 2
+or a swapped sense. The charge returns in the next reset, so the peak is no drift.
 
 2.6 Supply current
 ~~~~~~~~~~~~~~~~~~
@@ -1017,14 +1026,17 @@ below.
 The residue cell's row is long, and its nets carry a median of 29 fF of wiring, which sets
 most of its step times. It is 3.7 times the area of the capacitor array.
 
+
 7.5 Performance
 ~~~~~~~~~~~~~~~
 
 Every figure below comes from ``signoff run signoff/nssar.toml`` on the extracted cells,
 at main after the switch cells landed. The settle bench steps each group alone, down and up,
 on the extracted array, and gives the time from the control edge until TOP stays within
-0.1 LSB of its final value. Its rows hold at tt and fast. At the slow corner eleven of them
-and the set phase miss the 5 ns (section 7.7) and run as printed.
+0.1 LSB of its final value. Every step and the set phase is a row at 5 ns, and they hold at
+tt and fast. At the slow corner eleven steps and the set phase miss the 5 ns (section 7.7),
+and their rows stand in the pending list under the keys that the lock of revision D gives
+them.
 
 .. list-table::
    :header-rows: 1
@@ -1229,9 +1241,9 @@ than doubles the residue's share.
 ~~~~~~~~~~
 
 Settling at the slow corner misses its 5 ns for eleven of the sixteen steps and for the set
-phase, with 8.05 ns at the worst (b3 up). These figures run as printed, and their rows are
-to be locked at the next review. Three attempts were made, each run on the extracted cells
-with the settle bench at the slow corner.
+phase, with 8.05 ns at the worst (b3 up). Their rows are in the specification and stand in
+the pending list, whose keys revision D locked. Three attempts were made, each run on the
+extracted cells with the settle bench at the slow corner.
 
 .. list-table::
    :header-rows: 1

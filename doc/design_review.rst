@@ -83,8 +83,8 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - The change of TOP minus B over a conversion is budgeted at LSB/8.
      - kickback bench over eight decisions, both patterns, slow and fast corners
      - closed for the comparator; with the tail held at VDD in reset, TOP minus B drifts
-       by at most 57 uV over nine decisions at every corner, row kickback_drift (datasheet
-       section 2.5)
+       by at most 134 uV over nine decisions with 1.5 ns resets at every corner, row
+       kickback_drift (datasheet section 2.5)
    * - R9
      - The comparator's gate capacitance on B exceeds its share of the zero budget.
      - degrades ntf_zero
@@ -299,8 +299,8 @@ fix that the cells or the benches now carry and the run that shows it.
        bootstrapped NMOS VREFP switch, a longer bit cycle at the slow corner, or a
        precharge through a small device are the candidates for the next review.
      - settle and switch_current benches on the extracted cells
-     - open; eleven settling figures and the set phase miss at the slow corner and run
-       as printed until the next review locks their rows
+     - open; eleven settling rows and the set phase miss at the slow corner and stand in
+       the pending list under the keys that revision D locked
    * - S6
      - The leakage count at ff, 85 C, 1.32 V is 19.0 uA over the built cells against the
        15 uA line: 9.7 uA in the plate switches (drivers' PMOS at L 0.5 um), 3.7 uA in

@@ -17,8 +17,8 @@ DECK = ROOT / "benches/kickback.sp"
 # planted charge
 DECISIONS = 9
 INPUT_C = 18e-15
-PULSE = 1.1e-9
-PLANT_DELAY = "{tedge + teval + 500p}"
+PULSE = 0.7e-9          # flat top plus one edge; the whole pulse ends 1.1 ns into a 1.5 ns reset
+PLANT_DELAY = "{tedge + teval + 300p}"
 
 # planted drift in uV
 WORST = {"high_larger": (400.0, -150.0), "alt_larger": (150.0, -400.0)}
@@ -45,9 +45,9 @@ def _capacitance(node: str) -> float:
 
 
 def _source(name: str, node: str, volts: float, delay: str, period: str) -> str:
-    """A 1 ns current pulse (100 ps edges) that moves the floating node by volts."""
+    """A current pulse (100 ps edges) that moves the floating node by volts."""
     current = volts * _capacitance(node) / PULSE
-    return f"i{name} 0 {node} pulse(0 {current:.6g} {delay} 100p 100p 1n {period})"
+    return f"i{name} 0 {node} pulse(0 {current:.6g} {delay} 100p 100p {PULSE - 100e-12:.4g} {period})"
 
 
 def _drift(instance: int, drift_uv: float) -> str:
@@ -100,8 +100,8 @@ def runs(tmp_path_factory):
         yield {}
         return
     directory = tmp_path_factory.mktemp("kickback")
-    wrong_high = _source("wrong", "INP1", WRONG_STEP_V, "{tedge + 3 * tcycle - treset + 500p}", "1")
-    silent = [_source(f"silent{node}", node, SILENT_STEP_V, "{tedge + 3 * tcycle - treset + 500p}", "1")
+    wrong_high = _source("wrong", "INP1", WRONG_STEP_V, "{tedge + 3 * tcycle - treset + 300p}", "1")
+    silent = [_source(f"silent{node}", node, SILENT_STEP_V, "{tedge + 3 * tcycle - treset + 300p}", "1")
               for node in ("INP1", "INN1")]
     with ThreadPoolExecutor(max_workers=8) as pool:
         futures = {"plain": pool.submit(_run, directory, "plain", _deck())}
