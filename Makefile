@@ -6,7 +6,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
-.PHONY: build test signoff clean
+.PHONY: build test signoff pictures clean
 
 build: $(VENV)/.done
 	$(PY) -m matsar.build --out build
@@ -16,6 +16,9 @@ test: build
 
 signoff: build
 	signoff run signoff/nssar.toml
+
+pictures: build
+	$(PY) -m matsar.pictures --gds build/gds --out doc/pictures
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

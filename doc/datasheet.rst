@@ -122,6 +122,14 @@ in the gap between two groups or between two diffusion islands of one group, whi
 nearest the middle of its pins. Each of DN, DP, OUTP and OUTN lies between one VSS and one
 VDD track, and the tracks of each pair have the same span. Ports are labelled on met2.
 
+The picture below shows the layout as built. It and the other layout pictures of this
+datasheet are drawn from the built GDS by ``make pictures`` (``matsar/pictures.py``).
+
+.. figure:: pictures/comparator.png
+   :width: 100%
+
+   Layout of ``comparator``, 75.58 um x 27.67 um.
+
 The figures below come from ``signoff run signoff/nssar.toml`` on this revision, and the
 capacitance of each net is the sum of the extracted capacitors on it.
 
@@ -579,6 +587,14 @@ of the plates, and a strip along the bottom dummy row that joins them. The dummy
 both plates on one net (VSS in the ring, TOP or CR_B under a strap), so they add no
 capacitance between ports. A P+ tap ring ties the substrate to VSS.
 
+The picture below shows the array as built, with the TOP bus at the top edge and the
+bottom-plate buses along the bottom edge.
+
+.. figure:: pictures/cdac.png
+   :width: 100%
+
+   Layout of ``cdac``, 127.19 um x 78.12 um.
+
 The cover over the channels was added after the first extraction, which gave 0.22 LSB of DNL
 at tt and 0.27 LSB at the fast corner. The tracks' coupling to TOP does not scale with a
 group's units, so b0 carried 8.0 % of its unit in wiring and b7 6.5 %. The first shields
@@ -1026,6 +1042,63 @@ below.
 The residue cell's row is long, and its nets carry a median of 29 fF of wiring, which sets
 most of its step times. It is 3.7 times the area of the capacitor array.
 
+
+The pictures below show each cell as built.
+
+.. figure:: pictures/bootstrap.png
+   :width: 70%
+
+   Layout of ``bootstrap``.
+
+.. figure:: pictures/topswitch.png
+   :width: 70%
+
+   Layout of ``topswitch``.
+
+.. figure:: pictures/residue.png
+   :width: 100%
+
+   Layout of ``residue``.
+
+.. figure:: pictures/bpswitch_128.png
+   :width: 100%
+
+   Layout of ``bpswitch_128``.
+
+.. figure:: pictures/bpswitch_64.png
+   :width: 100%
+
+   Layout of ``bpswitch_64``.
+
+.. figure:: pictures/bpswitch_32.png
+   :width: 70%
+
+   Layout of ``bpswitch_32``.
+
+.. figure:: pictures/bpswitch_16.png
+   :width: 70%
+
+   Layout of ``bpswitch_16``.
+
+.. figure:: pictures/bpswitch_8.png
+   :width: 70%
+
+   Layout of ``bpswitch_8``.
+
+.. figure:: pictures/bpswitch_4.png
+   :width: 70%
+
+   Layout of ``bpswitch_4``.
+
+.. figure:: pictures/bpswitch_2.png
+   :width: 70%
+
+   Layout of ``bpswitch_2``.
+
+.. figure:: pictures/bpswitch_1.png
+   :width: 70%
+
+   Layout of ``bpswitch_1``.
 
 7.5 Performance
 ~~~~~~~~~~~~~~~

@@ -4,6 +4,8 @@
 
 from __future__ import annotations
 
+import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import ClassVar
@@ -162,10 +164,28 @@ class Cell(Checked):
 
     cell_name: ClassVar[str] = "cell"
 
+    # Short keys of the parameters in a variant's name; a parameter not
+    # listed is spelled out without its underscores.
+    name_keys: ClassVar[dict[str, str]] = {}
+
+    # parameters that the base name already spells
+    base_fields: ClassVar[tuple[str, ...]] = ()
+
+    @property
+    def base_name(self) -> str:
+        return self.cell_name
+
     @property
     def name(self) -> str:
-        """Cell name in every view; a class that makes several cells overrides it."""
-        return self.cell_name
+        """Cell name in every view: the base name, then each parameter away from its default."""
+        keys = parameter_keys(type(self))
+        tokens = [self.base_name]
+        for parameter, info in type(self).model_fields.items():
+            value = getattr(self, parameter)
+            if parameter in self.base_fields or (not info.is_required() and value == info.default):
+                continue
+            tokens.append(keys[parameter] + name_value(parameter, value))
+        return "_".join(tokens)
 
     def supplies(self) -> tuple[str, ...]:
         """Nets from which an off PMOS leaks, for the leakage count."""
@@ -193,24 +213,80 @@ class Cell(Checked):
         lines += [f".ends {self.name}", ""]
         return "\n".join(lines)
 
-    def write_spice(self, path: Path) -> None:
+    def write_spice(self, path: str | os.PathLike) -> None:
         text = self.spice_text()
-        _write(path, text)
+        _folder(path).write_text(text)
 
-    def write_gds(self, path: Path) -> Drawing:
+    def write_gds(self, path: str | os.PathLike) -> Drawing:
         drawing = self.layout()
-        path.parent.mkdir(parents=True, exist_ok=True)
-        drawing.layout.write(str(path))
+        target = _folder(path)
+        try:
+            drawing.layout.write(str(target))
+        except RuntimeError as error:
+            raise WriteError(f"cannot write {target}: {error}") from None
         return drawing
 
-    def write_lef(self, path: Path, drawing: Drawing | None = None) -> None:
+    def write_lef(self, path: str | os.PathLike, drawing: Drawing | None = None) -> None:
         drawing = drawing or self.layout()
-        _write(path, lef_text(self.name, self.port_list(), drawing))
+        _folder(path).write_text(lef_text(self.name, self.port_list(), drawing))
 
 
-def _write(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+class WriteError(OSError):
+    """A view that cannot be written where it was asked for."""
+
+
+def _folder(path: str | os.PathLike) -> Path:
+    """The path as a Path, with its folder made."""
+    try:
+        target = Path(os.fspath(path))
+    except TypeError:
+        raise WriteError(f"{path!r} is not a path") from None
+    try:
+        target.parent.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise WriteError(f"cannot write {target}: its folder {target.parent} cannot be made "
+                         f"({error.strerror or error})") from None
+    return target
+
+
+# ---------------------------------------------------------------------------
+# Variant names
+# ---------------------------------------------------------------------------
+
+def parameter_keys(kind: type) -> dict[str, str]:
+    """Name key of every parameter of a cell class.
+
+    Keys must be distinct and none may begin another, so that a name reads
+    back into one parameter set.
+    """
+    keys = {parameter: kind.name_keys.get(parameter, parameter.replace("_", ""))
+            for parameter in kind.model_fields}
+    for parameter, key in keys.items():
+        if not re.fullmatch(r"[a-z][a-z0-9]*", key):
+            raise ValueError(f"{kind.cell_name}: name key {key!r} of {parameter} is not lower-case letters and digits")
+        for other, other_key in keys.items():
+            if other != parameter and other_key.startswith(key):
+                raise ValueError(f"{kind.cell_name}: name key {key!r} of {parameter} begins "
+                                 f"{other_key!r} of {other}")
+    return keys
+
+
+def name_value(parameter: str, value) -> str:
+    """A parameter value spelled for a cell name (1.5 as 1p5, -2 as m2, True as 1)."""
+    if isinstance(value, bool):
+        return "1" if value else "0"
+    if isinstance(value, int):
+        return str(value).replace("-", "m")
+    if isinstance(value, float):
+        text = repr(value)
+        if text.endswith(".0"):
+            text = text[:-2]
+        if not re.fullmatch(r"-?[0-9.e+-]+", text):
+            raise ValueError(f"{parameter} = {value!r} cannot be spelled in a cell name")
+        return text.replace(".", "p").replace("-", "m").replace("+", "")
+    if isinstance(value, str) and re.fullmatch(r"[a-z0-9]+", value):
+        return value
+    raise ValueError(f"{parameter} = {value!r} cannot be spelled in a cell name")
 
 
 def _explain(kind: type, error: ValidationError) -> str:

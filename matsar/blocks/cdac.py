@@ -67,6 +67,7 @@ class Cdac(Cell):
     """Binary MIM array b7 to b0, termination and residue units, in a dummy ring."""
 
     cell_name = "cdac"
+    name_keys = {"unit": "u", "residue_units": "r"}
 
     unit:          float = Field(default=2.0, ge=1.5, le=10.0)
     residue_units: Literal[32, 64, 128] = 128
@@ -184,7 +185,7 @@ class Cdac(Cell):
         unit = self.unit_cell()
         shape = self.geometry()
         plate, side = shape.plate, self.unit
-        drawing = Drawing(self.cell_name)
+        drawing = Drawing(self.name)
         tracks: dict[tuple[int, str], list[float]] = {}
 
         # units, dummies and stubs

@@ -199,7 +199,7 @@ class Comparator(Cell):
                 Group("n", latch_n, "VSS"), Group("n", inputs, "VSS"), Group("p", supply_p, "VDD")]
 
     def layout(self) -> Drawing:
-        drawing = Drawing(self.cell_name)
+        drawing = Drawing(self.name)
         row = place_row(drawing, self.groups())
         tracks = route(drawing, row.pins, row.bottom, row.top, row.x1 + 0.6, ORDER_DOWN, ORDER_UP,
                        pairs=[("DN", "DP"), ("OUTP", "OUTN"), ("INP", "INN"), ("Q", "QB"),

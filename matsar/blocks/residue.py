@@ -169,4 +169,4 @@ class Residue(Cell):
             groups += [Group("p", list(reversed(stages.p)), "VDD"), Group("n", logic_n, "VSS"),
                        Group("p", boosted, ct), Group("n", stages.n[-1:], "VSS")]
             caps.append(mim)
-        return row_layout(self.cell_name, groups, PORTS, caps)
+        return row_layout(self.name, groups, PORTS, caps)

@@ -67,7 +67,9 @@ class Bpswitch(Cell):
     (high) or VSS (low).
     """
 
-    cell_name = "bpswitch"
+    cell_name   = "bpswitch"
+    name_keys   = {"drive": "d"}
+    base_fields = ("units",)
 
     units: int   = Field(default=128, ge=1, le=128)
     drive: float = Field(default=1.0, ge=0.5, le=4.0)
@@ -79,7 +81,7 @@ class Bpswitch(Cell):
         return self
 
     @property
-    def name(self) -> str:
+    def base_name(self) -> str:
         return f"bpswitch_{self.units}"
 
     # switch widths
@@ -215,13 +217,14 @@ class _Boosted(Cell):
         booster = self.booster()
         groups = [Group("p", stages.p, "VDD"), Group("n", stages.n, "VSS"),
                   Group("p", boosted, booster.nets("b")["CT"])]
-        return row_layout(self.cell_name, groups, self.port_list(), [booster.mim("b")])
+        return row_layout(self.name, groups, self.port_list(), [booster.mim("b")])
 
 
 class BootstrapBus(_Boosted):
     """Boosted gate bus of every input switch, referred to VIN."""
 
     cell_name = "bootstrap"
+    name_keys = {"drive": "d"}
 
     drive: float = Field(default=1.0, ge=0.5, le=4.0)      # of the plate switches it drives
 
@@ -251,6 +254,7 @@ class TopSwitch(_Boosted):
     """S0, the bootstrapped switch from TOP to VCM."""
 
     cell_name = "topswitch"
+    name_keys = {"switch_w": "w"}
 
     switch_w: float = Field(default=16.0, ge=1.0, le=32.0)
 

@@ -15,6 +15,38 @@ environment (pydantic, klayout, numpy, pytest) and builds every view of every ce
     make build
     make test
 
+## Building a cell from Python
+
+Every cell is a class whose parameters are checked when it is made. A cell made with a
+parameter away from its default takes a name that spells the changed parameters (the array
+below is `cdac_u1p5_r64`, the comparator `comparator_inputw6_inputnf8_tailnf6`), so several variants
+can live in one GDS file and one netlist. A cell made with its defaults keeps its plain name.
+
+```python
+from matsar.blocks.cdac import Cdac
+from matsar.blocks.comparator import Comparator
+
+array = Cdac(unit=1.5, residue_units=64)
+comparator = Comparator(input_w=6.0, input_nf=8, tail_nf=6)
+
+for cell in (array, comparator):
+    cell.write_spice(f"variants/{cell.name}.spice")
+    drawing = cell.write_gds(f"variants/{cell.name}.gds")
+    cell.write_lef(f"variants/{cell.name}.lef", drawing)
+    print(cell.name, len(cell.schematic().devices), "devices")
+```
+
+A writer takes a `str` or any path-like object and makes the folder it needs. A parameter out
+of its range raises `matsar.cell.ParameterError`, which names the parameter, the value and
+the allowed range, and nothing is written. The name is the cell's base name followed by one
+part per changed parameter in the class's field order: a short key (`u` for the unit side,
+`r` for the residue units, otherwise the parameter's name without underscores) and the value
+with `p` for the decimal point and `m` for a minus sign. The plate switch cells keep their
+group size in the base name (`bpswitch_64_d2` is the 64-unit cell at twice the drive).
+
+Pictures of each cell's layout, in `doc/pictures/`, are drawn from the built GDS by
+`make pictures`.
+
 ## Required tools
 
 The machine must carry ngspice, Magic, Netgen and KLayout on PATH, the SKY130 kit under
@@ -39,9 +71,10 @@ The package is laid out as follows.
 | matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, row of ringed groups, met2 track channels, MIM unit, centroid map, static CMOS stages, bootstrapped gate driver |
 | matsar/blocks/      | comparator, capacitor array (`cdac`), plate switches (`bpswitch_N`), input bootstrap (`bootstrap`), S0 (`topswitch`), residue network (`residue`) |
 | matsar/data/        | centroid maps of the capacitor array and the PMOS leakage table, with their generators' notes |
+| matsar/pictures.py  | layout pictures of the built cells for the datasheet                |
 | matsar/analysis/    | guard ring rule, capacitance reading, DNL bench, zero prediction, gradient study, safe-operating-area check, leakage count |
 | benches/            | ngspice testbenches: offset, decision, hysteresis, kickback, supply, settle, ron, soa, droop, switch current, leakage per um |
 | signoff/            | sign-off configuration, locked limits, pending list                 |
 | spice/, lef/        | committed netlist and LEF views, held equal to the built ones       |
 | tests/              | unit tests, own cases, external fixtures, fault patches             |
-| doc/                | datasheet, design review table, capacitor array gradient study      |
+| doc/                | datasheet with layout pictures, design review table, gradient study |
