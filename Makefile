@@ -6,10 +6,13 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
-.PHONY: build test signoff pictures clean
+.PHONY: build views test signoff pictures clean
 
 build: $(VENV)/.done
 	$(PY) -m matsar.build --out build
+
+views: $(VENV)/.done
+	$(PY) -m matsar.build --out build --views
 
 test: build
 	$(PY) -m pytest -q tests

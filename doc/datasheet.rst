@@ -1352,3 +1352,438 @@ just past and inside each limit, both orders of the worst pick, and missing cell
 nodes), and ``tests/test_switches.py`` (the capacitor rule, the plate switches never
 conducting together, the order of the share steps, NS_EN latched at CLK rising, reset,
 and the leakage count against a DC run).
+
+8 Gate cells and row placer
+---------------------------
+
+8.1 Design
+~~~~~~~~~~
+
+The gate cells are drawn to one row height of 6.48 um, with a VSS rail along the bottom edge
+and a VDD rail along the top edge, both 0.48 um of met1 inside the cell. A P+ tap strip under
+the VSS rail and an N+ tap strip under the VDD rail are contacted on every grid column, so
+every cell ties its own substrate and well. The N-well, the implants and the lvtn layer run
+across the whole width, and every other layer keeps at least half its spacing rule from the
+sides, so any two cells abut without a DRC error. Cell widths are multiples of the 0.46 um
+grid.
+
+A cell is described as a sequence of source-drain strips and gate columns, each with its net
+over the NMOS and the PMOS diffusion. The layout is compiled from that description. The
+NMOS diffusion lies above the VSS rail and the PMOS diffusion below the VDD rail. Between
+them lie six met1 tracks at a pitch of 0.46 um, where each internal net is joined on one
+track and strips reach their track on li. A net that appears on one strip only is a series
+node and takes no contact. Gate columns run in poly across both diffusions, with the contact
+at the net's track. A transmission gate puts its NMOS and PMOS on separate columns, so that
+no column carries two nets. Pins are met1 pads on the grid, one column per port, where the
+placer's vias land. The schematic of each cell is written by separate code, so LVS compares
+two descriptions.
+
+The devices of one finger are given below. Every PMOS is at L 0.5 um or longer, because at
+L 0.35 um an off PMOS leaks about five times as much at ff and 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+   * - logic NMOS
+     - 0.50
+     - 0.35
+   * - logic PMOS
+     - 1.00
+     - 0.50
+   * - delay stage NMOS
+     - 0.42
+     - 0.50 to 2.00
+   * - delay stage PMOS
+     - 0.84
+     - 0.50 to 2.00
+
+8.2 Cells
+~~~~~~~~~
+
+Each cell has a drive parameter, the number of fingers (1 to 8, 1 to 4 for the flip-flops,
+whose drive sets the slave gate on Q). The flip-flops are static master-slave cells with
+transmission gates and local clock inverters. The clear variant has a NAND2 in the master
+and a NOR2 in the slave, and the set variant the reverse. The delay cell is an odd chain of
+slow inverters and an output inverter, so Y follows A. Its delay parameter (1.2 ns to 12 ns,
+nominal at tt and 1.2 V after extraction) sets the number of slow stages, the fewest that
+reach it at L 2 um, and then their gate length, from the model t = 1.03 ns +
+L\ :sup:`2` (0.714 n - 0.536) ns/um\ :sup:`2`, which was fitted to the extracted cells.
+
+The cells at their default parameters are listed below with the figures that ``make build``
+prints (leakage count at ff, 85 C and 1.32 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Devices
+     - Size (um)
+     - Leakage count (uA)
+   * - inv
+     - A, Y
+     - 2
+     - 1.84 x 6.48
+     - 0.051
+   * - nand2
+     - A, B, Y
+     - 4
+     - 2.76 x 6.48
+     - 0.103
+   * - nor2
+     - A, B, Y
+     - 4
+     - 2.76 x 6.48
+     - 0.012
+   * - tgate
+     - A, EN, ENB, Y
+     - 2
+     - 2.76 x 6.48
+     - 0.000
+   * - dffr
+     - D, CK, RN, Q
+     - 26
+     - 22.08 x 6.48
+     - 0.372
+   * - dffs
+     - D, CK, SN, Q
+     - 26
+     - 23.00 x 6.48
+     - 0.372
+   * - delay
+     - A, Y
+     - 8
+     - 8.28 x 6.48
+     - 0.183
+
+RN low clears Q of ``dffr`` at once, and SN low sets Q of ``dffs`` at once, whatever CK does.
+The transmission gate passes A to Y while EN is high and ENB is low. The pictures below show
+the cells as built, drawn by ``make pictures``.
+
+.. figure:: pictures/inv.png
+   :width: 15%
+
+   Layout of ``inv``.
+
+.. figure:: pictures/nand2.png
+   :width: 20%
+
+   Layout of ``nand2``.
+
+.. figure:: pictures/nor2.png
+   :width: 20%
+
+   Layout of ``nor2``.
+
+.. figure:: pictures/tgate.png
+   :width: 20%
+
+   Layout of ``tgate``.
+
+.. figure:: pictures/dffr.png
+   :width: 100%
+
+   Layout of ``dffr``.
+
+.. figure:: pictures/dffs.png
+   :width: 100%
+
+   Layout of ``dffs``.
+
+.. figure:: pictures/delay.png
+   :width: 40%
+
+   Layout of ``delay``.
+
+8.3 Row placer
+~~~~~~~~~~~~~~
+
+The placer takes a list of gate instances with the block's net on each port and places them,
+in their order, in abutted rows. With no row count given, it folds them into the fewest rows
+for which no row is longer than three times the block's height. Every second row is
+mirrored, so that neighbouring rows share a rail and an N-well. The nets are routed over the
+cells, where the gates draw no metal above met1. Each pin is taken up on met2 in its own
+grid column to a met3 track of its net over its row, and the tracks of each row are assigned
+left edge first. A net with pins in several rows joins its tracks with a met4 column. The
+rails run left of the rows to two met2 straps that join the VSS rails and the VDD rails of
+every row. Ports are labelled on their met3 track, and VDD and VSS on the rails.
+
+``gate_row`` holds every gate once and ``inv`` at drive 4, abutted in one row, with every
+pin a port of its own. ``gate_test`` is the placer's test block. It holds a chain of four
+inverters of drive 1, 2, 4 and 8 from IN to OUT, where OUT carries a MIM of 7 um x 7 um
+(about 100 fF at tt) to VSS beside the rows, and a loop in which Q of a ``dffr`` goes
+through a NAND2 with EN and the delay cell back to D, so Q toggles on every rising CLK while
+EN is high. The placer folds it into two rows.
+
+.. figure:: pictures/gate_row.png
+   :width: 100%
+
+   Layout of ``gate_row``, 70.38 um x 6.48 um.
+
+.. figure:: pictures/gate_test.png
+   :width: 100%
+
+   Layout of ``gate_test``, 45.90 um x 12.96 um.
+
+Every gate at its default parameters, ``gate_row`` and ``gate_test`` are clean in DRC, LVS,
+extraction and LEF in ``signoff run signoff/nssar.toml``. The drive and delay forms ``inv``
+at drive 2 and 8, ``nand2`` at 3, ``nor2`` and ``tgate`` at 2, ``dffr`` at 2, ``dffs`` at 4,
+and the delay cell at eleven settings from 1.2 ns to 12 ns were taken through the same DRC,
+LVS and LEF checks once, outside CI, with a configuration that lists them, and were clean.
+
+8.4 Timing
+~~~~~~~~~~
+
+The gates bench drives each measured stage through two inverters from a ramp and loads it
+with four gates of its own kind, each loaded by four more. The delays below are the means of
+the rising and falling output delays, 50 % to 50 %, on the extracted cells from ``signoff
+run signoff/nssar.toml`` on this revision. The fastest point is ff at -40 C and 1.32 V, where
+no corner of the specification lies, so it is taken once by the stretch row
+``delay_fastest``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FO4 inv (ns)
+     - FO4 nand2 (ns)
+     - delay cell, 2.0 ns nominal (ns)
+   * - tt
+     - 0.553
+     - 0.715
+     - 2.161
+   * - slow
+     - 0.850
+     - 1.086
+     - 3.413
+   * - fast
+     - 0.431
+     - 0.556
+     - 1.670
+   * - ff, -40 C, 1.32 V
+     - 0.345
+     - 0.435
+     - 1.327
+
+The rows ``fo4_inverter`` (at most 1.0 ns) and ``fo4_nand2`` (at most 1.3 ns) hold at every
+corner, because the SAR logic has about 2 ns from RDY to the switch drivers at the slow corner.
+The delay cell spans a factor of 2.57 from the slow corner to its fastest point, which the SAR
+logic must allow for when it sets the comparator's reset (at least 1.5 ns at every corner)
+and the array's settling (architecture, section 3.6). On the schematic netlists at tt the
+FO4 of the inverter is 0.418 ns, so the extracted wiring adds about 32 %. A hand estimate
+of 0.288 ns, from four inverters' gate capacitance in inversion (20.7 fF with the stage's own
+drain) and the average drive currents of the two devices, is 0.69 of the schematic figure,
+the rest being the input edge that the estimate takes as a step. A planted load moves the
+figure by 14.9 ps/fF against 13.9 ps/fF from the drive resistance alone
+(``tests/test_gates_bench.py``).
+
+The dff bench runs ``dffr`` and ``dffs`` side by side through sixteen captures with a 10 ns
+clock, a clear of ``dffr`` while CK is idle and a set of ``dffs`` held across a clock edge
+that would capture 0, and counts every read of Q more than VDD/10 from its expected rail. The
+own row ``dff_errors`` (at most 0) holds at every corner. The timing figures below are the
+worst over both cells and both edges. Setup and hold are found by ten halvings of the data
+edge, and a trial passes when both cells capture the right value and each clock to Q is no
+more than 10 % above its nominal value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong captures
+     - CK to Q (ns)
+     - RN to Q (ns)
+     - SN to Q (ns)
+     - Setup (ns)
+     - Hold (ns)
+   * - tt
+     - 0
+     - 1.673
+     - 0.478
+     - 0.269
+     - 0.917
+     - 0.258
+   * - slow
+     - 0
+     - 2.725
+     - 0.709
+     - 0.438
+     - 1.595
+     - 0.446
+   * - fast
+     - 0
+     - 1.252
+     - 0.384
+     - 0.201
+     - 0.687
+     - 0.188
+
+The worst clock to Q is Q of ``dffr`` rising, which the NOR2 of its slave drives through two
+PMOS in series (1.673 ns against 1.090 ns falling at tt). A separate one-edge run of the
+extracted ``dffr`` gave 1.675 ns at tt and 2.713 ns at the slow corner, and a direct sweep of
+the data edge put the setup of ``dffs`` capturing 0 at 0.917 ns, both within 1 % of the bench.
+The 10 % rule sets the setup, as ``dffs`` still captures a 0 that arrives 0.25 ns before CK,
+only more slowly.
+
+8.5 Leakage
+~~~~~~~~~~~
+
+The leakage count takes every PMOS that can sit off with a supply across it as off. It was
+compared with DC runs of the schematic netlists at ff, 85 C and 1.32 V in every input state
+of each gate and eight held states of each flip-flop (``tests/test_gate_leakage.py``). The
+figures below are the count and the largest current over the states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count (uA)
+     - Largest DC state (uA)
+     - Count / DC
+   * - inv
+     - 0.051
+     - 0.051
+     - 1.00
+   * - nand2
+     - 0.103
+     - 0.103
+     - 1.00
+   * - nor2
+     - 0.012
+     - 0.051
+     - 0.24
+   * - tgate
+     - 0.000
+     - 0.000
+     - both nil
+   * - dffr
+     - 0.372
+     - 0.308
+     - 1.21
+   * - dffs
+     - 0.372
+     - 0.302
+     - 1.23
+   * - delay
+     - 0.183
+     - 0.059
+     - 3.10
+   * - gate_row
+     - 1.300
+     - 1.080
+     - 1.20
+
+In ``gate_row`` every gate has inputs of its own, so a DC run holds each in its worst state
+at once, and the count is within 25 % of it. Two gates miss on their own. The count takes
+the series PMOS of ``nor2`` as a stack of two off devices, while with one input low the
+other device leaks alone with the full supply across it, four times the count. A chain of
+inverters, as in the delay cell, can never have every PMOS off at once, so the count is a
+worst case three times the real figure there. Both are listed as misses in the tests. The
+flip-flops come within 25 % partly because such errors cancel, so the count is a guide for
+a block of many gates, not a figure for one.
+
+8.6 Wiring
+~~~~~~~~~~
+
+``make build`` extracts every cell with ``signoff extract`` and prints the median and
+largest wiring capacitance of its control nets, the nets on a transistor gate other than the
+supplies, where a net's wiring capacitance is the sum of the extracted capacitors on it. The
+figures of the gate cells and of the placer's blocks are given below, with the residue
+network of section 7, which was drawn as a row of ringed groups, for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Control nets
+     - Median (fF)
+     - Largest (fF)
+   * - dffr
+     - 9
+     - 3.46
+     - 5.67 (ckb)
+   * - delay
+     - 4
+     - 1.80
+     - 2.00
+   * - gate_row
+     - 30
+     - 2.29
+     - 5.98 (ckb of dffs)
+   * - gate_test
+     - 18
+     - 3.38
+     - 9.14 (c2)
+   * - residue
+     - 62
+     - 32.39
+     - 55.95 (ns)
+
+The median net of the placed test block carries a tenth of the wiring of the residue
+network's. The reading was compared with hand sums of Magic's area and perimeter
+coefficients on a met1 wire and two poly gates that a test draws and extracts, within 0.01 %
+(``tests/test_wiring.py``).
+
+8.7 Test block
+~~~~~~~~~~~~~~
+
+The gate_test bench drives IN with a pulse and measures the chain from IN to OUT into its MIM,
+then clears the loop's flip-flop, toggles Q through eight rising edges of a 20 ns clock with
+EN high, and holds it at 1 for two more with EN low. Every read of Q that differs from the
+expected sequence counts in ``toggle_errors``, an own row at 0. The figures below come from
+``signoff run signoff/nssar.toml`` on the extracted block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong reads of Q
+     - IN to OUT (ns)
+     - OUT slew, 10 % to 90 % (ns)
+   * - tt
+     - 0
+     - 1.227
+     - 0.599
+   * - slow
+     - 0
+     - 1.970
+     - 1.128
+   * - fast
+     - 0
+     - 0.928
+     - 0.421
+
+The slew was compared at tt with the charge of 106 fF (the MIM's 102 fF at 2 fF/um2 and the
+last stage's drains) through the average current of the eight output devices over the swing,
+which gives 0.486 ns rising and 0.268 ns falling against 0.525 ns and 0.306 ns on the
+schematic netlist. A planted 100 fF more adds 0.452 ns of rising slew against 0.458 ns by
+hand (``tests/test_gate_test_bench.py``).
+
+8.8 Misses
+~~~~~~~~~~
+
+The leakage count misses its DC run by more than 25 % on ``nor2`` (0.24 of the run) and on
+the delay cell (3.1 times the run), for the reasons of section 8.5. The count is left as it
+is, and both cases stand as listed misses in ``tests/test_gate_leakage.py``. A test of the
+gate_test bench expected 100 fF more on OUT to raise the chain's delay by more than 20 %, and
+it raises it by 19 %. That bar was a guess, and the case stands as a listed miss beside the
+test that checks the added delay against its hand value. Clock to Q of ``dffr`` rising is
+2.73 ns at the slow corner, more than the 2 ns that the SAR logic has from RDY to the switch
+drivers, so the logic must not put a flip-flop's clock to Q in that path, or must use a
+larger drive.
+
+8.9 Tests
+~~~~~~~~~
+
+The compiler, the cells and the placer are tested in ``tests/test_gates.py``: every gate and
+drive form keeps its sides clear and its bands equal to every other gate's, every PMOS is at
+L 0.5 um or longer, descriptions that cannot be drawn fail with their reason, nets whose
+orders form a loop and cells that need a seventh track fail, the delay cell's stages are odd
+and grow with the delay, rows fold at three times the block's height and one cell more, and
+the placer refuses repeated names, open ports, one-pin nets and rows that need more met3
+tracks than they hold. The benches' readings are tested in ``tests/test_gates_bench.py``,
+``tests/test_dff_bench.py`` and ``tests/test_gate_test_bench.py`` with planted loads, upsets
+and missing netlists, and the wiring reading in ``tests/test_wiring.py`` with nets just past
+each figure, both orders of the largest, and garbled and missing netlists.

@@ -323,3 +323,75 @@ fix that the cells or the benches now carry and the run that shows it.
      - share timing of the extracted residue cell (datasheet section 7.3)
      - open
 
+
+5 Findings on revision D
+------------------------
+
+Revision D of the plan was read once before work on it began, from the requirements, the plan
+and the datasheet of the blocks built in revision C, and nothing was simulated in that reading.
+The comparator's input capacitance in reset was then measured on its extracted netlist (25 fF
+per input at every corner), which confirms the figure that E1 rests on. Each finding is listed
+below with the fix that revision D carries and its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - With 128 residue units of 1.5 um, C_R is 0.73 pF, and the comparator's gate in reset
+       with the S3 junction takes about 3 % of alpha on B and the devices about 5 % of k2,
+       the whole ntf_zero row. A 2.0 um unit puts the array over its current line.
+     - blocks ntf_zero or total_current
+     - C_R is 256 units (about 1.45 pF, zero near 0.42, pole near -0.06), the device budget
+       is stated as shares of k2, and C_R grows in steps of 64 units if the devices pass 3 %.
+     - device capacitance of TOP, A and B and their share of k2 printed by the build;
+       ntf_zero on the conversion bench
+     - open; the array is still drawn with the 2.0 um unit and 128 residue units
+   * - E2
+     - In plain mode S3 held B at VCM while in noise-shaped mode B floated, so the charge
+       that the comparator draws from both inputs at the start of an evaluation (about
+       12 fC each) moved B by about 16 mV in one mode only, and the plain-mode fit was the
+       wrong centre for ns_error.
+     - blocks ns_decision
+     - S3 closes only in the share and in reset, in both modes, and S1 never closes in
+       plain mode, so B floats at VCM through the bit cycles in both modes.
+     - conversion bench with the fitted offset of both modes; kickback bench with both
+       inputs floating on the extracted array's capacitances
+     - open; the kickback bench floats TOP and B on the extracted array's C_T and
+       C_R + C_B (2.598 pF and 1.308 pF) with 1.5 ns resets and drifts by at most 134 uV
+       (datasheet section 2.5); the residue cell and the conversion bench wait
+   * - E3
+     - At code 0 every VREFP switch gate charges twice per conversion, so 0.76 pF of
+       switch gate takes about 9 uA at tt before the driver chains, the whole driver line,
+       and a hand count with 1.5 charges per gate differs from a code 0 bench by 24 %.
+     - degrades the total_current margin
+     - Driver line 14 uA at tt and 17 uA at fast, and the hand count made per code.
+     - switch current bench at codes 0, 128 and 255 against a hand count of gate charge
+     - open; the plate switch cells are not yet redrawn with the gate cells
+   * - E4
+     - RDY clocking nine flip-flops of about 18 fF each at every bit cycle gives 6 uA to
+       10 uA at tt, and at L 0.35 um three off PMOS per flip-flop leak about 11 uA at fast
+       over the logic.
+     - degrades the total_current margin
+     - Only the active stage of the one-hot sequencer is clocked, the logic PMOS are at
+       L 0.5 um or stacked, and the logic line is 8 uA at tt and 10 uA at fast.
+     - SAR logic current over whole conversions; leakage count of the logic against a DC
+       run
+     - open; the gate cells are built with every PMOS at L 0.5 um or longer, and their
+       leakage count is compared with a DC run (datasheet section 8.5); the clocking and
+       the current wait for the SAR logic
+   * - E5
+     - The table puts L 0.5 um at 12 to 15 times the leakage of L 1 um, which scales the
+       droop of 0.86 mV per period to 10 mV to 13 mV against the 10 mV row, before the
+       smaller capacitors.
+     - blocks the droop row
+     - The PMOS that charges the boost capacitor from VDD stays at L 1 um, the one that
+       connects it to the gate may be L 0.5 um, and each capacitor is sized for droop.
+     - droop bench on S2 at the fast corner and at ff, 85 C, 1.08 V
+     - open; the bootstraps are not yet redrawn for revision D

@@ -125,6 +125,10 @@ class Drawing:
     def label(self, name: str, text: str, x: float, y: float) -> None:
         self.cell.shapes(self.layer(name)).insert(db.Text(text, tech.nm(x), tech.nm(y)))
 
+    def layer_names(self) -> list[str]:
+        """Names of the layers drawn so far."""
+        return list(self._index)
+
     def region(self, name: str) -> db.Region:
         return db.Region(self.cell.begin_shapes_rec(self.layer(name))).merged()
 

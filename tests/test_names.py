@@ -16,8 +16,11 @@ from matsar.blocks.cdac import Cdac
 from matsar.blocks.comparator import Comparator
 from matsar.blocks.residue import Residue
 from matsar.blocks.switches import BootstrapBus, Bpswitch, TopSwitch
+from matsar.blocks.gate_blocks import GateRow, GateTest
 from matsar.build import CELLS
 from matsar.cell import Cell, ParameterError, WriteError, name_value, parameter_keys
+from matsar.primitives.gates import (DelayCell, FlipFlop, FlipFlopSet, Inverter, Nand2, Nor2,
+                                     TransmissionGate)
 from paths import ROOT
 
 # one variant of every cell class, each parameter set away from its default
@@ -28,6 +31,14 @@ VARIANTS = {
     "topswitch_w12p5":                 (TopSwitch, dict(switch_w=12.5)),
     "residue_s1w12_windowcount4":      (Residue, dict(s1_w=12.0, window_count=4)),
     "bpswitch_64_d1p5":                (Bpswitch, dict(units=64, drive=1.5)),
+    "inv_x4":                          (Inverter, dict(drive=4)),
+    "nand2_x2":                        (Nand2, dict(drive=2)),
+    "nor2_x3":                         (Nor2, dict(drive=3)),
+    "tgate_x2":                        (TransmissionGate, dict(drive=2)),
+    "dffr_x2":                         (FlipFlop, dict(drive=2)),
+    "dffs_x2":                         (FlipFlopSet, dict(drive=2)),
+    "delay_x2_d4p5":                   (DelayCell, dict(drive=2, delay=4.5)),
+    "gate_test_loadside10":            (GateTest, dict(load_side=10.0)),
 }
 
 
@@ -46,7 +57,8 @@ def test_variant_name(expected):
 
 
 def test_every_cell_class_has_a_variant_here():
-    classes = {type(kind()) for kind in CELLS.values()}
+    """GateRow has no parameter, so its only form is the default."""
+    classes = {type(kind()) for kind in CELLS.values()} - {GateRow}
     assert classes == {kind for kind, _ in VARIANTS.values()}
 
 
@@ -91,7 +103,8 @@ def _single_changes(kind):
     return found
 
 
-@pytest.mark.parametrize("kind", [Cdac, Comparator, BootstrapBus, TopSwitch, Residue, Bpswitch])
+@pytest.mark.parametrize("kind", [Cdac, Comparator, BootstrapBus, TopSwitch, Residue, Bpswitch, Inverter,
+                                  FlipFlop, DelayCell, GateTest])
 def test_different_parameters_never_share_a_name(kind):
     cells = [kind()] + _single_changes(kind)
     cells += [kind(**{**first.model_dump(), **second.model_dump(exclude_defaults=True)})

@@ -1,0 +1,7 @@
+* nand2: written by matsar from the cell's schematic
+.subckt nand2 A B Y VDD VSS
+Xg0na Y A m0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+Xg0nb m0 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+Xg0pa Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
+Xg0pb Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
+.ends nand2

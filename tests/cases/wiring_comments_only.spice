@@ -1,0 +1,1 @@
+* wiring_comments_only: a title and nothing else

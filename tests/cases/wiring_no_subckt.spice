@@ -1,0 +1,3 @@
+* wiring_no_subckt: elements with no subcircuit round them
+X0  VSS A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+Cw0 A VSS 1e-16

@@ -9,11 +9,16 @@ shaping, on `nfet_01v8_lvt` and `pfet_01v8_lvt` devices at 1.2 V.
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine. The first creates the Python 3.11 virtual
-environment (pydantic, klayout, numpy, pytest) and builds every view of every cell into
-`build/`. The second runs the unit tests.
+environment (pydantic, klayout, numpy, pytest), builds every view of every cell into
+`build/`, and prints each cell's size, device count, leakage count and the median and
+largest extracted wiring capacitance of its control nets, from `signoff extract`. The second
+runs the unit tests.
 
     make build
     make test
+
+`make views` writes the views alone, without the extraction, as the fault entries of the
+sign-off configuration need.
 
 ## Building a cell from Python
 
@@ -68,12 +73,12 @@ The package is laid out as follows.
 |---------------------|---------------------------------------------------------------------|
 | matsar/tech.py      | SKY130 layers, rules and device names                               |
 | matsar/cell.py      | cell base class, SPICE, GDS and LEF writers                         |
-| matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, row of ringed groups, met2 track channels, MIM unit, centroid map, static CMOS stages, bootstrapped gate driver |
-| matsar/blocks/      | comparator, capacitor array (`cdac`), plate switches (`bpswitch_N`), input bootstrap (`bootstrap`), S0 (`topswitch`), residue network (`residue`) |
+| matsar/primitives/  | MOSFET, matched pair, latch pair, guard ring, row of ringed groups, met2 track channels, MIM unit, centroid map, static CMOS stages, bootstrapped gate driver, gate cells of one row height (`gates.py`), row placer and router (`placer.py`) |
+| matsar/blocks/      | comparator, capacitor array (`cdac`), plate switches (`bpswitch_N`), input bootstrap (`bootstrap`), S0 (`topswitch`), residue network (`residue`), gate row (`gate_row`) and placer test block (`gate_test`) |
 | matsar/data/        | centroid maps of the capacitor array and the PMOS leakage table, with their generators' notes |
 | matsar/pictures.py  | layout pictures of the built cells for the datasheet                |
-| matsar/analysis/    | guard ring rule, capacitance reading, DNL bench, zero prediction, gradient study, safe-operating-area check, leakage count |
-| benches/            | ngspice testbenches: offset, decision, hysteresis, kickback, supply, settle, ron, soa, droop, switch current, leakage per um |
+| matsar/analysis/    | guard ring rule, capacitance reading, DNL bench, zero prediction, gradient study, safe-operating-area check, leakage count, wiring capacitance of control nets |
+| benches/            | ngspice testbenches: offset, decision, hysteresis, kickback, supply, settle, ron, soa, droop, switch current, leakage per um, gates, dff, gate_test |
 | signoff/            | sign-off configuration, locked limits, pending list                 |
 | spice/, lef/        | committed netlist and LEF views, held equal to the built ones       |
 | tests/              | unit tests, own cases, external fixtures, fault patches             |
