@@ -4,15 +4,13 @@
 
 from __future__ import annotations
 
-import math
-
 from pydantic import Field
 
 from matsar.cell import Cell, Drawing, Mim, Port, Schematic
 from matsar.primitives.gates import (HEIGHT, DelayCell, FlipFlop, FlipFlopSet, Gate, Inverter, Nand2,
                                      Nor2, TransmissionGate)
 from matsar.primitives.mim import MimUnit
-from matsar.primitives.placer import Instance, M3_END, M3_HALF, Placement, _via, place
+from matsar.primitives.placer import Instance, Placement, devices, place, via
 
 # ---------------------------------------------------------------------------
 # Gate row
@@ -48,7 +46,6 @@ class GateRow(Cell):
         return found
 
     def schematic(self) -> Schematic:
-        from matsar.primitives.placer import devices
         sheet = Schematic(self.ports())
         sheet.add(devices(self.instances()))
         return sheet
@@ -104,7 +101,6 @@ class GateTest(Cell):
         return MimUnit(side=self.load_side).device("load", "OUT", "VSS")
 
     def schematic(self) -> Schematic:
-        from matsar.primitives.placer import devices
         sheet = Schematic(self.ports())
         sheet.add(devices(self.instances()) + [self.load()])
         return sheet
@@ -132,7 +128,7 @@ class GateTest(Cell):
         track = next(track for track in placement.tracks["OUT"] if track.row == row)
         rect("met4", x + margin, bottom + margin, right - margin, bottom + margin + side)
         rect("met4", track.x1 - 0.2, track.y - 0.2, x + margin + 0.6, max(track.y + 0.2, bottom + margin + 0.6))
-        _via(drawing, "via3", track.x1, track.y)
+        via(drawing, "via3", track.x1, track.y)
 
         # bottom plate, through a met3 tab on its right
         tab = right + 0.8
@@ -140,8 +136,8 @@ class GateTest(Cell):
         rect("met3", right - 0.2, bottom, tab + 0.4, bottom + 0.8)
         rect("met2", tab - 0.3, foot - 0.3, tab + 0.3, foot + 0.3)
         rect("met1", tab - 0.3, foot - 0.3, tab + 0.3, foot + 0.3)
-        _via(drawing, "via2", tab, foot)
-        _via(drawing, "via1", tab, foot)
+        via(drawing, "via2", tab, foot)
+        via(drawing, "via1", tab, foot)
         rail = row * HEIGHT if row % 2 == 0 else (row + 1) * HEIGHT
         rect("met1", tab - 0.3, min(rail, foot), tab + 0.3, max(rail, foot))
         rect("met1", placement.row_ends[row] - 0.5, rail - 0.24 if rail > 0 else 0, tab + 0.3, rail + 0.24)

@@ -179,7 +179,7 @@ def _positions(columns: Columns) -> list[float]:
         if isinstance(left, Strip) == isinstance(right, Strip):
             raise GateLayoutError("strips and gates must alternate")
     places, x = [], PITCH
-    for index, item in enumerate(items):
+    for item in items:
         if isinstance(item, Strip):
             places.append(round(x, 4))
             continue

@@ -243,22 +243,22 @@ def _route(drawing: Drawing, placement: Placement, points: dict[str, list[tuple[
     for net, pins in placement.pins.items():
         for x, y, row in pins:
             track = next(track for track in placement.tracks[net] if track.row == row)
-            _via(drawing, "via1", x, y)
+            via(drawing, "via1", x, y)
             rect("met2", x - VIA1_PAD[0], y - VIA1_PAD[1], x + VIA1_PAD[0], y + VIA1_PAD[1])
             if abs(y - track.y) > 1e-6:
                 rect("met2", x - M2_HALF, min(y, track.y), x + M2_HALF, max(y, track.y))
             rect("met2", x - VIA2_PAD_M2[0], track.y - VIA2_PAD_M2[1], x + VIA2_PAD_M2[0], track.y + VIA2_PAD_M2[1])
-            _via(drawing, "via2", x, track.y)
+            via(drawing, "via2", x, track.y)
 
     # met4 joins
     for net, x in columns.items():
         ys = [track.y for track in placement.tracks[net]]
         rect("met4", x - M4_HALF, min(ys) - M4_HALF, x + M4_HALF, max(ys) + M4_HALF)
         for y in ys:
-            _via(drawing, "via3", x, y)
+            via(drawing, "via3", x, y)
 
 
-def _via(drawing: Drawing, layer: str, x: float, y: float) -> None:
+def via(drawing: Drawing, layer: str, x: float, y: float) -> None:
     half = VIA_HALF[layer]
     drawing.rect(layer, x - half, y - half, x + half, y + half)
 
@@ -281,7 +281,7 @@ def _supplies(drawing: Drawing, placement: Placement, rows: int) -> None:
         rect("met2", x - STRAP_HALF, min(ys) - 0.2, x + STRAP_HALF, max(ys) + 0.2)
         for y in ys:
             for offset in (-0.16, 0.16):
-                _via(drawing, "via1", x + offset, y)
+                via(drawing, "via1", x + offset, y)
 
 
 def _label_ports(drawing: Drawing, placement: Placement, ports: list[str]) -> None:
