@@ -1758,8 +1758,8 @@ expected sequence counts in ``toggle_errors``, an own row at 0. The figures belo
 The slew was compared at tt with the charge of 106 fF (the MIM's 102 fF at 2 fF/um2 and the
 last stage's drains) through the average current of the eight output devices over the swing,
 which gives 0.486 ns rising and 0.268 ns falling against 0.525 ns and 0.306 ns on the
-schematic netlist. A planted 100 fF more adds 0.452 ns of rising slew against 0.458 ns by
-hand (``tests/test_gate_test_bench.py``).
+schematic netlist. A planted 100 fF more adds 0.452 ns of rising slew against 0.458 ns from the
+same hand count (``tests/test_gate_test_bench.py``).
 
 8.8 Misses
 ~~~~~~~~~~

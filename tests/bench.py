@@ -65,3 +65,20 @@ def figures(result: subprocess.CompletedProcess, deck: Path) -> dict[str, float]
         if not math.isfinite(read[name]):
             raise BenchError(f"{name} printed as {values[name]}")
     return read
+
+
+def figures_or_fail(result: subprocess.CompletedProcess, deck: Path, label: str) -> dict[str, float]:
+    """The figures of a run that must have passed; the test fails with the run's end otherwise."""
+    try:
+        return figures(result, deck)
+    except BenchError as error:
+        pytest.fail(f"{label}: {error}\n{result.stdout[-3000:]}")
+
+
+def assert_no_figures(result: subprocess.CompletedProcess, deck: Path, names) -> None:
+    """A run that must fail: a non-zero exit and none of the named figures printed."""
+    assert result.returncode != 0
+    for name in names:
+        assert not re.search(rf"^{name}\s*=", result.stdout, re.MULTILINE), name
+    with pytest.raises(BenchError):
+        figures(result, deck)

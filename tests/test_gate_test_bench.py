@@ -88,19 +88,11 @@ def runs(tmp_path_factory):
 
 
 def _figures(runs, name: str) -> dict[str, float]:
-    result = runs[name].result()
-    try:
-        return bench.figures(result, DECK)
-    except bench.BenchError as error:
-        pytest.fail(f"{name}: {error}\n{result.stdout[-3000:]}")
+    return bench.figures_or_fail(runs[name].result(), DECK, name)
 
 
 def _no_figures(result) -> None:
-    assert result.returncode != 0
-    for name in FIGURES:
-        assert not re.search(rf"^{name}\s*=", result.stdout, re.MULTILINE), name
-    with pytest.raises(bench.BenchError):
-        bench.figures(result, DECK)
+    bench.assert_no_figures(result, DECK, FIGURES)
 
 
 # ---------------------------------------------------------------------------
