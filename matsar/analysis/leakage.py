@@ -16,7 +16,7 @@ from pathlib import Path
 
 from matsar import tech
 from matsar.analysis.capacitance import SPICE_ERROR, parse_value
-from matsar.analysis.spice import logical_lines
+from matsar.analysis.spice import one_subcircuit
 
 ROOT        = Path(__file__).resolve().parents[2]
 TABLE       = ROOT / "matsar/data/leakage_ff85.toml"
@@ -241,50 +241,8 @@ def _element(tokens, where) -> Device:
 
 def read(text: str, source: str = "netlist") -> Cell:
     """The one subcircuit of a netlist, with its MOSFETs and capacitors."""
-    found = None
-    inside = None
-    ended = False
-    ports: tuple[str, ...] = ()
-    devices: list[Device] = []
-    for number, line in logical_lines(text, source, LeakageError):
-        where = f"{source}:{number}"
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if ended:
-            raise LeakageError(f"{where}: text after .end")
-
-        # outside the subcircuit
-        if inside is None:
-            if keyword == ".subckt":
-                if found is not None:
-                    raise LeakageError(f"{where}: a second subcircuit {' '.join(tokens[1:2])}, "
-                                       "but a netlist must hold one cell")
-                if len(tokens) < 2:
-                    raise LeakageError(f"{where}: .subckt without a name")
-                ports = tuple(tokens[2:])
-                if any("=" in port for port in ports):
-                    raise LeakageError(f"{where}: parameters on the .subckt line are not understood")
-                inside = found = tokens[1]
-                continue
-            if keyword == ".end":
-                ended = True
-                continue
-            raise LeakageError(f"{where}: line outside a subcircuit is not understood ({tokens[0]})")
-
-        # end of the subcircuit
-        if keyword == ".ends":
-            if len(tokens) > 1 and tokens[1].lower() != inside.lower():
-                raise LeakageError(f"{where}: .ends {tokens[1]} closes subcircuit {inside}")
-            inside = None
-            continue
-        if keyword.startswith("."):
-            raise LeakageError(f"{where}: {tokens[0]} inside subcircuit {inside} is not understood")
-        devices.append(_element(tokens, where))
-
-    if inside is not None:
-        raise LeakageError(f"{source}: subcircuit {inside} has no .ends")
-    if found is None:
-        raise LeakageError(f"{source}: no .subckt line")
+    found, ports, elements = one_subcircuit(text, source, LeakageError)
+    devices = [_element(tokens, where) for where, tokens in elements]
     if not devices:
         raise LeakageError(f"{source}: subcircuit {found} holds no device")
     names = [device.name.lower() for device in devices]

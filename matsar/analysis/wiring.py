@@ -12,7 +12,7 @@ from pathlib import Path
 
 from matsar import tech
 from matsar.analysis.capacitance import MOS_MODEL, parse_value
-from matsar.analysis.spice import logical_lines
+from matsar.analysis.spice import one_subcircuit
 
 SUPPLIES = ("VDD", "VSS", "VREFP", "VCM")
 FF       = 1e-15
@@ -134,58 +134,21 @@ def parse(text: str, source: str = "netlist") -> Extraction:
     puts the gate on one piece and the capacitance on others. The net
     takes the name its pieces share, or else its shortest one.
     """
-    cell = None
-    inside = False
-    ended = False
-    ports: tuple[str, ...] = ()
     names: set[str] = set()
     capacitors: list[tuple[str, str, float]] = []
     gate_nodes: list[str] = []
     nodes = _Nodes()
     transistors = 0
 
-    for number, line in logical_lines(text, source, WiringError, inline=True):
-        where = f"{source}:{number}"
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if ended:
-            raise WiringError(f"{where}: text after .end")
-
-        # outside the subcircuit
-        if not inside:
-            if keyword == ".subckt":
-                if cell is not None:
-                    raise WiringError(f"{where}: a second subcircuit {' '.join(tokens[1:2])}, "
-                                      f"but a flat netlist holds one cell")
-                if len(tokens) < 2:
-                    raise WiringError(f"{where}: .subckt without a name")
-                ports = tuple(tokens[2:])
-                if any("=" in port for port in ports):
-                    raise WiringError(f"{where}: parameters on the .subckt line are not understood")
-                cell, inside = tokens[1], True
-                for port in ports:
-                    nodes.add(port)
-                continue
-            if keyword == ".end" and len(tokens) == 1:
-                ended = True
-                continue
-            raise WiringError(f"{where}: line outside a subcircuit is not understood ({tokens[0]})")
-
-        # end of the subcircuit
-        if keyword == ".ends":
-            if len(tokens) > 1 and tokens[1].lower() != cell.lower():
-                raise WiringError(f"{where}: .ends {tokens[1]} closes subcircuit {cell}")
-            inside = False
-            continue
-        if keyword.startswith("."):
-            raise WiringError(f"{where}: {tokens[0]} inside subcircuit {cell} is not understood")
-
-        # elements
+    cell, ports, elements = one_subcircuit(text, source, WiringError, inline=True, what="a flat netlist")
+    for port in ports:
+        nodes.add(port)
+    for where, tokens in elements:
         name = tokens[0]
         if name.lower() in names:
             raise WiringError(f"{where}: element {name} is named twice")
         names.add(name.lower())
-        letter = keyword[0]
+        letter = name[0].lower()
         if letter == "c":
             if len(tokens) != 4:
                 raise WiringError(f"{where}: capacitor {name} needs two nodes and a value, "
@@ -209,10 +172,6 @@ def parse(text: str, source: str = "netlist") -> Extraction:
         else:
             raise WiringError(f"{where}: element {name} is not a transistor, MIM, capacitor or resistor")
 
-    if cell is None:
-        raise WiringError(f"{source}: no .subckt line")
-    if inside:
-        raise WiringError(f"{source}: subcircuit {cell} has no .ends")
     if not names:
         raise WiringError(f"{source}: subcircuit {cell} holds no element")
 
