@@ -46,6 +46,7 @@ def test_gate_keeps_its_sides_clear(gate):
     """Any two gates abut without a DRC error when every side looks the same."""
     drawing, placed = _drawn(gate)
     width = placed.width
+    assert gate.width == width
     assert round(width / PITCH, 6) == round(width / PITCH)
     for layer, clear in SIDE_CLEAR.items():
         region = drawing.region(layer)

@@ -10,7 +10,7 @@ from matsar.cell import Cell, Drawing, Mim, Port, Schematic
 from matsar.primitives.gates import (HEIGHT, DelayCell, FlipFlop, FlipFlopSet, Gate, Inverter, Nand2,
                                      Nor2, TransmissionGate)
 from matsar.primitives.mim import MimUnit
-from matsar.primitives.placer import Instance, Placement, devices, place, via
+from matsar.primitives.placer import Instance, Placement, arrange, devices, place, via
 
 # ---------------------------------------------------------------------------
 # Gate row
@@ -107,9 +107,10 @@ class GateTest(Cell):
 
     def layout(self) -> Drawing:
         instances = self.instances()
-        first = place(self.name, instances, self.ports())
-        _, row = first.places["chain3"]
-        x_load = first.width + LOAD_GAP
+        order, ends = arrange(instances)
+        row = next(number for number, members in enumerate(order)
+                   if any(instances[index].name == "chain3" for index in members))
+        x_load = max(ends) + LOAD_GAP
         placement = place(self.name, instances, self.ports(), anchors={"OUT": [(x_load - LOAD_REACH, row)]})
         self._draw_load(placement, x_load, row)
         return placement.drawing.to_origin()

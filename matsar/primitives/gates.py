@@ -540,6 +540,10 @@ class Gate(Cell):
         sheet.add(self.devices())
         return sheet
 
+    @property
+    def width(self) -> float:
+        return round(_positions(self.columns())[-1] + PITCH, 4)
+
     def draw(self, drawing: Drawing, labels: bool = True) -> GateLayout:
         return draw_columns(drawing, self.columns(), self.ports(), labels)
 

@@ -133,6 +133,14 @@ def _copy(drawing: Drawing, source: Drawing, trans: db.Trans) -> None:
         drawing.cell.shapes(target).insert(source.cell.shapes(source.layer(name)), trans)
 
 
+def arrange(instances: list[Instance], rows: int | None = None,
+            ratio: float = 3.0) -> tuple[list[list[int]], list[float]]:
+    """Instance indices per row, and the right end of each row."""
+    widths = [instance.gate.width for instance in instances]
+    order = fold(widths, rows, ratio)
+    return order, [round(STRAP_MARGIN + sum(widths[index] for index in row), 4) for row in order]
+
+
 def place(name: str, instances: list[Instance], ports: list[str], rows: int | None = None,
           ratio: float = 3.0, anchors: dict[str, list[tuple[float, int]]] | None = None) -> Placement:
     """Place the gates in abutted rows and route every net over them.
@@ -152,8 +160,7 @@ def place(name: str, instances: list[Instance], ports: list[str], rows: int | No
             shapes[instance.gate.name] = (part, placed)
 
     # rows
-    widths = [shapes[instance.gate.name][1].width for instance in instances]
-    order = fold(widths, rows, ratio)
+    order, _ = arrange(instances, rows, ratio)
     placement = Placement(drawing, [[names[index] for index in row] for row in order], {})
     for row, members in enumerate(order):
         x = STRAP_MARGIN
