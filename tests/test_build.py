@@ -8,8 +8,10 @@ from matsar.blocks.cdac import Cdac
 from matsar.blocks.comparator import Comparator
 from matsar.blocks.residue import Residue
 from matsar.blocks.switches import BootstrapBus, Bpswitch, TopSwitch
-from matsar.build import CELLS, write_views
+from matsar.analysis.wiring import WiringError
+from matsar.build import CELLS, wiring_lines, write_views
 from matsar.cell import ParameterError
+from paths import CASES
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -46,3 +48,20 @@ def test_parameter_out_of_range_writes_nothing(tmp_path, kind, values, parameter
         write_views(kind(**values), tmp_path)
     assert parameter in str(error.value)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_wiring_lines_of_the_build(tmp_path):
+    """One line per cell, from the extracted netlist named after it."""
+    for case in ("wiring_buffer", "wiring_array"):
+        (tmp_path / f"{case.split('_')[1]}.spice").write_text((CASES / f"{case}.spice").read_text())
+    lines = wiring_lines(["buffer", "array"], tmp_path)
+    fields = lines[0].split()
+    assert fields[:5] + fields[6:] == ["buffer", "2", "control", "nets", "median", "fF", "largest",
+                                      "0.52", "fF", "(M)"]
+    assert float(fields[5]) == pytest.approx(0.465, abs=0.006)
+    assert lines[1].split() == ["array", "no", "control", "nets"]
+
+
+def test_wiring_lines_fail_on_a_cell_not_extracted(tmp_path):
+    with pytest.raises(WiringError, match="cannot read"):
+        wiring_lines(["buffer"], tmp_path)
