@@ -523,11 +523,13 @@ in a copy of the deck and reads the figure.
 ~~~~~~~~~~
 
 The capacitor array ``cdac`` holds the binary DAC groups b7 to b0, the termination unit and
-the residue capacitor C_R, all of ``cap_mim_m3_1`` units of 2.0 um by 2.0 um (9.245 fF at
+the residue capacitor C_R, all of ``cap_mim_m3_1`` units of 1.5 um by 1.5 um (5.445 fF at
 tt). The bottom plates (met3) of each group are joined into one port. The top plates (capm)
 of the DAC units are joined to TOP, and those of the C_R units to CR_B, whose bottom plates
-form CR_A. The unit's side and the number of C_R units (32, 64 or 128, default 128) are
-parameters.
+form CR_A. The unit's side (default 1.5 um) and the number of C_R units (32, 64, 128 or 256,
+default 256) are parameters. A form away from the default is named after the parameters it
+changes, for example ``cdac_r64`` for 64 C_R units and ``cdac_u2_r128`` for 2.0 um units with
+128 C_R units.
 
 The cell has the following ports.
 
@@ -557,16 +559,20 @@ The cell has the following ports.
      - dummy ring and substrate
 
 The places of the units are read from a centroid map, which is data
-(``matsar/data/cdac_r128.map`` and its 32 and 64 unit forms) written by ``python -m
+(``matsar/data/cdac_r256.map`` and its 32, 64 and 128 unit forms) written by ``python -m
 matsar.primitives.centroid --residue N --write``. The schematic and the layout both read
 it. The DAC places form 16 columns of 17 rows. b0 and the termination unit take the two
 places at the centre, b1 the two places next to them on the centre row, and every other
 group is placed symmetrically in both axes, in shares of four places dealt out from the
-centre so that each group spans the whole array. The 16 places left over at the four
-corners are dummies. C_R sits in column pairs of its own (4 pairs for 128 units),
-interleaved with the DAC pairs symmetrically about the centre and filled from the centre
-row outwards. Every unit of the map is a real unit, and a ring of dummy units surrounds
-the whole map.
+centre so that each group spans the whole array. The 16 places left over, at the corners
+of the outermost DAC column pairs, are dummies. C_R sits in column pairs of its own (8 pairs
+for 256 units), interleaved with the DAC pairs symmetrically about the centre and filled
+from the centre row outwards, and the 16 places that it leaves in the top and bottom rows
+are dummies too. The residue pairs are spread evenly over each half of the map. Where an
+even spread would give them the central pair, which holds b0 and the termination unit, they
+are spread over the pairs outside it instead, so the 256 unit map alternates residue and
+DAC pairs and has a residue pair at both edges. Every unit of the map is a real unit, and a
+ring of dummy units surrounds the whole map.
 
 6.2 Layout
 ~~~~~~~~~~
@@ -595,13 +601,14 @@ bottom-plate buses along the bottom edge.
 
    Layout of ``cdac``, 127.19 um x 78.12 um.
 
-The cover over the channels was added after the first extraction, which gave 0.22 LSB of DNL
-at tt and 0.27 LSB at the fast corner. The tracks' coupling to TOP does not scale with a
-group's units, so b0 carried 8.0 % of its unit in wiring and b7 6.5 %. The first shields
-took the coupling from CR_B to TOP from 26 fF to 4.2 fF.
+The cover over the channels was added after the first extraction of the 2.0 um array, which
+gave 0.22 LSB of DNL at tt and 0.27 LSB at the fast corner. The tracks' coupling to TOP does
+not scale with a group's units, so b0 carried 8.0 % of its unit in wiring and b7 6.5 %. The
+first shields took the coupling from CR_B to TOP from 26 fF to 4.2 fF.
 
 The figures below are from ``signoff extract signoff/nssar.toml cdac`` and the dnl bench at
-tt on this revision. The wiring is the sum of the 78 extracted capacitors.
+tt (``signoff sim signoff/nssar.toml dnl``) on this revision. The wiring is the sum of the 78
+extracted capacitors, and each coupling is the extracted capacitor between its two nets.
 
 .. list-table::
    :header-rows: 1
@@ -609,26 +616,28 @@ tt on this revision. The wiring is the sum of the 78 extracted capacitors.
    * - Figure
      - Value
    * - size
-     - 127.19 um x 78.12 um (9936 um2)
+     - 144.31 um x 68.62 um (9902.6 um2)
    * - devices
-     - 384 units, 110 shorted dummies
+     - 512 units, 134 shorted dummies
    * - wiring
-     - 1027 fF
+     - 1055.3 fF
    * - C_DAC (TOP to the groups and BPT)
-     - 2479.7 fF
+     - 1476.2 fF
    * - C_T (all of TOP)
-     - 2597.6 fF, of which 114.5 fF to VSS
+     - 1608.8 fF, of which 127.0 fF to VSS
    * - C_R (CR_A to CR_B)
-     - 1241.9 fF
+     - 1481.0 fF, of which 87.1 fF wiring
    * - CR_B to TOP
-     - 2.6 fF
+     - 3.6 fF
    * - CR_B to the bottom plates, all groups
-     - 2.0 fF, of which BP7 1.1 fF
+     - 2.1 fF, of which BP7 0.57 fF
    * - extraction
-     - about 1 s (capacitance only)
+     - about 2 s (capacitance only)
 
-Each group's weight carries wiring to TOP in proportion to its units, within 0.5 % of a unit,
-as the following table gives.
+Each group's weight is its MIM capacitance at tt and its extracted wiring to TOP. The wiring
+is 5.7 % to 6.6 % of each group's MIM capacitance, and no group is more than 0.071 fF
+(1.3 % of a unit) away from its share by units of the 82.3 fF in all, as the following table
+gives.
 
 .. list-table::
    :header-rows: 1
@@ -640,49 +649,49 @@ as the following table gives.
      - Wiring per MIM (%)
    * - b7
      - 128
-     - 1240.06
-     - 56.70
-     - 4.79
+     - 738.05
+     - 41.09
+     - 5.90
    * - b6
      - 64
-     - 619.62
-     - 27.94
-     - 4.72
+     - 368.99
+     - 20.51
+     - 5.89
    * - b5
      - 32
-     - 310.01
-     - 14.17
-     - 4.79
+     - 184.52
+     - 10.28
+     - 5.90
    * - b4
      - 16
-     - 154.87
-     - 6.95
-     - 4.70
+     - 92.26
+     - 5.14
+     - 5.90
    * - b3
      - 8
-     - 77.48
-     - 3.52
-     - 4.76
+     - 46.20
+     - 2.64
+     - 6.06
    * - b2
      - 4
-     - 38.83
-     - 1.85
-     - 5.00
+     - 23.11
+     - 1.33
+     - 6.09
    * - b1
      - 2
-     - 19.34
-     - 0.85
-     - 4.61
+     - 11.51
+     - 0.62
+     - 5.71
    * - b0
      - 1
-     - 9.72
-     - 0.47
-     - 5.10
+     - 5.80
+     - 0.36
+     - 6.60
    * - termination
      - 1
-     - 9.72
-     - 0.47
-     - 5.10
+     - 5.80
+     - 0.36
+     - 6.60
 
 6.3 Linearity
 ~~~~~~~~~~~~~
@@ -696,7 +705,8 @@ each trial is kept while TOP stays at or below VCM. The code transitions are fou
 from the trial levels, so missing and non-monotonic codes are seen. DNL and INL are taken
 against the end-point line from the first to the last transition.
 
-The sign-off row gives the following figures.
+The dnl row of ``signoff sim signoff/nssar.toml dnl`` gives the following figures on this
+revision.
 
 .. list-table::
    :header-rows: 1
@@ -708,44 +718,49 @@ The sign-off row gives the following figures.
      - C_R (fF)
      - C_DAC / C_T
    * - tt
-     - 0.051
-     - 0.046
-     - 2597.6
-     - 1241.8
-     - 0.955
+     - 0.029
+     - 0.026
+     - 1608.8
+     - 1481.0
+     - 0.918
    * - slow (cap high)
-     - 0.042
-     - 0.038
-     - 3108.1
-     - 1497.1
-     - 0.962
+     - 0.023
+     - 0.021
+     - 1953.2
+     - 1825.5
+     - 0.932
    * - fast (cap low)
-     - 0.062
-     - 0.056
-     - 2155.2
-     - 1020.7
-     - 0.945
+     - 0.036
+     - 0.032
+     - 1316.7
+     - 1189.0
+     - 0.899
 
-The worst DNL is at the carry from code 127 to 128. The array has no transistor, so its
-corners differ only in the MIM's capacitance per area, and the crossings of section 1.2 of
-the plan reduce to the high and low capacitance that the slow and fast corners run. A
+The worst DNL is at the b6 carries (codes 63 and 191), whose codes are 0.029 LSB narrow at
+tt, because b6 is 0.07 fF below its share of the wiring and b5 to b0 together are 0.10 fF
+above theirs. The b7 carry at code 127 is 0.018 LSB narrow. The array has no transistor, so
+its corners differ only in the MIM's capacitance per area, and the crossings of section 1.2
+of the plan reduce to the high and low capacitance that the slow and fast corners run. A
 gradient of 1 %/100 um changes the DNL by less than 0.001 LSB, and the kit's MIM mismatch
-gives 0.123 LSB at the 99th percentile of 1000 samples (``doc/cdac_gradient.rst``).
+gives 0.117 LSB at the 99th percentile of 1000 samples (Capacitor array under gradient and
+mismatch, sections 2 and 3).
 
-The bench reads TOP alone, which is the plain SAR's case. With noise shaping on, B floats
-and the comparator sees TOP less B. The bottom plates couple 2.0 fF into B against about
-1310 fF on B, so a full b7 step moves B by 1.0 mV. The groups' couplings into B are near
-their share of units (b7 1.07 fF of 2.0 fF), so their effect on DNL is estimated at under
-0.05 LSB. It is not measured here, and the ns_decision row of the conversion bench will
-judge it.
+The bench reads TOP alone. B floats through the bit cycles in both modes, and the comparator
+sees TOP less B. The bottom plates couple 2.1 fF into B against 1587 fF on B (C_R and C_B),
+so a full b7 step moves B by 0.43 mV. These couplings are not in proportion to the groups'
+units (b7 0.57 fF of 2.1 fF, b3 0.22 fF), so they do not reduce to a gain error. Taking each
+group's coupling off its weight, scaled by C_T over the 1587 fF on B, and running the bench's
+loop over the result gives an estimated 0.13 LSB of DNL at the b7 carry at tt. It is not
+measured here, and the ns_decision row of the conversion bench will judge it.
 
 6.4 Predicted zero of the array alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The zero prediction (``python -m matsar.analysis.zero NETLIST``) reads C_T, C_R, C_A and C_B
-from the extracted nodes as the dnl bench does. On the array alone at tt it gives the
-following values. The comparator, S0 to S3 and their wiring are not in it, so C_T, C_A and
-C_B will grow in the top cell.
+from the extracted nodes as the dnl bench does. On the array alone at tt
+(``python -m matsar.analysis.zero build/extracted/cdac.spice --header HEADER``, with the tt
+header of the dnl bench) it gives the following values. The comparator, S0 to S3 and their
+wiring are not in it, so C_T, C_A and C_B will grow in the top cell.
 
 .. list-table::
    :header-rows: 1
@@ -753,21 +768,26 @@ C_B will grow in the top cell.
    * - Figure
      - Value
    * - C_T
-     - 2597.6 fF
+     - 1608.8 fF
    * - C_R
-     - 1241.9 fF
+     - 1481.0 fF
    * - C_A
-     - 86.8 fF
+     - 127.4 fF
    * - C_B
-     - 66.4 fF
+     - 106.2 fF
    * - alpha
-     - 0.949
+     - 0.933
    * - k1
-     - 0.662
+     - 0.500
    * - k2 (zero)
-     - 0.300
+     - 0.430
    * - pole
-     - -0.328
+     - -0.037
+
+The plan puts the zero near 0.42 and the pole near -0.06 once the rest of the converter is
+added (architecture, section 2.3). Capacitance added to TOP, A or B lowers k2, and
+capacitance on TOP moves the pole away from zero, so the array alone is expected to give a
+zero a little above 0.42 and a pole nearer zero, as it does.
 
 7 Switches and residue network
 ------------------------------

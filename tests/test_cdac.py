@@ -36,34 +36,37 @@ def test_committed_map_is_common_centroid(residue):
     CentroidMap.load(residue).check(residue)
 
 
-def test_one_unit_moved_from_b7_to_b0_fails():
-    grid = generate(128)
+@pytest.mark.parametrize("residue", [128, 256])
+def test_one_unit_moved_from_b7_to_b0_fails(residue):
+    grid = generate(residue)
     place = grid.places("7")[0]
-    found = _moved(grid, place, "0").problems(128)
+    found = _moved(grid, place, "0").problems(residue)
     assert any("group 7 has 127 units" in line for line in found)
     assert any("group 0 has 2 units" in line for line in found)
     assert any("group 7 centroid" in line for line in found)
 
 
+@pytest.mark.parametrize("residue", [128, 256])
 @pytest.mark.parametrize("first, second", [("7", "6"), ("6", "7")])
-def test_two_units_swapped_fail_on_centroid_alone(first, second):
-    grid = generate(128)
+def test_two_units_swapped_fail_on_centroid_alone(first, second, residue):
+    grid = generate(residue)
     a = grid.places(first)[0]
     b = next(place for place in grid.places(second)
              if place[0] != a[0] and place[1] != grid.width - 1 - a[1])
     swapped = _moved(_moved(grid, a, second), b, first)
-    found = swapped.problems(128)
+    found = swapped.problems(residue)
     assert not any("units, not" in line for line in found)
     assert any(f"group {first} centroid" in line for line in found)
     assert any(f"group {second} centroid" in line for line in found)
 
 
-def test_termination_off_centre_fails():
-    grid = generate(128)
+@pytest.mark.parametrize("residue", [128, 256])
+def test_termination_off_centre_fails(residue):
+    grid = generate(residue)
     row, column = grid.central_places()[1]
     other = grid.places("1")[0]
     swapped = _moved(_moved(grid, (row, column), "1"), other, "T")
-    assert any("central places" in line for line in swapped.problems(128))
+    assert any("central places" in line for line in swapped.problems(residue))
 
 
 @pytest.mark.parametrize("text, words", [
@@ -78,6 +81,7 @@ def test_garbled_map_fails(text, words):
 
 def test_wrong_residue_count_fails():
     assert any("group R has 128 units, not 64" in line for line in generate(128).problems(64))
+    assert any("group R has 256 units, not 128" in line for line in generate(256).problems(128))
     with pytest.raises(MapError):
         generate(48)
 
@@ -86,9 +90,33 @@ def test_wrong_residue_count_fails():
 # Cell
 # ---------------------------------------------------------------------------
 
+# the default and the other forms of the array
+FORMS = {
+    "cdac":         dict(),
+    "cdac_r128":    dict(residue_units=128),
+    "cdac_r64":     dict(residue_units=64),
+    "cdac_r32":     dict(residue_units=32),
+    "cdac_u2_r128": dict(unit=2.0, residue_units=128),
+}
 
-def test_netlist_groups():
-    text = Cdac().spice_text()
+
+@pytest.mark.parametrize("name", sorted(FORMS))
+def test_form_names(name):
+    assert Cdac(**FORMS[name]).name == name
+
+
+def test_default_is_the_small_unit_with_256_residue_units():
+    cell = Cdac()
+    assert (cell.unit, cell.residue_units) == (1.5, 256)
+    assert cell.name == Cdac(unit=1.5, residue_units=256).name == "cdac"
+
+
+@pytest.mark.parametrize("name, size, residue", [
+    ("cdac", "w=1.5 l=1.5", 256),
+    ("cdac_u2_r128", "w=2 l=2", 128),
+])
+def test_netlist_groups(name, size, residue):
+    text = Cdac(**FORMS[name]).spice_text()
     header = next(line for line in text.splitlines() if line.startswith(".subckt"))
     assert header.split()[2:] == ["TOP", "CR_A", "CR_B", "BP7", "BP6", "BP5", "BP4", "BP3",
                                   "BP2", "BP1", "BP0", "BPT", "VSS"]
@@ -99,10 +127,10 @@ def test_netlist_groups():
         assert not re.search(r"\bm\s*=", line)
         _, top, bottom, model, *_ = line.split()
         assert model == tech.MIM
-        if line.endswith("w=2 l=2"):
+        if line.endswith(size):
             counts[(top, bottom)] += 1
     expected = {("TOP", f"BP{bit}"): 2 ** bit for bit in range(8)}
-    expected |= {("TOP", "BPT"): 1, ("CR_B", "CR_A"): 128}
+    expected |= {("TOP", "BPT"): 1, ("CR_B", "CR_A"): residue}
     assert dict(counts) == expected
 
 
@@ -112,8 +140,9 @@ def test_residue_units_parameter(residue):
     assert text.count(" CR_B CR_A ") == residue
 
 
-def test_physical_centroids_at_array_centre():
-    places = Cdac().unit_places()
+@pytest.mark.parametrize("name", sorted(FORMS))
+def test_physical_centroids_at_array_centre(name):
+    places = Cdac(**FORMS[name]).unit_places()
     groups = defaultdict(list)
     for token, x, y in places:
         groups[token].append((x, y))
@@ -130,17 +159,19 @@ def test_physical_centroids_at_array_centre():
     assert abs(sum(x for x, _ in pair) / 2 - centre[0]) < 1e-3
 
 
-def test_unit_places_sit_on_capm():
-    cell = Cdac()
+@pytest.mark.parametrize("name", sorted(FORMS))
+def test_unit_places_sit_on_capm(name):
+    cell = Cdac(**FORMS[name])
     capm = cell.layout().region("capm")
     for token, x, y in cell.unit_places()[:40]:
         probe = db.Region(db.Box(tech.nm(x) - 5, tech.nm(y) - 5, tech.nm(x) + 5, tech.nm(y) + 5))
         assert capm.interacting(probe).count() == 1, (token, x, y)
 
 
-def test_bottom_plate_wiring_stays_out_of_the_plates():
+@pytest.mark.parametrize("name", sorted(FORMS))
+def test_bottom_plate_wiring_stays_out_of_the_plates(name):
     """Inside the ring, no met2 or met3 wire runs under a capm or under a strap."""
-    cell = Cdac()
+    cell = Cdac(**FORMS[name])
     drawing = cell.layout()
     shape = cell.geometry()
     origin_x, origin_y = cell.origin(shape)

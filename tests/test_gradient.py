@@ -10,7 +10,7 @@ from matsar.analysis.dnl import Weights, linearity
 from matsar.analysis.gradient import GROUPS, raster, shifted
 from matsar.blocks.cdac import Cdac
 
-UNIT = 9.245e-15
+UNIT = 5.445e-15
 SLOPE = 0.01 / 100            # 1 % per 100 um
 
 

@@ -25,7 +25,7 @@ from paths import ROOT
 
 # one variant of every cell class, each parameter set away from its default
 VARIANTS = {
-    "cdac_u1p5_r64":                   (Cdac, dict(unit=1.5, residue_units=64)),
+    "cdac_u2_r64":                     (Cdac, dict(unit=2.0, residue_units=64)),
     "comparator_inputw6_inputnf8":     (Comparator, dict(input_w=6.0, input_nf=8)),
     "bootstrap_d0p75":                 (BootstrapBus, dict(drive=0.75)),
     "topswitch_w12p5":                 (TopSwitch, dict(switch_w=12.5)),
@@ -63,7 +63,10 @@ def test_every_cell_class_has_a_variant_here():
 
 
 def test_equal_parameters_give_equal_names():
-    assert Cdac(unit=1.5).name == Cdac(unit=1.50, residue_units=128).name == "cdac_u1p5"
+    assert Cdac(unit=2.0).name == Cdac(unit=2.00, residue_units=256).name == "cdac_u2"
+    assert Cdac(unit=1.5).name == Cdac(unit=1.50, residue_units=256).name == Cdac().name == "cdac"
+    assert Cdac(unit=1.5, residue_units=64).name == Cdac(residue_units=64).name == "cdac_r64"
+    assert Cdac(unit=2.0, residue_units=128).name == "cdac_u2_r128"
     assert Bpswitch(units=4, drive=1).name == Bpswitch(units=4).name == "bpswitch_4"
     assert Comparator(input_w=4).name == "comparator"
 
@@ -90,7 +93,7 @@ def _single_changes(kind):
     found = []
     for parameter, info in kind.model_fields.items():
         if parameter == "residue_units":
-            values = [32, 64]
+            values = [32, 64, 128]
         elif parameter == "units":
             values = [1, 2, 64]
         else:
@@ -227,7 +230,7 @@ def test_writer_refuses_what_is_not_a_path(tmp_path):
 
 
 def test_two_variants_share_one_gds_and_one_netlist(tmp_path):
-    cells = [Cdac(unit=1.5), Cdac(unit=2.0, residue_units=64)]
+    cells = [Cdac(unit=2.0), Cdac(unit=1.5, residue_units=64)]
     merged = db.Layout()
     merged.dbu = 0.001
     netlist = []
@@ -236,9 +239,9 @@ def test_two_variants_share_one_gds_and_one_netlist(tmp_path):
         merged.read(str(tmp_path / f"{cell.name}.gds"))
         cell.write_spice(tmp_path / f"{cell.name}.spice")
         netlist.append((tmp_path / f"{cell.name}.spice").read_text())
-    assert sorted(top.name for top in merged.top_cells()) == ["cdac_r64", "cdac_u1p5"]
+    assert sorted(top.name for top in merged.top_cells()) == ["cdac_r64", "cdac_u2"]
     subckts = re.findall(r"^\.subckt (\S+)", "\n".join(netlist), re.MULTILINE)
-    assert subckts == ["cdac_u1p5", "cdac_r64"]
+    assert subckts == ["cdac_u2", "cdac_r64"]
 
 
 # ---------------------------------------------------------------------------
@@ -251,7 +254,7 @@ def test_readme_example_runs_as_written(tmp_path):
     (tmp_path / "example.py").write_text(blocks[0])
     result = subprocess.run([sys.executable, "example.py"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    names = ["cdac_u1p5_r64", "comparator_inputw6_inputnf8_tailnf6"]
+    names = ["cdac_r64", "comparator_inputw6_inputnf8_tailnf6"]
     assert [line.split()[0] for line in result.stdout.splitlines()] == names
     for name in names:
         for view in ("spice", "gds", "lef"):

@@ -69,8 +69,8 @@ class Cdac(Cell):
     cell_name = "cdac"
     name_keys = {"unit": "u", "residue_units": "r"}
 
-    unit:          float = Field(default=2.0, ge=1.5, le=10.0)
-    residue_units: Literal[32, 64, 128] = 128
+    unit:          float = Field(default=1.5, ge=1.5, le=10.0)
+    residue_units: Literal[32, 64, 128, 256] = 256
 
     def unit_cell(self) -> MimUnit:
         return MimUnit(side=self.unit)

@@ -21,7 +21,7 @@ TOKENS      = set(BINARY) | {TERMINATION, RESIDUE, DUMMY}
 
 ROWS        = 17         # odd, so that b0 and the termination share the centre row
 DAC_PAIRS   = 8          # column pairs holding the DAC units
-RESIDUE_UNITS = (32, 64, 128)
+RESIDUE_UNITS = (32, 64, 128, 256)
 
 DATA = Path(__file__).resolve().parents[1] / "data"
 
@@ -157,11 +157,20 @@ def map_path(residue_units: int) -> Path:
 # ---------------------------------------------------------------------------
 
 def _pair_kinds(residue_pairs_half: int) -> list[str]:
-    """Column pair kinds, left to right, mirror-symmetric."""
+    """Column pair kinds, left to right, mirror-symmetric.
+
+    The residue pairs spread evenly over the half. The central pair holds
+    b0 and the termination, so where an even spread would give it to the
+    residue units, they spread over the pairs outside it instead.
+    """
     half = DAC_PAIRS // 2 + residue_pairs_half
     left = ["D"] * half
-    for index in range(residue_pairs_half):
-        left[int((index + 0.5) * half / residue_pairs_half)] = RESIDUE
+    places = [int((index + 0.5) * half / residue_pairs_half) for index in range(residue_pairs_half)]
+    if half - 1 in places:
+        places = [int((index + 0.5) * (half - 1) / residue_pairs_half)
+                  for index in range(residue_pairs_half)]
+    for place in places:
+        left[place] = RESIDUE
     return left + left[::-1]
 
 
@@ -246,7 +255,7 @@ def generate(residue_units: int) -> CentroidMap:
 
 def main() -> None:
     parser = argparse.ArgumentParser(description="write the centroid map of the capacitor array")
-    parser.add_argument("--residue", type=int, choices=RESIDUE_UNITS, default=128)
+    parser.add_argument("--residue", type=int, choices=RESIDUE_UNITS, default=256)
     parser.add_argument("--write", action="store_true", help="write matsar/data/ instead of stdout")
     args = parser.parse_args()
     found = generate(args.residue)
