@@ -11,7 +11,9 @@ settling of the plate switches and tracking of the array
 * phases sample VIN at 0 and at 3/4 of VREFP; each closes S0, waits
 * 2.5 ns for its boost, precharges every plate for 3 ns and then boosts
 * the input bus. The set phase connects b7 to VREFP 1 ns before the other
-* groups go to VSS, and its time runs from the b7 edge. VIN steps to its
+* groups go to VSS, and its time runs from the b7 edge. The other groups'
+* D falls while EN is still low, because a D that falls as EN rises lets
+* their VREFP switches glitch on. VIN steps to its
 * second level only after the last window, since the step couples into
 * TOP through the open input switches.
 .param vinlow  = 0
@@ -30,14 +32,14 @@ vcrb    CRB   VCM   0
 
 * controls, ideal edges standing in for the SAR logic
 vd7    D7    0     pwl(0 0 2.975n 0 3.025n {vdd} 41.975n {vdd} 42.025n 0 56.975n 0 57.025n {vdd})
-vd6    D6    0     pwl(0 0 2.975n 0 3.025n {vdd} 27.475n {vdd} 27.525n 0 71.975n 0 72.025n {vdd} 86.975n {vdd} 87.025n 0 287.975n 0 288.025n {vdd} 311.975n {vdd} 312.025n 0)
-vd5    D5    0     pwl(0 0 2.975n 0 3.025n {vdd} 27.475n {vdd} 27.525n 0 101.975n 0 102.025n {vdd} 116.975n {vdd} 117.025n 0 287.975n 0 288.025n {vdd} 311.975n {vdd} 312.025n 0)
-vd4    D4    0     pwl(0 0 2.975n 0 3.025n {vdd} 27.475n {vdd} 27.525n 0 131.975n 0 132.025n {vdd} 146.975n {vdd} 147.025n 0 287.975n 0 288.025n {vdd} 311.975n {vdd} 312.025n 0)
-vd3    D3    0     pwl(0 0 2.975n 0 3.025n {vdd} 27.475n {vdd} 27.525n 0 161.975n 0 162.025n {vdd} 176.975n {vdd} 177.025n 0 287.975n 0 288.025n {vdd} 311.975n {vdd} 312.025n 0)
-vd2    D2    0     pwl(0 0 2.975n 0 3.025n {vdd} 27.475n {vdd} 27.525n 0 191.975n 0 192.025n {vdd} 206.975n {vdd} 207.025n 0 287.975n 0 288.025n {vdd} 311.975n {vdd} 312.025n 0)
-vd1    D1    0     pwl(0 0 2.975n 0 3.025n {vdd} 27.475n {vdd} 27.525n 0 221.975n 0 222.025n {vdd} 236.975n {vdd} 237.025n 0 287.975n 0 288.025n {vdd} 311.975n {vdd} 312.025n 0)
-vd0    D0    0     pwl(0 0 2.975n 0 3.025n {vdd} 27.475n {vdd} 27.525n 0 251.975n 0 252.025n {vdd} 266.975n {vdd} 267.025n 0 287.975n 0 288.025n {vdd} 311.975n {vdd} 312.025n 0)
-vdt    DT    0     pwl(0 0 2.975n 0 3.025n {vdd} 27.475n {vdd} 27.525n 0 287.975n 0 288.025n {vdd} 311.975n {vdd} 312.025n 0)
+vd6    D6    0     pwl(0 0 2.975n 0 3.025n {vdd} 6.975n {vdd} 7.025n 0 71.975n 0 72.025n {vdd} 86.975n {vdd} 87.025n 0 287.975n 0 288.025n {vdd} 291.975n {vdd} 292.025n 0)
+vd5    D5    0     pwl(0 0 2.975n 0 3.025n {vdd} 6.975n {vdd} 7.025n 0 101.975n 0 102.025n {vdd} 116.975n {vdd} 117.025n 0 287.975n 0 288.025n {vdd} 291.975n {vdd} 292.025n 0)
+vd4    D4    0     pwl(0 0 2.975n 0 3.025n {vdd} 6.975n {vdd} 7.025n 0 131.975n 0 132.025n {vdd} 146.975n {vdd} 147.025n 0 287.975n 0 288.025n {vdd} 291.975n {vdd} 292.025n 0)
+vd3    D3    0     pwl(0 0 2.975n 0 3.025n {vdd} 6.975n {vdd} 7.025n 0 161.975n 0 162.025n {vdd} 176.975n {vdd} 177.025n 0 287.975n 0 288.025n {vdd} 291.975n {vdd} 292.025n 0)
+vd2    D2    0     pwl(0 0 2.975n 0 3.025n {vdd} 6.975n {vdd} 7.025n 0 191.975n 0 192.025n {vdd} 206.975n {vdd} 207.025n 0 287.975n 0 288.025n {vdd} 291.975n {vdd} 292.025n 0)
+vd1    D1    0     pwl(0 0 2.975n 0 3.025n {vdd} 6.975n {vdd} 7.025n 0 221.975n 0 222.025n {vdd} 236.975n {vdd} 237.025n 0 287.975n 0 288.025n {vdd} 291.975n {vdd} 292.025n 0)
+vd0    D0    0     pwl(0 0 2.975n 0 3.025n {vdd} 6.975n {vdd} 7.025n 0 251.975n 0 252.025n {vdd} 266.975n {vdd} 267.025n 0 287.975n 0 288.025n {vdd} 291.975n {vdd} 292.025n 0)
+vdt    DT    0     pwl(0 0 2.975n 0 3.025n {vdd} 6.975n {vdd} 7.025n 0 287.975n 0 288.025n {vdd} 291.975n {vdd} 292.025n 0)
 ven    EN    0     pwl(0 0 2.975n 0 3.025n {vdd} 5.975n {vdd} 6.025n 0 27.475n 0 27.525n {vdd} 290.975n {vdd} 291.025n 0 311.975n 0 312.025n {vdd})
 ven7   EN7   0     pwl(0 0 2.975n 0 3.025n {vdd} 5.975n {vdd} 6.025n 0 26.475n 0 26.525n {vdd} 290.975n {vdd} 291.025n 0 311.975n 0 312.025n {vdd})
 vs0    S0ON  0     pwl(0 0 0.475n 0 0.525n {vdd} 25.975n {vdd} 26.025n 0 285.475n 0 285.525n {vdd} 310.975n {vdd} 311.025n 0)

@@ -34,10 +34,10 @@ that it concerns is not built yet, and its pending row then stands in ``signoff/
      - VREFP switches at L >= 1 um, logic PMOS that can sit off with VDD across them at
        L 1 um or stacked, leakage counted from the device list.
      - leakage count against one ff, 85 C DC run
-     - open; the leakage count of every built cell at ff, 85 C, 1.32 V sums to 19.0 uA
-       against the 15 uA line, and the count of ``bpswitch_128`` agrees with a DC run of
-       its two states within 3 %; the comparator draws 4.04 uA in reset (datasheet
-       sections 2.6 and 7.6, finding S6)
+     - open; the leakage count of every built cell at ff, 85 C, 1.32 V sums to 21.7 uA
+       against the 10 uA line of revision D, and the count of ``bpswitch_128`` agrees with
+       a DC run of its two states within 10 %; the comparator draws 4.04 uA in reset
+       (datasheet sections 2.6 and 7.6, finding S6)
    * - R3
      - Slow-corner timing did not fit the 200 ns period.
      - blocks transfer
@@ -288,27 +288,29 @@ fix that the cells or the benches now carry and the run that shows it.
      - settle and soa benches
      - open; the SAR logic is not built
    * - S5
-     - With the VREFP switch at L 1 um, the plate switches settle TOP within 0.1 LSB in
-       3.7 ns to 8.0 ns at the slow corner after extraction, against 5 ns. Sized for that,
-       their drivers draw 62 uA at tt and 82 uA at fast over a code 0 conversion (40 uA
-       and 56 uA at code 255) on the extracted cells, against the 12 uA and 14 uA line of
-       the budget, and the switch cells with the residue network and the array draw more
-       than the 100 uA limit at the fast corner on their own.
+     - With the VREFP switch at L 1 um, the plate switches settled TOP within 0.1 LSB in
+       3.7 ns to 8.0 ns at the slow corner after extraction, against 5 ns, and their drivers
+       drew 62 uA at tt and 82 uA at fast over a code 0 conversion.
      - blocks total_current; degrades transfer at the slow corner
-     - None in this step. Three attempts are recorded in datasheet section 7.7. A
-       bootstrapped NMOS VREFP switch, a longer bit cycle at the slow corner, or a
-       precharge through a small device are the candidates for the next review.
+     - Revision D: VREFP switch at L 0.5 um, widths set per group from the settle bench,
+       drivers from the gate cells in placed rows, and the other groups' D settled while EN
+       is low in the benches, since a D that falls as EN rises glitches the VREFP switch on.
+       Every step now settles within 4.91 ns at the slow corner. The drivers draw 26.8 uA at
+       tt and 37.1 uA at fast against the 17 uA row, and five driver designs are recorded in
+       datasheet section 7.7.
      - settle and switch_current benches on the extracted cells
-     - open; eleven settling rows and the set phase miss at the slow corner and stand in
-       the pending list under the keys that revision D locked
+     - settling closed; driver current open (own row drivers_current, printed as a stretch
+       row until the next review)
    * - S6
-     - The leakage count at ff, 85 C, 1.32 V is 19.0 uA over the built cells against the
-       15 uA line: 9.7 uA in the plate switches (drivers' PMOS at L 0.5 um), 3.7 uA in
-       the residue cell, 0.8 uA in the two other bootstraps and 4.8 uA in the
-       comparator.
+     - The leakage count at ff, 85 C, 1.32 V was 19.0 uA over the built cells against the
+       15 uA line. With the plate switch drivers redrawn from the gate cells, whose PMOS are
+       1 um wide at L 0.5 um, it is 21.7 uA against the 10 uA line of revision D: 12.5 uA
+       in the plate switch cells, 3.7 uA in the residue cell, 0.8 uA in the two other
+       bootstraps and 4.8 uA in the comparator.
      - degrades the total_current margin
-     - None in this step. The sequencer's PMOS are at L 0.5 um, not 1 um, because at
-       L 1 um its share took about 60 ns at the slow corner after extraction.
+     - None in this step. The count of ``bpswitch_128`` (4.09 uA) agrees with a DC run of
+       its two states (4.56 uA) within 10 %. At the fast corner the drivers leak 2.9 uA and
+       the VREFP switches 3.0 uA with every switch holding at code 0.
      - leakage count printed by the build, checked against a DC run
      - open
    * - S7
@@ -323,6 +325,32 @@ fix that the cells or the benches now carry and the run that shows it.
      - share timing of the extracted residue cell (datasheet section 7.3)
      - open
 
+   * - S8
+     - Drivers built from the gate cells that settle every step within 5 ns at the slow
+       corner draw 26.8 uA at tt and 37.1 uA at fast over a code 0 conversion, against the
+       17 uA of the drivers_current row. The switch gates alone count 11.6 uA at tt, and
+       five gates at a fanout near 2.5, which the 5 ns needs at FO4 0.85 ns, add as much
+       again; 2.9 uA at fast is the gate cells' leakage.
+     - blocks total_current
+     - None in this step; five driver designs are recorded in datasheet section 7.7.
+       Candidates for the next review are a precharge that does not use the VREFP
+       switches, which would halve their gate charge at code 0, and gate cells whose PMOS
+       leak less.
+     - switch_current bench and the hand count, every corner
+     - open
+   * - S9
+     - The array draws 26.7 uA at tt and 29.4 uA at fast from VREFP at code 0, against the
+       22 uA of the array_current row. Without wiring the precharge and bit cycles count
+       16.3 uA, and the plates' wiring and coupling to each other (75 fF from b7 to b6)
+       add 9 uA, because consecutive groups switch in opposite senses in the same bit
+       cycle.
+     - blocks total_current
+     - None in this step; wider track pitch, wider bus spacing, no channel cover and a
+       track order without consecutive neighbours gained at most 4 % (datasheet section
+       7.7). The precharge, which draws C_DAC VREFP for every plate left at VSS, is the
+       lever for the next review.
+     - switch_current bench and the hand count, every corner
+     - open
 
 5 Findings on revision D
 ------------------------
@@ -352,7 +380,10 @@ below with the fix that revision D carries and its status.
        is stated as shares of k2, and C_R grows in steps of 64 units if the devices pass 3 %.
      - device capacitance of TOP, A and B and their share of k2 printed by the build;
        ntf_zero on the conversion bench
-     - open; the array is still drawn with the 2.0 um unit and 128 residue units
+     - open; the array is drawn with the 1.5 um unit and 256 residue units (C_R 1481 fF at
+       tt), and the build prints 31.1 fF on TOP, 6.9 fF on A and 23.1 fF on B, 2.58 % of k2
+       with every budget row held at tt (datasheet section 6.5); at the fast corner the
+       share is 3.05 %, and ntf_zero waits for the conversion bench
    * - E2
      - In plain mode S3 held B at VCM while in noise-shaped mode B floated, so the charge
        that the comparator draws from both inputs at the start of an evaluation (about
@@ -373,7 +404,10 @@ below with the fix that revision D carries and its status.
      - degrades the total_current margin
      - Driver line 14 uA at tt and 17 uA at fast, and the hand count made per code.
      - switch current bench at codes 0, 128 and 255 against a hand count of gate charge
-     - open; the plate switch cells are not yet redrawn with the gate cells
+     - open; the bench and the count (``python -m matsar.analysis.charge``) agree within
+       6 % for the drivers and 17 % for the array at every code at tt, but the drivers
+       draw 26.8 uA at tt and 37.1 uA at fast and the array 26.7 uA and 29.4 uA, against
+       17 uA and 22 uA (datasheet sections 7.6 and 7.7, findings S8 and S9)
    * - E4
      - RDY clocking nine flip-flops of about 18 fF each at every bit cycle gives 6 uA to
        10 uA at tt, and at L 0.35 um three off PMOS per flip-flop leak about 11 uA at fast

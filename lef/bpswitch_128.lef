@@ -6,21 +6,21 @@ MACRO bpswitch_128
   CLASS BLOCK ;
   FOREIGN bpswitch_128 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 132.300 BY 36.010 ;
+  SIZE 39.210 BY 30.690 ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 1.370 30.660 47.325 30.920 ;
+      LAYER met3 ;
+        RECT 14.060 11.980 14.920 12.320 ;
     END
   END D
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 3.840 32.040 53.585 32.300 ;
+      LAYER met3 ;
+        RECT 4.860 11.980 13.540 12.320 ;
     END
   END EN
   PIN BST
@@ -28,7 +28,7 @@ MACRO bpswitch_128
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 84.675 30.200 86.915 30.460 ;
+        RECT 22.955 8.980 23.915 9.240 ;
     END
   END BST
   PIN VIN
@@ -36,7 +36,7 @@ MACRO bpswitch_128
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 84.355 8.770 87.235 9.030 ;
+        RECT 22.635 0.490 24.235 0.750 ;
     END
   END VIN
   PIN VREFP
@@ -44,7 +44,7 @@ MACRO bpswitch_128
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 88.975 35.260 89.295 35.520 ;
+        RECT 2.345 10.360 2.665 10.620 ;
     END
   END VREFP
   PIN PLATE
@@ -52,617 +52,541 @@ MACRO bpswitch_128
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 79.625 10.610 130.035 10.870 ;
+        RECT 3.885 0.950 23.595 1.210 ;
     END
   END PLATE
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met2 ;
-        RECT 0.225 29.740 0.545 30.000 ;
+      LAYER met1 ;
+        RECT 0.000 17.530 2.300 17.930 ;
     END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met2 ;
-        RECT 44.405 35.720 44.725 35.980 ;
+      LAYER met1 ;
+        RECT 0.000 11.290 2.300 11.690 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 44.360 14.410 88.030 14.820 ;
-      RECT 44.360 29.010 88.030 29.420 ;
-      RECT 88.930 14.410 132.120 14.820 ;
-      RECT 88.930 20.210 132.120 20.620 ;
-      RECT 131.710 14.820 132.120 20.210 ;
-      RECT 101.410 15.315 101.580 19.125 ;
-      RECT 102.700 15.315 102.870 19.125 ;
-      RECT 103.990 15.315 104.160 19.125 ;
-      RECT 105.280 15.315 105.450 19.125 ;
-      RECT 106.570 15.315 106.740 19.125 ;
-      RECT 107.860 15.315 108.030 19.125 ;
-      RECT 109.150 15.315 109.320 19.125 ;
-      RECT 110.440 15.315 110.610 19.125 ;
-      RECT 111.730 15.315 111.900 19.125 ;
-      RECT 113.020 15.315 113.190 19.125 ;
-      RECT 114.310 15.315 114.480 19.125 ;
-      RECT 115.600 15.315 115.770 19.125 ;
-      RECT 116.890 15.315 117.060 19.125 ;
-      RECT 118.180 15.315 118.350 19.125 ;
-      RECT 119.470 15.315 119.640 19.125 ;
-      RECT 120.760 15.315 120.930 19.125 ;
-      RECT 122.050 15.315 122.220 19.125 ;
-      RECT 123.340 15.315 123.510 19.125 ;
-      RECT 124.630 15.315 124.800 19.125 ;
-      RECT 125.920 15.315 126.090 19.125 ;
-      RECT 127.210 15.315 127.380 19.125 ;
-      RECT 128.500 15.315 128.670 19.125 ;
-      RECT 129.790 15.315 129.960 19.125 ;
-      RECT 131.080 15.315 131.250 19.125 ;
-      RECT 99.475 19.400 99.645 19.750 ;
-      RECT 100.765 19.400 100.935 19.750 ;
-      RECT 102.055 19.400 102.225 19.750 ;
-      RECT 103.345 19.400 103.515 19.750 ;
-      RECT 104.635 19.400 104.805 19.750 ;
-      RECT 105.925 19.400 106.095 19.750 ;
-      RECT 107.215 19.400 107.385 19.750 ;
-      RECT 108.505 19.400 108.675 19.750 ;
-      RECT 109.795 19.400 109.965 19.750 ;
-      RECT 111.085 19.400 111.255 19.750 ;
-      RECT 112.375 19.400 112.545 19.750 ;
-      RECT 113.665 19.400 113.835 19.750 ;
-      RECT 114.955 19.400 115.125 19.750 ;
-      RECT 116.245 19.400 116.415 19.750 ;
-      RECT 117.535 19.400 117.705 19.750 ;
-      RECT 118.825 19.400 118.995 19.750 ;
-      RECT 120.115 19.400 120.285 19.750 ;
-      RECT 121.405 19.400 121.575 19.750 ;
-      RECT 122.695 19.400 122.865 19.750 ;
-      RECT 123.985 19.400 124.155 19.750 ;
-      RECT 125.275 19.400 125.445 19.750 ;
-      RECT 126.565 19.400 126.735 19.750 ;
-      RECT 127.855 19.400 128.025 19.750 ;
-      RECT 129.145 19.400 129.315 19.750 ;
-      RECT 130.435 19.400 130.605 19.750 ;
-      RECT 100.120 15.315 100.290 19.125 ;
-      RECT 87.620 14.820 88.030 29.010 ;
-      RECT 88.930 14.820 89.340 20.210 ;
-      RECT 80.980 15.315 81.150 18.785 ;
-      RECT 81.620 15.315 81.790 18.785 ;
-      RECT 82.260 15.315 82.430 18.785 ;
-      RECT 82.900 15.315 83.070 18.785 ;
-      RECT 83.540 15.315 83.710 18.785 ;
-      RECT 66.290 15.315 66.460 19.125 ;
-      RECT 66.930 15.315 67.100 19.125 ;
-      RECT 67.570 15.315 67.740 19.125 ;
-      RECT 68.460 15.315 68.630 19.125 ;
-      RECT 69.100 15.315 69.270 19.125 ;
-      RECT 69.740 15.315 69.910 19.125 ;
-      RECT 70.630 15.315 70.800 19.125 ;
-      RECT 90.445 19.400 90.615 19.750 ;
-      RECT 91.735 19.400 91.905 19.750 ;
-      RECT 93.025 19.400 93.195 19.750 ;
-      RECT 94.315 19.400 94.485 19.750 ;
-      RECT 95.605 19.400 95.775 19.750 ;
-      RECT 96.895 19.400 97.065 19.750 ;
-      RECT 98.185 19.400 98.355 19.750 ;
-      RECT 71.270 15.315 71.440 19.125 ;
-      RECT 71.910 15.315 72.080 19.125 ;
-      RECT 72.800 15.315 72.970 19.125 ;
-      RECT 73.440 15.315 73.610 19.125 ;
-      RECT 74.080 15.315 74.250 19.125 ;
-      RECT 89.800 15.315 89.970 19.125 ;
-      RECT 91.090 15.315 91.260 19.125 ;
-      RECT 92.380 15.315 92.550 19.125 ;
-      RECT 93.670 15.315 93.840 19.125 ;
-      RECT 94.960 15.315 95.130 19.125 ;
-      RECT 96.250 15.315 96.420 19.125 ;
-      RECT 97.540 15.315 97.710 19.125 ;
-      RECT 98.830 15.315 99.000 19.125 ;
-      RECT 85.070 15.255 85.240 18.385 ;
-      RECT 85.710 15.255 85.880 18.385 ;
-      RECT 86.350 15.255 86.520 18.385 ;
-      RECT 86.990 15.255 87.160 18.385 ;
-      RECT 74.970 15.220 75.140 18.630 ;
-      RECT 75.610 15.220 75.780 18.630 ;
-      RECT 76.250 15.220 76.420 18.630 ;
-      RECT 76.890 15.220 77.060 18.630 ;
-      RECT 77.530 15.220 77.700 18.630 ;
-      RECT 78.170 15.220 78.340 18.630 ;
-      RECT 79.060 15.315 79.230 18.785 ;
-      RECT 79.700 15.315 79.870 18.785 ;
-      RECT 80.340 15.315 80.510 18.785 ;
-      RECT 66.610 28.200 66.780 28.550 ;
-      RECT 67.250 28.200 67.420 28.550 ;
-      RECT 68.780 28.200 68.950 28.550 ;
-      RECT 69.420 28.200 69.590 28.550 ;
-      RECT 70.950 28.200 71.120 28.550 ;
-      RECT 71.590 28.200 71.760 28.550 ;
-      RECT 73.120 28.200 73.290 28.550 ;
-      RECT 73.760 28.200 73.930 28.550 ;
-      RECT 75.290 28.200 75.460 28.550 ;
-      RECT 75.930 28.200 76.100 28.550 ;
-      RECT 76.570 28.200 76.740 28.550 ;
-      RECT 77.210 28.200 77.380 28.550 ;
-      RECT 77.850 28.200 78.020 28.550 ;
-      RECT 79.380 28.200 79.550 28.550 ;
-      RECT 80.020 28.200 80.190 28.550 ;
-      RECT 80.660 28.200 80.830 28.550 ;
-      RECT 81.300 28.200 81.470 28.550 ;
-      RECT 81.940 28.200 82.110 28.550 ;
-      RECT 82.580 28.200 82.750 28.550 ;
-      RECT 83.220 28.200 83.390 28.550 ;
-      RECT 84.750 28.200 84.920 28.550 ;
-      RECT 85.390 28.200 85.560 28.550 ;
-      RECT 86.030 28.200 86.200 28.550 ;
-      RECT 86.670 28.200 86.840 28.550 ;
-      RECT 84.430 15.255 84.600 18.385 ;
-      RECT 33.100 15.315 33.270 19.125 ;
-      RECT 0.180 14.410 43.460 14.820 ;
-      RECT 0.180 29.010 43.460 29.420 ;
-      RECT 43.050 14.820 43.460 29.010 ;
-      RECT 44.360 14.820 44.770 29.010 ;
-      RECT 48.930 15.315 49.100 19.125 ;
-      RECT 49.570 15.315 49.740 19.125 ;
-      RECT 50.210 15.315 50.380 19.125 ;
-      RECT 50.850 15.315 51.020 19.125 ;
-      RECT 51.490 15.315 51.660 19.125 ;
-      RECT 57.610 15.315 57.780 19.125 ;
-      RECT 58.250 15.315 58.420 19.125 ;
-      RECT 58.890 15.315 59.060 19.125 ;
-      RECT 59.780 15.315 59.950 19.125 ;
-      RECT 60.420 15.315 60.590 19.125 ;
-      RECT 61.060 15.315 61.230 19.125 ;
-      RECT 61.950 15.315 62.120 19.125 ;
-      RECT 62.590 15.315 62.760 19.125 ;
-      RECT 63.230 15.315 63.400 19.125 ;
-      RECT 64.120 15.315 64.290 19.125 ;
-      RECT 64.760 15.315 64.930 19.125 ;
-      RECT 65.400 15.315 65.570 19.125 ;
-      RECT 46.760 15.325 46.930 21.515 ;
-      RECT 47.400 15.325 47.570 21.515 ;
-      RECT 48.040 15.325 48.210 21.515 ;
-      RECT 54.550 15.325 54.720 21.515 ;
-      RECT 55.190 15.325 55.360 21.515 ;
-      RECT 45.230 15.220 45.400 23.755 ;
-      RECT 45.870 15.220 46.040 23.755 ;
-      RECT 52.380 15.295 52.550 27.945 ;
-      RECT 53.020 15.295 53.190 27.945 ;
-      RECT 53.660 15.295 53.830 27.945 ;
-      RECT 56.080 15.295 56.250 27.945 ;
-      RECT 56.720 15.295 56.890 27.945 ;
-      RECT 33.420 28.200 33.590 28.550 ;
-      RECT 34.950 28.200 35.120 28.550 ;
-      RECT 35.590 28.200 35.760 28.550 ;
-      RECT 37.120 28.200 37.290 28.550 ;
-      RECT 37.760 28.200 37.930 28.550 ;
-      RECT 39.290 28.200 39.460 28.550 ;
-      RECT 39.930 28.200 40.100 28.550 ;
-      RECT 41.460 28.200 41.630 28.550 ;
-      RECT 42.100 28.200 42.270 28.550 ;
-      RECT 45.550 28.200 45.720 28.550 ;
-      RECT 47.080 28.200 47.250 28.550 ;
-      RECT 47.720 28.200 47.890 28.550 ;
-      RECT 49.250 28.200 49.420 28.550 ;
-      RECT 49.890 28.200 50.060 28.550 ;
-      RECT 50.530 28.200 50.700 28.550 ;
-      RECT 51.170 28.200 51.340 28.550 ;
-      RECT 52.700 28.200 52.870 28.550 ;
-      RECT 53.340 28.200 53.510 28.550 ;
-      RECT 54.870 28.200 55.040 28.550 ;
-      RECT 56.400 28.200 56.570 28.550 ;
-      RECT 57.930 28.200 58.100 28.550 ;
-      RECT 58.570 28.200 58.740 28.550 ;
-      RECT 60.100 28.200 60.270 28.550 ;
-      RECT 60.740 28.200 60.910 28.550 ;
-      RECT 62.270 28.200 62.440 28.550 ;
-      RECT 62.910 28.200 63.080 28.550 ;
-      RECT 64.440 28.200 64.610 28.550 ;
-      RECT 65.080 28.200 65.250 28.550 ;
-      RECT 41.780 15.315 41.950 19.125 ;
-      RECT 33.740 15.315 33.910 19.125 ;
-      RECT 34.630 15.315 34.800 19.125 ;
-      RECT 35.270 15.315 35.440 19.125 ;
-      RECT 35.910 15.315 36.080 19.125 ;
-      RECT 36.800 15.315 36.970 19.125 ;
-      RECT 37.440 15.315 37.610 19.125 ;
-      RECT 38.080 15.315 38.250 19.125 ;
-      RECT 38.970 15.315 39.140 19.125 ;
-      RECT 39.610 15.315 39.780 19.125 ;
-      RECT 40.250 15.315 40.420 19.125 ;
-      RECT 42.420 15.315 42.590 19.125 ;
-      RECT 41.140 15.315 41.310 19.125 ;
-      RECT 0.180 14.820 0.590 29.010 ;
-      RECT 17.205 28.200 17.375 28.550 ;
-      RECT 19.135 28.200 19.305 28.550 ;
-      RECT 19.925 28.200 20.095 28.550 ;
-      RECT 20.715 28.200 20.885 28.550 ;
-      RECT 21.505 28.200 21.675 28.550 ;
-      RECT 22.295 28.200 22.465 28.550 ;
-      RECT 23.085 28.200 23.255 28.550 ;
-      RECT 23.875 28.200 24.045 28.550 ;
-      RECT 24.665 28.200 24.835 28.550 ;
-      RECT 26.270 28.200 26.440 28.550 ;
-      RECT 26.910 28.200 27.080 28.550 ;
-      RECT 28.440 28.200 28.610 28.550 ;
-      RECT 29.080 28.200 29.250 28.550 ;
-      RECT 30.610 28.200 30.780 28.550 ;
-      RECT 31.250 28.200 31.420 28.550 ;
-      RECT 32.780 28.200 32.950 28.550 ;
-      RECT 5.990 15.315 6.160 19.125 ;
-      RECT 6.780 15.315 6.950 19.125 ;
-      RECT 7.570 15.315 7.740 19.125 ;
-      RECT 8.360 15.315 8.530 19.125 ;
-      RECT 9.150 15.315 9.320 19.125 ;
-      RECT 23.480 15.265 23.650 18.735 ;
-      RECT 24.270 15.265 24.440 18.735 ;
-      RECT 25.060 15.265 25.230 18.735 ;
-      RECT 17.850 15.265 18.020 16.015 ;
-      RECT 16.560 15.265 16.730 16.015 ;
-      RECT 18.740 15.265 18.910 18.735 ;
-      RECT 19.530 15.265 19.700 18.735 ;
-      RECT 14.880 15.250 15.050 25.860 ;
-      RECT 15.670 15.250 15.840 25.860 ;
-      RECT 1.050 15.295 1.220 27.945 ;
-      RECT 1.840 15.295 2.010 27.945 ;
-      RECT 2.730 15.295 2.900 27.945 ;
-      RECT 3.520 15.295 3.690 27.945 ;
-      RECT 4.310 15.295 4.480 27.945 ;
-      RECT 12.410 15.295 12.580 27.945 ;
-      RECT 13.200 15.295 13.370 27.945 ;
-      RECT 13.990 15.295 14.160 27.945 ;
-      RECT 20.320 15.265 20.490 18.735 ;
-      RECT 21.110 15.265 21.280 18.735 ;
-      RECT 21.900 15.265 22.070 18.735 ;
-      RECT 22.690 15.265 22.860 18.735 ;
-      RECT 5.200 15.315 5.370 19.125 ;
-      RECT 1.445 28.200 1.615 28.550 ;
-      RECT 9.940 15.315 10.110 19.125 ;
-      RECT 10.730 15.315 10.900 19.125 ;
-      RECT 11.520 15.315 11.690 19.125 ;
-      RECT 25.950 15.315 26.120 19.125 ;
-      RECT 26.590 15.315 26.760 19.125 ;
-      RECT 27.230 15.315 27.400 19.125 ;
-      RECT 28.120 15.315 28.290 19.125 ;
-      RECT 28.760 15.315 28.930 19.125 ;
-      RECT 29.400 15.315 29.570 19.125 ;
-      RECT 30.290 15.315 30.460 19.125 ;
-      RECT 30.930 15.315 31.100 19.125 ;
-      RECT 31.570 15.315 31.740 19.125 ;
-      RECT 32.460 15.315 32.630 19.125 ;
-      RECT 3.125 28.200 3.295 28.550 ;
-      RECT 3.915 28.200 4.085 28.550 ;
-      RECT 5.595 28.200 5.765 28.550 ;
-      RECT 6.385 28.200 6.555 28.550 ;
-      RECT 7.175 28.200 7.345 28.550 ;
-      RECT 7.965 28.200 8.135 28.550 ;
-      RECT 8.755 28.200 8.925 28.550 ;
-      RECT 9.545 28.200 9.715 28.550 ;
-      RECT 10.335 28.200 10.505 28.550 ;
-      RECT 11.125 28.200 11.295 28.550 ;
-      RECT 12.805 28.200 12.975 28.550 ;
-      RECT 13.595 28.200 13.765 28.550 ;
-      RECT 15.275 28.200 15.445 28.550 ;
+      RECT 17.750 1.990 25.030 2.400 ;
+      RECT 17.750 7.630 25.030 8.040 ;
+      RECT 2.300 11.420 34.500 11.710 ;
+      RECT 19.695 13.885 19.865 14.215 ;
+      RECT 3.595 12.055 3.765 17.015 ;
+      RECT 5.435 12.055 5.605 17.015 ;
+      RECT 8.195 13.000 8.365 17.015 ;
+      RECT 10.035 13.000 10.205 17.015 ;
+      RECT 11.875 13.000 12.045 17.015 ;
+      RECT 13.715 13.000 13.885 17.015 ;
+      RECT 15.555 13.000 15.725 17.015 ;
+      RECT 17.395 13.000 17.565 17.015 ;
+      RECT 19.235 13.000 19.405 17.015 ;
+      RECT 22.915 12.055 23.085 17.015 ;
+      RECT 26.595 12.055 26.765 17.015 ;
+      RECT 30.275 12.055 30.445 17.015 ;
+      RECT 33.955 12.055 34.125 17.015 ;
+      RECT 2.675 16.005 2.845 17.270 ;
+      RECT 4.515 16.005 4.685 17.270 ;
+      RECT 6.355 16.005 6.525 17.270 ;
+      RECT 7.275 16.005 7.445 17.270 ;
+      RECT 9.115 16.005 9.285 17.270 ;
+      RECT 10.955 16.005 11.125 17.270 ;
+      RECT 12.795 16.005 12.965 17.270 ;
+      RECT 14.635 16.005 14.805 17.270 ;
+      RECT 16.475 16.005 16.645 17.270 ;
+      RECT 18.315 16.005 18.485 17.270 ;
+      RECT 20.155 16.005 20.325 17.270 ;
+      RECT 21.075 16.005 21.245 17.270 ;
+      RECT 24.755 16.005 24.925 17.270 ;
+      RECT 28.435 16.005 28.605 17.270 ;
+      RECT 32.115 16.005 32.285 17.270 ;
+      RECT 2.300 17.270 34.500 17.560 ;
+      RECT 2.300 17.900 30.820 18.190 ;
+      RECT 19.695 22.165 19.865 22.495 ;
+      RECT 2.300 23.750 30.820 24.040 ;
+      RECT 2.300 24.380 37.260 24.670 ;
+      RECT 19.695 26.845 19.865 27.175 ;
+      RECT 2.300 30.230 37.260 30.520 ;
+      RECT 28.435 18.190 28.605 19.455 ;
+      RECT 30.275 18.190 30.445 19.455 ;
+      RECT 20.155 18.190 20.325 19.455 ;
+      RECT 20.155 23.075 20.325 23.750 ;
+      RECT 21.995 23.075 22.165 23.750 ;
+      RECT 22.915 23.075 23.085 23.750 ;
+      RECT 24.755 23.075 24.925 23.750 ;
+      RECT 26.595 23.075 26.765 23.750 ;
+      RECT 28.435 23.075 28.605 23.750 ;
+      RECT 30.275 23.075 30.445 23.750 ;
+      RECT 21.995 18.190 22.165 19.455 ;
+      RECT 22.915 18.190 23.085 19.455 ;
+      RECT 20.155 24.670 20.325 25.345 ;
+      RECT 23.835 24.670 24.005 25.345 ;
+      RECT 26.595 24.670 26.765 25.345 ;
+      RECT 28.435 24.670 28.605 25.345 ;
+      RECT 30.275 24.670 30.445 25.345 ;
+      RECT 32.115 24.670 32.285 25.345 ;
+      RECT 33.955 24.670 34.125 25.345 ;
+      RECT 35.795 24.670 35.965 25.345 ;
+      RECT 24.755 18.190 24.925 19.455 ;
+      RECT 20.155 28.965 20.325 30.230 ;
+      RECT 21.995 28.965 22.165 30.230 ;
+      RECT 23.835 28.965 24.005 30.230 ;
+      RECT 25.675 28.965 25.845 30.230 ;
+      RECT 26.595 28.965 26.765 30.230 ;
+      RECT 28.435 28.965 28.605 30.230 ;
+      RECT 30.275 28.965 30.445 30.230 ;
+      RECT 32.115 28.965 32.285 30.230 ;
+      RECT 33.955 28.965 34.125 30.230 ;
+      RECT 35.795 28.965 35.965 30.230 ;
+      RECT 26.595 18.190 26.765 19.455 ;
+      RECT 25.215 22.165 25.385 22.495 ;
+      RECT 26.135 22.165 26.305 22.495 ;
+      RECT 27.055 22.165 27.225 22.495 ;
+      RECT 27.975 22.165 28.145 22.495 ;
+      RECT 28.895 22.165 29.065 22.495 ;
+      RECT 29.815 22.165 29.985 22.495 ;
+      RECT 21.075 18.445 21.245 23.405 ;
+      RECT 23.835 18.445 24.005 23.405 ;
+      RECT 25.675 18.445 25.845 23.405 ;
+      RECT 27.515 18.445 27.685 23.405 ;
+      RECT 29.355 18.445 29.525 23.405 ;
+      RECT 20.615 22.165 20.785 22.495 ;
+      RECT 21.535 22.165 21.705 22.495 ;
+      RECT 21.995 25.015 22.165 26.220 ;
+      RECT 25.675 25.015 25.845 26.220 ;
+      RECT 27.055 25.925 27.225 26.255 ;
+      RECT 27.975 25.925 28.145 26.255 ;
+      RECT 28.895 25.925 29.065 26.255 ;
+      RECT 29.815 25.925 29.985 26.255 ;
+      RECT 30.735 25.925 30.905 26.255 ;
+      RECT 32.575 25.925 32.745 26.255 ;
+      RECT 33.495 25.925 33.665 26.255 ;
+      RECT 34.415 25.925 34.585 26.255 ;
+      RECT 35.335 25.925 35.505 26.255 ;
+      RECT 36.255 25.925 36.425 26.255 ;
+      RECT 21.535 26.385 21.705 26.715 ;
+      RECT 22.455 26.385 22.625 26.715 ;
+      RECT 25.215 26.385 25.385 26.715 ;
+      RECT 23.375 22.165 23.545 22.495 ;
+      RECT 20.615 26.845 20.785 27.175 ;
+      RECT 23.375 26.845 23.545 27.175 ;
+      RECT 24.295 26.845 24.465 27.175 ;
+      RECT 21.075 25.960 21.245 29.975 ;
+      RECT 22.915 25.960 23.085 29.975 ;
+      RECT 24.755 25.960 24.925 29.975 ;
+      RECT 27.515 25.015 27.685 29.975 ;
+      RECT 29.355 25.015 29.525 29.975 ;
+      RECT 31.195 25.015 31.365 29.975 ;
+      RECT 33.035 25.015 33.205 29.975 ;
+      RECT 34.875 25.015 35.045 29.975 ;
+      RECT 36.715 25.015 36.885 29.975 ;
+      RECT 24.295 22.165 24.465 22.495 ;
+      RECT 10.035 18.190 10.205 19.455 ;
+      RECT 2.675 28.965 2.845 30.230 ;
+      RECT 6.355 28.965 6.525 30.230 ;
+      RECT 10.035 28.965 10.205 30.230 ;
+      RECT 13.715 28.965 13.885 30.230 ;
+      RECT 17.395 28.965 17.565 30.230 ;
+      RECT 18.315 28.965 18.485 30.230 ;
+      RECT 13.715 18.190 13.885 19.455 ;
+      RECT 14.635 18.190 14.805 19.455 ;
+      RECT 16.475 18.190 16.645 19.455 ;
+      RECT 18.315 18.190 18.485 19.455 ;
+      RECT 2.675 18.190 2.845 19.455 ;
+      RECT 3.595 23.075 3.765 23.750 ;
+      RECT 5.435 23.075 5.605 23.750 ;
+      RECT 3.595 24.670 3.765 25.345 ;
+      RECT 5.435 24.670 5.605 25.345 ;
+      RECT 7.275 24.670 7.445 25.345 ;
+      RECT 9.115 24.670 9.285 25.345 ;
+      RECT 10.955 24.670 11.125 25.345 ;
+      RECT 12.795 24.670 12.965 25.345 ;
+      RECT 14.635 24.670 14.805 25.345 ;
+      RECT 16.475 24.670 16.645 25.345 ;
+      RECT 7.275 23.075 7.445 23.750 ;
+      RECT 9.115 23.075 9.285 23.750 ;
+      RECT 10.955 23.075 11.125 23.750 ;
+      RECT 12.795 23.075 12.965 23.750 ;
+      RECT 14.635 23.075 14.805 23.750 ;
+      RECT 16.475 23.075 16.645 23.750 ;
+      RECT 18.315 23.075 18.485 23.750 ;
+      RECT 6.355 18.190 6.525 19.455 ;
+      RECT 10.035 25.015 10.205 26.220 ;
+      RECT 13.715 25.015 13.885 26.220 ;
+      RECT 17.395 25.015 17.565 26.220 ;
+      RECT 18.315 25.015 18.485 26.220 ;
+      RECT 4.975 21.245 5.145 21.575 ;
+      RECT 7.735 21.245 7.905 21.575 ;
+      RECT 8.655 21.245 8.825 21.575 ;
+      RECT 11.415 21.245 11.585 21.575 ;
+      RECT 12.335 21.245 12.505 21.575 ;
+      RECT 3.135 21.705 3.305 22.035 ;
+      RECT 5.895 21.705 6.065 22.035 ;
+      RECT 6.815 21.705 6.985 22.035 ;
+      RECT 9.575 21.705 9.745 22.035 ;
+      RECT 10.495 21.705 10.665 22.035 ;
+      RECT 2.675 22.200 2.845 23.405 ;
+      RECT 4.515 18.445 4.685 23.405 ;
+      RECT 3.135 26.385 3.305 26.715 ;
+      RECT 5.895 26.385 6.065 26.715 ;
+      RECT 6.815 26.385 6.985 26.715 ;
+      RECT 9.575 26.385 9.745 26.715 ;
+      RECT 10.495 26.385 10.665 26.715 ;
+      RECT 13.255 26.385 13.425 26.715 ;
+      RECT 14.175 26.385 14.345 26.715 ;
+      RECT 16.935 26.385 17.105 26.715 ;
+      RECT 18.775 26.385 18.945 26.715 ;
+      RECT 6.355 22.200 6.525 23.405 ;
+      RECT 8.195 18.445 8.365 23.405 ;
+      RECT 10.035 22.200 10.205 23.405 ;
+      RECT 4.055 26.845 4.225 27.175 ;
+      RECT 4.975 26.845 5.145 27.175 ;
+      RECT 7.735 26.845 7.905 27.175 ;
+      RECT 8.655 26.845 8.825 27.175 ;
+      RECT 11.415 26.845 11.585 27.175 ;
+      RECT 12.335 26.845 12.505 27.175 ;
+      RECT 15.095 26.845 15.265 27.175 ;
+      RECT 16.015 26.845 16.185 27.175 ;
+      RECT 11.875 18.445 12.045 23.405 ;
+      RECT 13.715 22.200 13.885 23.405 ;
+      RECT 15.555 18.445 15.725 23.405 ;
+      RECT 17.395 18.445 17.565 23.405 ;
+      RECT 4.515 25.015 4.685 29.975 ;
+      RECT 8.195 25.015 8.365 29.975 ;
+      RECT 11.875 25.015 12.045 29.975 ;
+      RECT 15.555 25.015 15.725 29.975 ;
+      RECT 19.235 25.960 19.405 29.975 ;
+      RECT 19.235 18.445 19.405 23.405 ;
+      RECT 13.255 21.705 13.425 22.035 ;
+      RECT 15.095 22.165 15.265 22.495 ;
+      RECT 16.015 22.165 16.185 22.495 ;
+      RECT 16.935 22.165 17.105 22.495 ;
+      RECT 17.855 22.165 18.025 22.495 ;
+      RECT 18.775 22.165 18.945 22.495 ;
+      RECT 4.055 21.245 4.225 21.575 ;
+      RECT 2.675 25.015 2.845 26.220 ;
+      RECT 6.355 25.015 6.525 26.220 ;
+      RECT 16.475 11.710 16.645 12.385 ;
+      RECT 17.750 2.400 18.160 7.630 ;
+      RECT 2.675 11.710 2.845 12.385 ;
+      RECT 4.515 11.710 4.685 12.385 ;
+      RECT 6.355 11.710 6.525 12.385 ;
+      RECT 9.115 11.710 9.285 12.385 ;
+      RECT 12.795 11.710 12.965 12.385 ;
+      RECT 3.170 2.895 3.340 6.705 ;
+      RECT 3.960 2.895 4.130 6.705 ;
+      RECT 4.750 2.895 4.920 6.705 ;
+      RECT 5.540 2.895 5.710 6.705 ;
+      RECT 6.330 2.895 6.500 6.705 ;
+      RECT 7.120 2.895 7.290 6.705 ;
+      RECT 7.910 2.895 8.080 6.705 ;
+      RECT 8.700 2.895 8.870 6.705 ;
+      RECT 9.490 2.895 9.660 6.705 ;
+      RECT 10.280 2.895 10.450 6.705 ;
+      RECT 11.070 2.895 11.240 6.705 ;
+      RECT 11.860 2.895 12.030 6.705 ;
+      RECT 12.650 2.895 12.820 6.705 ;
+      RECT 13.440 2.895 13.610 6.705 ;
+      RECT 14.230 2.895 14.400 6.705 ;
+      RECT 15.020 2.895 15.190 6.705 ;
+      RECT 15.810 2.895 15.980 6.705 ;
+      RECT 18.940 6.820 19.110 7.170 ;
+      RECT 19.580 6.820 19.750 7.170 ;
+      RECT 3.565 6.980 3.735 7.330 ;
+      RECT 4.355 6.980 4.525 7.330 ;
+      RECT 5.145 6.980 5.315 7.330 ;
+      RECT 5.935 6.980 6.105 7.330 ;
+      RECT 6.725 6.980 6.895 7.330 ;
+      RECT 7.515 6.980 7.685 7.330 ;
+      RECT 8.305 6.980 8.475 7.330 ;
+      RECT 9.095 6.980 9.265 7.330 ;
+      RECT 9.885 6.980 10.055 7.330 ;
+      RECT 10.675 6.980 10.845 7.330 ;
+      RECT 11.465 6.980 11.635 7.330 ;
+      RECT 12.255 6.980 12.425 7.330 ;
+      RECT 13.045 6.980 13.215 7.330 ;
+      RECT 13.835 6.980 14.005 7.330 ;
+      RECT 14.625 6.980 14.795 7.330 ;
+      RECT 15.415 6.980 15.585 7.330 ;
+      RECT 18.620 2.815 18.790 6.625 ;
+      RECT 2.300 1.990 16.850 2.400 ;
+      RECT 2.300 2.400 2.710 7.790 ;
+      RECT 16.440 2.400 16.850 7.790 ;
+      RECT 2.300 7.790 16.850 8.200 ;
+      RECT 19.260 2.815 19.430 6.625 ;
+      RECT 7.275 12.055 7.445 13.260 ;
+      RECT 10.955 12.055 11.125 13.260 ;
+      RECT 14.635 12.055 14.805 13.260 ;
+      RECT 18.315 12.055 18.485 13.260 ;
+      RECT 3.135 12.965 3.305 13.295 ;
+      RECT 4.055 12.965 4.225 13.295 ;
+      RECT 4.975 12.965 5.145 13.295 ;
+      RECT 5.895 12.965 6.065 13.295 ;
+      RECT 7.735 13.425 7.905 13.755 ;
+      RECT 10.495 13.425 10.665 13.755 ;
+      RECT 11.415 13.425 11.585 13.755 ;
+      RECT 14.175 13.425 14.345 13.755 ;
+      RECT 15.095 13.425 15.265 13.755 ;
+      RECT 17.855 13.425 18.025 13.755 ;
+      RECT 18.775 13.425 18.945 13.755 ;
+      RECT 8.655 13.885 8.825 14.215 ;
+      RECT 9.575 13.885 9.745 14.215 ;
+      RECT 12.335 13.885 12.505 14.215 ;
+      RECT 13.255 13.885 13.425 14.215 ;
+      RECT 16.015 13.885 16.185 14.215 ;
+      RECT 16.935 13.885 17.105 14.215 ;
+      RECT 27.515 11.710 27.685 12.385 ;
+      RECT 29.355 11.710 29.525 12.385 ;
+      RECT 31.195 11.710 31.365 12.385 ;
+      RECT 33.035 11.710 33.205 12.385 ;
+      RECT 24.620 2.400 25.030 7.630 ;
+      RECT 20.155 11.710 20.325 12.385 ;
+      RECT 21.995 11.710 22.165 12.385 ;
+      RECT 23.835 11.710 24.005 12.385 ;
+      RECT 25.675 11.710 25.845 12.385 ;
+      RECT 29.815 13.885 29.985 14.215 ;
+      RECT 30.735 13.885 30.905 14.215 ;
+      RECT 33.495 13.885 33.665 14.215 ;
+      RECT 23.990 2.815 24.160 6.625 ;
+      RECT 19.900 2.815 20.070 6.625 ;
+      RECT 20.540 2.815 20.710 6.625 ;
+      RECT 21.180 2.815 21.350 6.625 ;
+      RECT 21.820 2.815 21.990 6.625 ;
+      RECT 22.710 2.815 22.880 6.625 ;
+      RECT 20.220 6.820 20.390 7.170 ;
+      RECT 20.860 6.820 21.030 7.170 ;
+      RECT 21.500 6.820 21.670 7.170 ;
+      RECT 21.535 13.425 21.705 13.755 ;
+      RECT 24.295 13.425 24.465 13.755 ;
+      RECT 25.215 13.425 25.385 13.755 ;
+      RECT 27.975 13.425 28.145 13.755 ;
+      RECT 28.895 13.425 29.065 13.755 ;
+      RECT 31.655 13.425 31.825 13.755 ;
+      RECT 32.575 13.425 32.745 13.755 ;
+      RECT 23.030 6.820 23.200 7.170 ;
+      RECT 21.075 12.055 21.245 13.260 ;
+      RECT 24.755 12.055 24.925 13.260 ;
+      RECT 28.435 12.055 28.605 13.260 ;
+      RECT 32.115 12.055 32.285 13.260 ;
+      RECT 23.670 6.820 23.840 7.170 ;
+      RECT 23.350 2.815 23.520 6.625 ;
+      RECT 22.455 13.885 22.625 14.215 ;
+      RECT 23.375 13.885 23.545 14.215 ;
+      RECT 26.135 13.885 26.305 14.215 ;
+      RECT 27.055 13.885 27.225 14.215 ;
     LAYER met1 ;
-      RECT 84.385 8.740 84.645 18.405 ;
-      RECT 85.025 10.580 85.285 18.405 ;
-      RECT 85.665 8.740 85.925 18.405 ;
-      RECT 86.305 10.580 86.565 18.405 ;
-      RECT 86.945 8.740 87.205 18.405 ;
-      RECT 74.925 13.800 75.185 18.690 ;
-      RECT 75.565 12.420 75.825 18.690 ;
-      RECT 76.205 13.800 76.465 18.690 ;
-      RECT 76.845 12.420 77.105 18.690 ;
-      RECT 77.485 13.800 77.745 18.690 ;
-      RECT 78.125 12.420 78.385 18.690 ;
-      RECT 18.695 9.200 18.955 18.765 ;
-      RECT 19.485 11.500 19.745 18.765 ;
-      RECT 20.275 9.200 20.535 18.765 ;
-      RECT 21.065 11.500 21.325 18.765 ;
-      RECT 21.855 9.200 22.115 18.765 ;
-      RECT 22.645 11.500 22.905 18.765 ;
-      RECT 23.435 9.200 23.695 18.765 ;
-      RECT 24.225 11.500 24.485 18.765 ;
-      RECT 25.015 9.200 25.275 18.765 ;
-      RECT 79.015 13.800 79.275 18.815 ;
-      RECT 79.655 10.580 79.915 18.815 ;
-      RECT 80.295 13.800 80.555 18.815 ;
-      RECT 80.935 10.580 81.195 18.815 ;
-      RECT 81.575 13.800 81.835 18.815 ;
-      RECT 82.215 10.580 82.475 18.815 ;
-      RECT 82.855 13.800 83.115 18.815 ;
-      RECT 83.495 10.580 83.755 18.815 ;
-      RECT 5.155 9.200 5.415 19.165 ;
-      RECT 5.945 10.120 6.205 19.165 ;
-      RECT 6.735 9.200 6.995 19.165 ;
-      RECT 7.525 10.120 7.785 19.165 ;
-      RECT 8.315 9.200 8.575 19.165 ;
-      RECT 9.105 10.120 9.365 19.165 ;
-      RECT 9.895 9.200 10.155 19.165 ;
-      RECT 10.685 10.120 10.945 19.165 ;
-      RECT 11.475 9.200 11.735 19.165 ;
-      RECT 25.905 12.420 26.165 19.165 ;
-      RECT 26.545 7.360 26.805 19.165 ;
-      RECT 27.185 9.200 27.445 19.165 ;
-      RECT 28.075 12.420 28.335 19.165 ;
-      RECT 28.715 6.900 28.975 19.165 ;
-      RECT 29.355 9.200 29.615 19.165 ;
-      RECT 30.245 12.420 30.505 19.165 ;
-      RECT 30.885 6.440 31.145 19.165 ;
-      RECT 31.525 9.200 31.785 19.165 ;
-      RECT 32.415 12.420 32.675 19.165 ;
-      RECT 33.055 5.980 33.315 19.165 ;
-      RECT 33.695 9.200 33.955 19.165 ;
-      RECT 34.585 12.420 34.845 19.165 ;
-      RECT 35.225 5.520 35.485 19.165 ;
-      RECT 35.865 9.200 36.125 19.165 ;
-      RECT 36.755 12.420 37.015 19.165 ;
-      RECT 37.395 5.060 37.655 19.165 ;
-      RECT 38.035 9.200 38.295 19.165 ;
-      RECT 38.925 12.420 39.185 19.165 ;
-      RECT 39.565 4.600 39.825 19.165 ;
-      RECT 40.205 9.200 40.465 19.165 ;
-      RECT 41.095 12.420 41.355 19.165 ;
-      RECT 41.735 4.140 41.995 19.165 ;
-      RECT 42.375 9.200 42.635 19.165 ;
-      RECT 48.885 13.800 49.145 19.165 ;
-      RECT 49.525 10.120 49.785 19.165 ;
-      RECT 50.165 13.800 50.425 19.165 ;
-      RECT 50.805 10.120 51.065 19.165 ;
-      RECT 51.445 13.800 51.705 19.165 ;
-      RECT 57.565 11.500 57.825 19.165 ;
-      RECT 58.205 3.680 58.465 19.165 ;
-      RECT 58.845 13.800 59.105 19.165 ;
-      RECT 59.735 11.500 59.995 19.165 ;
-      RECT 60.375 3.220 60.635 19.165 ;
-      RECT 61.015 13.800 61.275 19.165 ;
-      RECT 61.905 11.500 62.165 19.165 ;
-      RECT 62.545 2.760 62.805 19.165 ;
-      RECT 63.185 13.800 63.445 19.165 ;
-      RECT 64.075 11.500 64.335 19.165 ;
-      RECT 64.715 2.300 64.975 19.165 ;
-      RECT 65.355 13.800 65.615 19.165 ;
-      RECT 66.245 11.500 66.505 19.165 ;
-      RECT 66.885 1.840 67.145 19.165 ;
-      RECT 67.525 13.800 67.785 19.165 ;
-      RECT 68.415 11.500 68.675 19.165 ;
-      RECT 69.055 1.380 69.315 19.165 ;
-      RECT 69.695 13.800 69.955 19.165 ;
-      RECT 70.585 11.500 70.845 19.165 ;
-      RECT 71.225 0.920 71.485 19.165 ;
-      RECT 71.865 13.800 72.125 19.165 ;
-      RECT 72.755 11.500 73.015 19.165 ;
-      RECT 73.395 0.460 73.655 19.165 ;
-      RECT 74.035 13.800 74.295 19.165 ;
-      RECT 89.755 8.280 90.015 19.165 ;
-      RECT 91.045 10.580 91.305 19.165 ;
-      RECT 92.335 8.280 92.595 19.165 ;
-      RECT 93.625 10.580 93.885 19.165 ;
-      RECT 94.915 8.280 95.175 19.165 ;
-      RECT 96.205 10.580 96.465 19.165 ;
-      RECT 97.495 8.280 97.755 19.165 ;
-      RECT 98.785 10.580 99.045 19.165 ;
-      RECT 100.075 8.280 100.335 19.165 ;
-      RECT 101.365 10.580 101.625 19.165 ;
-      RECT 102.655 8.280 102.915 19.165 ;
-      RECT 103.945 10.580 104.205 19.165 ;
-      RECT 105.235 8.280 105.495 19.165 ;
-      RECT 106.525 10.580 106.785 19.165 ;
-      RECT 107.815 8.280 108.075 19.165 ;
-      RECT 109.105 10.580 109.365 19.165 ;
-      RECT 110.395 8.280 110.655 19.165 ;
-      RECT 111.685 10.580 111.945 19.165 ;
-      RECT 112.975 8.280 113.235 19.165 ;
-      RECT 114.265 10.580 114.525 19.165 ;
-      RECT 115.555 8.280 115.815 19.165 ;
-      RECT 116.845 10.580 117.105 19.165 ;
-      RECT 118.135 8.280 118.395 19.165 ;
-      RECT 119.425 10.580 119.685 19.165 ;
-      RECT 120.715 8.280 120.975 19.165 ;
-      RECT 122.005 10.580 122.265 19.165 ;
-      RECT 123.295 8.280 123.555 19.165 ;
-      RECT 124.585 10.580 124.845 19.165 ;
-      RECT 125.875 8.280 126.135 19.165 ;
-      RECT 127.165 10.580 127.425 19.165 ;
-      RECT 128.455 8.280 128.715 19.165 ;
-      RECT 129.745 10.580 130.005 19.165 ;
-      RECT 131.035 8.280 131.295 19.165 ;
-      RECT 46.715 9.660 46.975 21.445 ;
-      RECT 47.355 0.000 47.615 21.445 ;
-      RECT 47.995 13.800 48.255 21.445 ;
-      RECT 54.505 13.800 54.765 21.445 ;
-      RECT 55.145 11.960 55.405 21.445 ;
-      RECT 45.185 13.800 45.445 23.770 ;
-      RECT 45.825 13.340 46.085 23.770 ;
-      RECT 14.835 9.200 15.095 25.920 ;
-      RECT 15.625 11.960 15.885 25.920 ;
-      RECT 1.005 9.200 1.265 27.885 ;
-      RECT 1.795 13.340 2.055 27.885 ;
-      RECT 2.685 9.660 2.945 27.885 ;
-      RECT 3.475 9.200 3.735 27.885 ;
-      RECT 4.265 9.660 4.525 27.885 ;
-      RECT 12.365 12.880 12.625 27.885 ;
-      RECT 13.155 9.200 13.415 27.885 ;
-      RECT 13.945 12.880 14.205 27.885 ;
-      RECT 52.335 12.880 52.595 27.885 ;
-      RECT 52.975 7.820 53.235 27.885 ;
-      RECT 53.615 13.800 53.875 27.885 ;
-      RECT 56.035 13.800 56.295 27.885 ;
-      RECT 56.675 11.040 56.935 27.885 ;
-      RECT 0.180 14.410 0.590 29.420 ;
-      RECT 27.630 13.340 27.890 31.410 ;
-      RECT 46.270 12.880 46.530 31.870 ;
-      RECT 48.440 12.420 48.700 32.790 ;
-      RECT 43.780 11.960 44.040 33.250 ;
-      RECT 74.480 11.500 74.740 33.710 ;
-      RECT 36.310 11.040 36.570 34.170 ;
-      RECT 40.650 10.120 40.910 34.630 ;
-      RECT 25.460 9.660 25.720 35.090 ;
-      RECT 88.930 14.410 89.340 20.620 ;
-      RECT 44.360 14.410 44.770 29.420 ;
-      RECT 89.005 20.620 89.265 35.550 ;
-      RECT 77.805 28.230 78.065 31.870 ;
-      RECT 85.985 28.230 86.245 30.490 ;
-      RECT 79.335 28.230 79.595 32.790 ;
-      RECT 79.975 28.230 80.235 32.790 ;
-      RECT 80.615 28.230 80.875 32.790 ;
-      RECT 81.255 28.230 81.515 32.790 ;
-      RECT 81.895 28.230 82.155 32.790 ;
-      RECT 82.535 28.230 82.795 32.790 ;
-      RECT 83.175 28.230 83.435 32.790 ;
-      RECT 86.625 28.230 86.885 30.490 ;
-      RECT 66.565 28.230 66.825 33.250 ;
-      RECT 68.735 28.230 68.995 33.250 ;
-      RECT 70.905 28.230 71.165 33.250 ;
-      RECT 73.075 28.230 73.335 33.250 ;
-      RECT 84.705 28.230 84.965 30.490 ;
-      RECT 90.400 19.430 90.660 33.710 ;
-      RECT 91.690 19.430 91.950 33.710 ;
-      RECT 92.980 19.430 93.240 33.710 ;
-      RECT 94.270 19.430 94.530 33.710 ;
-      RECT 95.560 19.430 95.820 33.710 ;
-      RECT 96.850 19.430 97.110 33.710 ;
-      RECT 98.140 19.430 98.400 33.710 ;
-      RECT 99.430 19.430 99.690 33.710 ;
-      RECT 100.720 19.430 100.980 33.710 ;
-      RECT 102.010 19.430 102.270 33.710 ;
-      RECT 103.300 19.430 103.560 33.710 ;
-      RECT 104.590 19.430 104.850 33.710 ;
-      RECT 105.880 19.430 106.140 33.710 ;
-      RECT 107.170 19.430 107.430 33.710 ;
-      RECT 108.460 19.430 108.720 33.710 ;
-      RECT 109.750 19.430 110.010 33.710 ;
-      RECT 111.040 19.430 111.300 33.710 ;
-      RECT 112.330 19.430 112.590 33.710 ;
-      RECT 113.620 19.430 113.880 33.710 ;
-      RECT 114.910 19.430 115.170 33.710 ;
-      RECT 116.200 19.430 116.460 33.710 ;
-      RECT 117.490 19.430 117.750 33.710 ;
-      RECT 118.780 19.430 119.040 33.710 ;
-      RECT 120.070 19.430 120.330 33.710 ;
-      RECT 121.360 19.430 121.620 33.710 ;
-      RECT 122.650 19.430 122.910 33.710 ;
-      RECT 123.940 19.430 124.200 33.710 ;
-      RECT 125.230 19.430 125.490 33.710 ;
-      RECT 126.520 19.430 126.780 33.710 ;
-      RECT 127.810 19.430 128.070 33.710 ;
-      RECT 129.100 19.430 129.360 33.710 ;
-      RECT 130.390 19.430 130.650 33.710 ;
-      RECT 85.345 28.230 85.605 30.490 ;
-      RECT 75.245 28.230 75.505 31.870 ;
-      RECT 67.205 28.230 67.465 34.630 ;
-      RECT 69.375 28.230 69.635 34.630 ;
-      RECT 71.545 28.230 71.805 34.630 ;
-      RECT 73.715 28.230 73.975 34.630 ;
-      RECT 75.885 28.230 76.145 31.870 ;
-      RECT 76.525 28.230 76.785 31.870 ;
-      RECT 77.165 28.230 77.425 31.870 ;
-      RECT 0.255 29.420 0.515 30.030 ;
-      RECT 44.435 29.420 44.695 36.010 ;
-      RECT 57.885 28.230 58.145 33.250 ;
-      RECT 60.055 28.230 60.315 33.250 ;
-      RECT 62.225 28.230 62.485 33.250 ;
-      RECT 64.395 28.230 64.655 33.250 ;
-      RECT 45.505 28.230 45.765 30.950 ;
-      RECT 47.035 28.230 47.295 30.950 ;
-      RECT 12.760 28.230 13.020 31.410 ;
-      RECT 1.400 28.230 1.660 30.950 ;
-      RECT 17.160 28.230 17.420 33.710 ;
-      RECT 56.355 28.230 56.615 33.710 ;
-      RECT 52.655 28.230 52.915 31.410 ;
-      RECT 3.870 28.230 4.130 32.330 ;
-      RECT 13.550 28.230 13.810 32.330 ;
-      RECT 47.675 28.230 47.935 32.330 ;
-      RECT 53.295 28.230 53.555 32.330 ;
-      RECT 15.230 28.230 15.490 32.790 ;
-      RECT 26.865 28.230 27.125 31.870 ;
-      RECT 26.225 28.230 26.485 34.170 ;
-      RECT 28.395 28.230 28.655 34.170 ;
-      RECT 30.565 28.230 30.825 34.170 ;
-      RECT 32.735 28.230 32.995 34.170 ;
-      RECT 34.905 28.230 35.165 34.170 ;
-      RECT 54.825 28.230 55.085 32.790 ;
-      RECT 37.075 28.230 37.335 34.170 ;
-      RECT 39.245 28.230 39.505 34.170 ;
-      RECT 41.415 28.230 41.675 34.170 ;
-      RECT 19.090 28.230 19.350 34.630 ;
-      RECT 19.880 28.230 20.140 34.630 ;
-      RECT 20.670 28.230 20.930 34.630 ;
-      RECT 21.460 28.230 21.720 34.630 ;
-      RECT 22.250 28.230 22.510 34.630 ;
-      RECT 23.040 28.230 23.300 34.630 ;
-      RECT 23.830 28.230 24.090 34.630 ;
-      RECT 24.620 28.230 24.880 34.630 ;
-      RECT 29.035 28.230 29.295 31.870 ;
-      RECT 58.525 28.230 58.785 34.630 ;
-      RECT 60.695 28.230 60.955 34.630 ;
-      RECT 62.865 28.230 63.125 34.630 ;
-      RECT 65.035 28.230 65.295 34.630 ;
-      RECT 31.205 28.230 31.465 31.870 ;
-      RECT 33.375 28.230 33.635 31.870 ;
-      RECT 35.545 28.230 35.805 31.870 ;
-      RECT 37.715 28.230 37.975 31.870 ;
-      RECT 5.550 28.230 5.810 35.090 ;
-      RECT 6.340 28.230 6.600 35.090 ;
-      RECT 7.130 28.230 7.390 35.090 ;
-      RECT 7.920 28.230 8.180 35.090 ;
-      RECT 8.710 28.230 8.970 35.090 ;
-      RECT 9.500 28.230 9.760 35.090 ;
-      RECT 10.290 28.230 10.550 35.090 ;
-      RECT 11.080 28.230 11.340 35.090 ;
-      RECT 39.885 28.230 40.145 31.870 ;
-      RECT 49.205 28.230 49.465 35.090 ;
-      RECT 49.845 28.230 50.105 35.090 ;
-      RECT 50.485 28.230 50.745 35.090 ;
-      RECT 51.125 28.230 51.385 35.090 ;
-      RECT 42.055 28.230 42.315 31.870 ;
-      RECT 3.080 28.230 3.340 30.950 ;
-      RECT 0.255 9.200 0.515 14.410 ;
-      RECT 44.435 13.800 44.695 14.410 ;
-      RECT 16.515 9.200 16.775 15.965 ;
-      RECT 17.805 11.040 18.065 15.965 ;
-      RECT 89.005 8.280 89.265 14.410 ;
+      RECT 18.575 1.380 18.835 6.665 ;
+      RECT 0.000 11.250 34.500 11.290 ;
+      RECT 2.300 11.290 34.500 11.690 ;
+      RECT 0.000 11.690 34.500 11.730 ;
+      RECT 7.215 13.015 19.465 13.245 ;
+      RECT 7.675 13.475 19.005 13.705 ;
+      RECT 8.595 13.935 19.925 14.165 ;
+      RECT 0.000 17.250 34.500 17.530 ;
+      RECT 2.300 17.530 34.500 17.730 ;
+      RECT 2.300 17.730 30.820 17.930 ;
+      RECT 0.000 17.930 30.820 18.210 ;
+      RECT 15.495 21.755 21.305 21.985 ;
+      RECT 15.035 22.215 21.765 22.445 ;
+      RECT 0.000 23.730 30.820 24.210 ;
+      RECT 0.000 24.210 37.260 24.690 ;
+      RECT 18.255 25.975 25.905 26.205 ;
+      RECT 0.000 30.210 37.260 30.690 ;
+      RECT 18.730 22.170 18.990 22.215 ;
+      RECT 19.190 21.710 19.450 21.755 ;
+      RECT 18.730 22.445 18.990 22.490 ;
+      RECT 27.010 22.170 27.270 22.215 ;
+      RECT 23.315 22.215 30.045 22.445 ;
+      RECT 27.010 22.445 27.270 22.490 ;
+      RECT 19.190 21.985 19.450 22.030 ;
+      RECT 27.470 21.710 27.730 21.755 ;
+      RECT 21.950 25.930 22.210 25.975 ;
+      RECT 23.775 21.755 29.585 21.985 ;
+      RECT 21.950 26.205 22.210 26.250 ;
+      RECT 28.850 25.930 29.110 25.975 ;
+      RECT 26.995 25.975 30.965 26.205 ;
+      RECT 28.850 26.205 29.110 26.250 ;
+      RECT 34.370 25.930 34.630 25.975 ;
+      RECT 32.515 25.975 36.485 26.205 ;
+      RECT 34.370 26.205 34.630 26.250 ;
+      RECT 22.410 26.390 22.670 26.435 ;
+      RECT 18.715 26.435 25.445 26.665 ;
+      RECT 22.410 26.665 22.670 26.710 ;
+      RECT 29.310 26.390 29.570 26.435 ;
+      RECT 27.455 26.435 31.425 26.665 ;
+      RECT 29.310 26.665 29.570 26.710 ;
+      RECT 34.830 26.390 35.090 26.435 ;
+      RECT 32.975 26.435 36.945 26.665 ;
+      RECT 34.830 26.665 35.090 26.710 ;
+      RECT 23.330 26.850 23.590 26.895 ;
+      RECT 19.635 26.895 24.525 27.125 ;
+      RECT 23.330 27.125 23.590 27.170 ;
+      RECT 27.470 21.985 27.730 22.030 ;
+      RECT 3.075 26.435 17.165 26.665 ;
+      RECT 10.450 26.665 10.710 26.710 ;
+      RECT 9.990 25.930 10.250 25.975 ;
+      RECT 2.615 25.975 17.625 26.205 ;
+      RECT 9.990 26.205 10.250 26.250 ;
+      RECT 8.150 22.445 8.410 22.490 ;
+      RECT 8.610 21.250 8.870 21.295 ;
+      RECT 3.995 21.295 12.565 21.525 ;
+      RECT 8.610 21.525 8.870 21.570 ;
+      RECT 9.530 21.710 9.790 21.755 ;
+      RECT 3.075 21.755 13.485 21.985 ;
+      RECT 11.370 26.850 11.630 26.895 ;
+      RECT 3.995 26.895 16.245 27.125 ;
+      RECT 11.370 27.125 11.630 27.170 ;
+      RECT 9.530 21.985 9.790 22.030 ;
+      RECT 8.150 22.170 8.410 22.215 ;
+      RECT 2.615 22.215 13.945 22.445 ;
+      RECT 10.450 26.390 10.710 26.435 ;
+      RECT 12.605 0.000 12.865 6.745 ;
+      RECT 13.395 0.920 13.655 6.745 ;
+      RECT 14.185 0.000 14.445 6.745 ;
+      RECT 14.975 0.920 15.235 6.745 ;
+      RECT 15.765 0.000 16.025 6.745 ;
+      RECT 17.825 1.380 18.085 1.990 ;
+      RECT 17.750 1.990 18.160 8.040 ;
+      RECT 17.825 8.040 18.085 8.810 ;
+      RECT 3.520 7.010 3.780 10.190 ;
+      RECT 4.310 7.010 4.570 10.190 ;
+      RECT 5.100 7.010 5.360 10.190 ;
+      RECT 5.890 7.010 6.150 10.190 ;
+      RECT 6.680 7.010 6.940 10.190 ;
+      RECT 7.470 7.010 7.730 10.190 ;
+      RECT 8.260 7.010 8.520 10.190 ;
+      RECT 9.050 7.010 9.310 10.190 ;
+      RECT 9.840 7.010 10.100 10.190 ;
+      RECT 10.630 7.010 10.890 10.190 ;
+      RECT 11.420 7.010 11.680 10.190 ;
+      RECT 12.210 7.010 12.470 10.190 ;
+      RECT 13.000 7.010 13.260 10.190 ;
+      RECT 13.790 7.010 14.050 10.190 ;
+      RECT 14.580 7.010 14.840 10.190 ;
+      RECT 15.370 7.010 15.630 10.190 ;
+      RECT 2.375 0.000 2.635 1.990 ;
+      RECT 2.300 1.990 2.710 8.200 ;
+      RECT 2.375 8.200 2.635 10.650 ;
+      RECT 0.400 8.450 0.800 11.250 ;
+      RECT 3.125 0.000 3.385 6.745 ;
+      RECT 3.915 0.920 4.175 6.745 ;
+      RECT 4.705 0.000 4.965 6.745 ;
+      RECT 4.930 12.970 5.190 13.015 ;
+      RECT 3.075 13.015 6.125 13.245 ;
+      RECT 4.930 13.245 5.190 13.290 ;
+      RECT 13.670 12.970 13.930 13.015 ;
+      RECT 5.495 0.920 5.755 6.745 ;
+      RECT 13.670 13.245 13.930 13.290 ;
+      RECT 5.390 13.430 5.650 13.475 ;
+      RECT 3.535 13.475 5.665 13.705 ;
+      RECT 5.390 13.705 5.650 13.750 ;
+      RECT 14.130 13.430 14.390 13.475 ;
+      RECT 6.285 0.000 6.545 6.745 ;
+      RECT 14.130 13.705 14.390 13.750 ;
+      RECT 13.210 13.890 13.470 13.935 ;
+      RECT 7.075 0.920 7.335 6.745 ;
+      RECT 13.210 14.165 13.470 14.210 ;
+      RECT 7.865 0.000 8.125 6.745 ;
+      RECT 8.655 0.920 8.915 6.745 ;
+      RECT 9.445 0.000 9.705 6.745 ;
+      RECT 10.235 0.920 10.495 6.745 ;
+      RECT 11.025 0.000 11.285 6.745 ;
+      RECT 11.815 0.920 12.075 6.745 ;
+      RECT 21.775 0.920 22.035 6.665 ;
+      RECT 22.665 0.460 22.925 6.665 ;
+      RECT 23.305 0.920 23.565 6.665 ;
+      RECT 23.945 0.460 24.205 6.665 ;
+      RECT 19.215 0.920 19.475 6.665 ;
+      RECT 27.930 13.430 28.190 13.475 ;
+      RECT 21.475 13.475 32.805 13.705 ;
+      RECT 27.930 13.705 28.190 13.750 ;
+      RECT 19.855 1.380 20.115 6.665 ;
+      RECT 20.495 0.920 20.755 6.665 ;
+      RECT 21.135 1.380 21.395 6.665 ;
+      RECT 27.010 13.890 27.270 13.935 ;
+      RECT 22.395 13.935 33.725 14.165 ;
+      RECT 27.010 14.165 27.270 14.210 ;
+      RECT 22.985 6.850 23.245 9.270 ;
+      RECT 23.625 6.850 23.885 9.270 ;
+      RECT 18.895 6.850 19.155 9.730 ;
+      RECT 19.535 6.850 19.795 9.730 ;
+      RECT 20.175 6.850 20.435 9.730 ;
+      RECT 20.815 6.850 21.075 9.730 ;
+      RECT 28.390 12.970 28.650 13.015 ;
+      RECT 21.015 13.015 34.185 13.245 ;
+      RECT 28.390 13.245 28.650 13.290 ;
+      RECT 21.455 6.850 21.715 9.730 ;
     LAYER met2 ;
-      RECT 47.325 0.030 47.645 0.290 ;
-      RECT 73.365 0.490 73.685 0.750 ;
-      RECT 71.195 0.950 71.515 1.210 ;
-      RECT 69.025 1.410 69.345 1.670 ;
-      RECT 66.855 1.870 67.175 2.130 ;
-      RECT 64.685 2.330 65.005 2.590 ;
-      RECT 62.515 2.790 62.835 3.050 ;
-      RECT 60.345 3.250 60.665 3.510 ;
-      RECT 58.175 3.710 58.495 3.970 ;
-      RECT 41.705 4.170 42.025 4.430 ;
-      RECT 39.535 4.630 39.855 4.890 ;
-      RECT 37.365 5.090 37.685 5.350 ;
-      RECT 35.195 5.550 35.515 5.810 ;
-      RECT 33.025 6.010 33.345 6.270 ;
-      RECT 30.855 6.470 31.175 6.730 ;
-      RECT 28.685 6.930 29.005 7.190 ;
-      RECT 26.515 7.390 26.835 7.650 ;
-      RECT 52.945 7.850 53.265 8.110 ;
-      RECT 88.975 8.310 131.325 8.570 ;
-      RECT 0.225 9.230 42.665 9.490 ;
-      RECT 2.655 9.690 47.005 9.950 ;
-      RECT 5.915 10.150 51.095 10.410 ;
-      RECT 17.775 11.070 56.965 11.330 ;
-      RECT 19.455 11.530 74.770 11.790 ;
-      RECT 15.595 11.990 55.435 12.250 ;
-      RECT 25.875 12.450 78.415 12.710 ;
-      RECT 12.335 12.910 52.625 13.170 ;
-      RECT 1.765 13.370 46.115 13.630 ;
-      RECT 44.405 13.830 83.145 14.090 ;
-      RECT 12.730 31.120 52.945 31.380 ;
-      RECT 26.835 31.580 78.095 31.840 ;
-      RECT 15.200 32.500 83.465 32.760 ;
-      RECT 43.750 32.960 73.365 33.220 ;
-      RECT 17.130 33.420 130.680 33.680 ;
-      RECT 26.195 33.880 41.705 34.140 ;
-      RECT 19.060 34.340 74.005 34.600 ;
-      RECT 5.520 34.800 51.415 35.060 ;
+      RECT 2.345 0.030 16.055 0.290 ;
+      RECT 17.795 1.410 21.425 1.670 ;
+      RECT 0.400 8.510 0.800 8.520 ;
+      RECT 0.400 8.520 18.115 8.780 ;
+      RECT 0.400 8.780 0.800 8.790 ;
+      RECT 38.760 9.430 39.160 9.440 ;
+      RECT 18.865 9.440 39.160 9.700 ;
+      RECT 38.760 9.700 39.160 9.710 ;
+      RECT 37.860 9.890 38.260 9.900 ;
+      RECT 3.490 9.900 38.260 10.160 ;
+      RECT 37.860 10.160 38.260 10.170 ;
+      RECT 4.920 11.965 5.200 13.290 ;
+      RECT 13.660 12.655 13.940 13.290 ;
+      RECT 28.380 11.965 28.660 13.290 ;
+      RECT 5.380 12.655 5.660 13.750 ;
+      RECT 14.120 11.965 14.400 13.750 ;
+      RECT 27.920 12.655 28.200 13.750 ;
+      RECT 13.200 11.965 13.480 14.210 ;
+      RECT 27.000 13.345 27.280 14.210 ;
+      RECT 8.600 19.135 8.880 21.570 ;
+      RECT 9.520 19.825 9.800 22.030 ;
+      RECT 19.180 19.825 19.460 22.030 ;
+      RECT 27.460 19.825 27.740 22.030 ;
+      RECT 8.140 18.445 8.420 22.490 ;
+      RECT 18.720 18.445 19.000 22.490 ;
+      RECT 27.000 18.445 27.280 22.490 ;
+      RECT 0.300 11.290 0.900 24.410 ;
+      RECT 9.980 24.925 10.260 26.250 ;
+      RECT 21.940 25.615 22.220 26.250 ;
+      RECT 28.840 25.615 29.120 26.250 ;
+      RECT 34.360 25.615 34.640 26.250 ;
+      RECT 10.440 25.615 10.720 26.710 ;
+      RECT 22.400 24.925 22.680 26.710 ;
+      RECT 29.300 24.925 29.580 26.710 ;
+      RECT 34.820 24.925 35.100 26.710 ;
+      RECT 11.360 26.305 11.640 27.170 ;
+      RECT 23.320 24.925 23.600 27.170 ;
+      RECT 1.200 17.530 1.800 30.650 ;
+    LAYER met3 ;
+      RECT 38.710 9.320 39.210 9.820 ;
+      RECT 37.810 9.780 38.310 10.280 ;
+      RECT 26.480 11.980 28.720 12.320 ;
+      RECT 5.320 12.670 11.240 13.010 ;
+      RECT 13.600 12.670 28.260 13.010 ;
+      RECT 26.940 13.360 39.160 13.700 ;
+      RECT 27.400 14.050 38.260 14.390 ;
+      RECT 8.080 18.460 27.340 18.800 ;
+      RECT 8.540 19.150 29.640 19.490 ;
+      RECT 9.460 19.840 14.000 20.180 ;
+      RECT 19.120 19.840 27.800 20.180 ;
+      RECT 9.920 24.940 22.740 25.280 ;
+      RECT 23.260 24.940 27.800 25.280 ;
+      RECT 29.240 24.940 35.160 25.280 ;
+      RECT 10.380 25.630 14.920 25.970 ;
+      RECT 21.880 25.630 34.700 25.970 ;
+      RECT 10.840 26.320 11.700 26.660 ;
+    LAYER met4 ;
+      RECT 38.760 9.370 39.160 13.730 ;
+      RECT 37.860 9.830 38.260 14.420 ;
+      RECT 26.480 11.950 26.880 18.830 ;
+      RECT 13.600 12.640 14.000 20.210 ;
+      RECT 27.400 14.020 27.800 25.310 ;
+      RECT 29.240 13.330 29.640 25.310 ;
+      RECT 14.520 11.950 14.920 26.000 ;
+      RECT 10.840 12.640 11.240 26.690 ;
   END
 END bpswitch_128
 

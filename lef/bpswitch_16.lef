@@ -6,21 +6,21 @@ MACRO bpswitch_16
   CLASS BLOCK ;
   FOREIGN bpswitch_16 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 44.500 BY 20.770 ;
+  SIZE 25.410 BY 23.710 ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 1.370 15.420 21.075 15.680 ;
+      LAYER met3 ;
+        RECT 8.540 12.170 11.240 12.510 ;
     END
   END D
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 3.840 16.800 25.415 17.060 ;
+      LAYER met3 ;
+        RECT 3.940 12.170 8.020 12.510 ;
     END
   END EN
   PIN BST
@@ -28,7 +28,7 @@ MACRO bpswitch_16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 34.915 14.960 35.235 15.220 ;
+        RECT 11.555 8.480 11.875 8.740 ;
     END
   END BST
   PIN VIN
@@ -36,7 +36,7 @@ MACRO bpswitch_16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 34.595 2.330 34.915 2.590 ;
+        RECT 11.235 0.490 11.555 0.750 ;
     END
   END VIN
   PIN VREFP
@@ -44,7 +44,7 @@ MACRO bpswitch_16
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 37.295 20.020 37.615 20.280 ;
+        RECT 2.345 9.860 2.665 10.120 ;
     END
   END VREFP
   PIN PLATE
@@ -52,231 +52,295 @@ MACRO bpswitch_16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 33.705 4.170 42.235 4.430 ;
+        RECT 3.885 0.950 12.195 1.210 ;
     END
   END PLATE
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met2 ;
-        RECT 0.225 14.500 0.545 14.760 ;
+      LAYER met1 ;
+        RECT 0.000 17.030 2.300 17.430 ;
     END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met2 ;
-        RECT 18.155 20.480 18.475 20.740 ;
+      LAYER met1 ;
+        RECT 0.000 10.790 2.300 11.190 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 11.030 8.825 11.200 9.575 ;
-      RECT 12.320 8.825 12.490 9.575 ;
-      RECT 18.980 8.865 19.150 9.955 ;
-      RECT 19.620 8.865 19.790 9.955 ;
-      RECT 20.510 8.865 20.680 9.955 ;
-      RECT 21.150 8.865 21.320 9.955 ;
-      RECT 21.790 8.865 21.960 9.955 ;
-      RECT 26.380 8.865 26.550 9.955 ;
-      RECT 27.020 8.865 27.190 9.955 ;
-      RECT 24.210 8.865 24.380 10.295 ;
-      RECT 24.850 8.865 25.020 10.295 ;
-      RECT 25.490 8.865 25.660 10.295 ;
-      RECT 34.670 8.865 34.840 10.295 ;
-      RECT 35.310 8.865 35.480 10.295 ;
-      RECT 2.730 8.905 2.900 10.335 ;
-      RECT 3.520 8.905 3.690 10.335 ;
-      RECT 4.310 8.905 4.480 10.335 ;
-      RECT 6.880 8.905 7.050 10.335 ;
-      RECT 7.670 8.905 7.840 10.335 ;
-      RECT 8.460 8.905 8.630 10.335 ;
-      RECT 1.050 8.895 1.220 10.665 ;
-      RECT 1.840 8.895 2.010 10.665 ;
-      RECT 9.350 8.895 9.520 10.665 ;
-      RECT 10.140 8.895 10.310 10.665 ;
-      RECT 22.680 8.895 22.850 10.665 ;
-      RECT 23.320 8.895 23.490 10.665 ;
-      RECT 27.910 8.895 28.080 10.665 ;
-      RECT 28.550 8.895 28.720 10.665 ;
-      RECT 31.610 8.790 31.780 10.900 ;
-      RECT 32.250 8.790 32.420 10.900 ;
-      RECT 33.140 8.815 33.310 11.945 ;
-      RECT 33.780 8.815 33.950 11.945 ;
-      RECT 13.210 8.825 13.380 12.295 ;
-      RECT 14.000 8.825 14.170 12.295 ;
-      RECT 5.200 8.875 5.370 12.685 ;
-      RECT 5.990 8.875 6.160 12.685 ;
-      RECT 14.890 8.875 15.060 12.685 ;
-      RECT 15.530 8.875 15.700 12.685 ;
-      RECT 16.170 8.875 16.340 12.685 ;
-      RECT 29.440 8.875 29.610 12.685 ;
-      RECT 30.080 8.875 30.250 12.685 ;
-      RECT 30.720 8.875 30.890 12.685 ;
-      RECT 38.120 8.875 38.290 12.685 ;
-      RECT 39.410 8.875 39.580 12.685 ;
-      RECT 40.700 8.875 40.870 12.685 ;
-      RECT 41.990 8.875 42.160 12.685 ;
-      RECT 43.280 8.875 43.450 12.685 ;
-      RECT 1.445 12.960 1.615 13.310 ;
-      RECT 3.125 12.960 3.295 13.310 ;
-      RECT 3.915 12.960 4.085 13.310 ;
-      RECT 5.595 12.960 5.765 13.310 ;
-      RECT 7.275 12.960 7.445 13.310 ;
-      RECT 8.065 12.960 8.235 13.310 ;
-      RECT 9.745 12.960 9.915 13.310 ;
-      RECT 11.675 12.960 11.845 13.310 ;
-      RECT 13.605 12.960 13.775 13.310 ;
-      RECT 15.210 12.960 15.380 13.310 ;
-      RECT 15.850 12.960 16.020 13.310 ;
-      RECT 19.300 12.960 19.470 13.310 ;
-      RECT 20.830 12.960 21.000 13.310 ;
-      RECT 21.470 12.960 21.640 13.310 ;
-      RECT 23.000 12.960 23.170 13.310 ;
-      RECT 24.530 12.960 24.700 13.310 ;
-      RECT 25.170 12.960 25.340 13.310 ;
-      RECT 26.700 12.960 26.870 13.310 ;
-      RECT 28.230 12.960 28.400 13.310 ;
-      RECT 29.760 12.960 29.930 13.310 ;
-      RECT 30.400 12.960 30.570 13.310 ;
-      RECT 31.930 12.960 32.100 13.310 ;
-      RECT 33.460 12.960 33.630 13.310 ;
-      RECT 34.990 12.960 35.160 13.310 ;
-      RECT 38.765 12.960 38.935 13.310 ;
-      RECT 40.055 12.960 40.225 13.310 ;
-      RECT 41.345 12.960 41.515 13.310 ;
-      RECT 42.635 12.960 42.805 13.310 ;
-      RECT 0.180 7.970 17.210 8.380 ;
-      RECT 0.180 8.380 0.590 13.770 ;
-      RECT 16.800 8.380 17.210 13.770 ;
-      RECT 0.180 13.770 17.210 14.180 ;
-      RECT 18.110 7.970 36.350 8.380 ;
-      RECT 18.110 8.380 18.520 13.770 ;
-      RECT 35.940 8.380 36.350 13.770 ;
-      RECT 18.110 13.770 36.350 14.180 ;
-      RECT 37.250 7.970 44.320 8.380 ;
-      RECT 37.250 8.380 37.660 13.770 ;
-      RECT 43.910 8.380 44.320 13.770 ;
-      RECT 37.250 13.770 44.320 14.180 ;
+      RECT 8.270 1.990 12.990 2.400 ;
+      RECT 12.580 2.400 12.990 5.890 ;
+      RECT 8.270 5.890 12.990 6.300 ;
+      RECT 2.300 10.920 19.780 11.210 ;
+      RECT 12.795 11.210 12.965 11.885 ;
+      RECT 3.135 12.465 3.305 12.795 ;
+      RECT 4.055 12.465 4.225 12.795 ;
+      RECT 3.595 11.555 3.765 16.515 ;
+      RECT 6.355 12.500 6.525 16.515 ;
+      RECT 8.195 12.500 8.365 16.515 ;
+      RECT 10.035 12.500 10.205 16.515 ;
+      RECT 13.715 11.555 13.885 16.515 ;
+      RECT 17.395 11.555 17.565 16.515 ;
+      RECT 2.300 16.770 19.780 17.060 ;
+      RECT 2.300 17.400 23.460 17.690 ;
+      RECT 12.795 17.945 12.965 22.905 ;
+      RECT 2.300 23.250 23.460 23.540 ;
+      RECT 13.255 13.385 13.425 13.715 ;
+      RECT 14.175 13.385 14.345 13.715 ;
+      RECT 16.935 13.385 17.105 13.715 ;
+      RECT 15.555 15.505 15.725 16.770 ;
+      RECT 19.235 15.505 19.405 16.770 ;
+      RECT 17.855 13.385 18.025 13.715 ;
+      RECT 15.095 12.925 15.265 13.255 ;
+      RECT 14.635 17.690 14.805 18.955 ;
+      RECT 15.555 17.690 15.725 18.955 ;
+      RECT 17.395 17.690 17.565 18.955 ;
+      RECT 19.235 17.690 19.405 18.955 ;
+      RECT 20.155 17.690 20.325 18.955 ;
+      RECT 21.995 17.690 22.165 18.955 ;
+      RECT 13.255 20.745 13.425 21.075 ;
+      RECT 16.935 20.745 17.105 21.075 ;
+      RECT 17.855 20.745 18.025 21.075 ;
+      RECT 14.175 21.205 14.345 21.535 ;
+      RECT 16.015 21.205 16.185 21.535 ;
+      RECT 18.775 21.205 18.945 21.535 ;
+      RECT 16.475 17.945 16.645 21.960 ;
+      RECT 18.315 17.945 18.485 21.960 ;
+      RECT 20.615 21.665 20.785 21.995 ;
+      RECT 21.535 21.665 21.705 21.995 ;
+      RECT 22.455 21.665 22.625 21.995 ;
+      RECT 16.015 12.925 16.185 13.255 ;
+      RECT 14.635 21.700 14.805 22.905 ;
+      RECT 15.555 21.700 15.725 22.905 ;
+      RECT 19.235 21.700 19.405 22.905 ;
+      RECT 21.075 17.945 21.245 22.905 ;
+      RECT 22.915 17.945 23.085 22.905 ;
+      RECT 13.715 22.575 13.885 23.250 ;
+      RECT 17.395 22.575 17.565 23.250 ;
+      RECT 20.155 22.575 20.325 23.250 ;
+      RECT 21.995 22.575 22.165 23.250 ;
+      RECT 18.775 12.925 18.945 13.255 ;
+      RECT 7.275 15.505 7.445 16.770 ;
+      RECT 9.115 15.505 9.285 16.770 ;
+      RECT 10.955 15.505 11.125 16.770 ;
+      RECT 7.735 21.205 7.905 21.535 ;
+      RECT 10.495 21.205 10.665 21.535 ;
+      RECT 11.415 21.205 11.585 21.535 ;
+      RECT 11.875 15.505 12.045 16.770 ;
+      RECT 9.575 12.925 9.745 13.255 ;
+      RECT 6.815 13.385 6.985 13.715 ;
+      RECT 7.735 13.385 7.905 13.715 ;
+      RECT 10.495 13.385 10.665 13.715 ;
+      RECT 3.135 21.665 3.305 21.995 ;
+      RECT 4.055 21.665 4.225 21.995 ;
+      RECT 4.975 21.665 5.145 21.995 ;
+      RECT 5.895 21.665 6.065 21.995 ;
+      RECT 2.675 17.690 2.845 18.955 ;
+      RECT 4.515 17.690 4.685 18.955 ;
+      RECT 6.355 17.690 6.525 18.955 ;
+      RECT 3.595 17.945 3.765 22.905 ;
+      RECT 5.435 17.945 5.605 22.905 ;
+      RECT 7.275 21.700 7.445 22.905 ;
+      RECT 9.115 17.945 9.285 22.905 ;
+      RECT 10.955 21.700 11.125 22.905 ;
+      RECT 7.275 17.690 7.445 18.955 ;
+      RECT 10.955 17.690 11.125 18.955 ;
+      RECT 12.335 12.925 12.505 13.255 ;
+      RECT 5.895 12.925 6.065 13.255 ;
+      RECT 8.655 12.925 8.825 13.255 ;
+      RECT 2.675 15.505 2.845 16.770 ;
+      RECT 2.675 22.575 2.845 23.250 ;
+      RECT 4.515 22.575 4.685 23.250 ;
+      RECT 6.355 22.575 6.525 23.250 ;
+      RECT 8.195 22.575 8.365 23.250 ;
+      RECT 10.035 22.575 10.205 23.250 ;
+      RECT 11.875 22.575 12.045 23.250 ;
+      RECT 4.515 15.505 4.685 16.770 ;
+      RECT 5.435 15.505 5.605 16.770 ;
+      RECT 8.655 20.745 8.825 21.075 ;
+      RECT 9.575 20.745 9.745 21.075 ;
+      RECT 12.335 20.745 12.505 21.075 ;
+      RECT 9.460 5.080 9.630 5.430 ;
+      RECT 10.100 5.080 10.270 5.430 ;
+      RECT 11.630 5.080 11.800 5.430 ;
+      RECT 3.170 2.815 3.340 6.285 ;
+      RECT 3.960 2.815 4.130 6.285 ;
+      RECT 4.750 2.815 4.920 6.285 ;
+      RECT 5.540 2.815 5.710 6.285 ;
+      RECT 6.330 2.815 6.500 6.285 ;
+      RECT 11.310 2.905 11.480 3.655 ;
+      RECT 8.270 2.400 8.680 5.890 ;
+      RECT 11.950 2.905 12.120 3.655 ;
+      RECT 9.140 2.800 9.310 4.900 ;
+      RECT 3.565 6.480 3.735 6.830 ;
+      RECT 4.355 6.480 4.525 6.830 ;
+      RECT 5.145 6.480 5.315 6.830 ;
+      RECT 5.935 6.480 6.105 6.830 ;
+      RECT 2.300 1.990 7.370 2.400 ;
+      RECT 2.300 2.400 2.710 7.290 ;
+      RECT 6.960 2.400 7.370 7.290 ;
+      RECT 2.300 7.290 7.370 7.700 ;
+      RECT 9.780 2.800 9.950 4.900 ;
+      RECT 2.675 11.210 2.845 11.885 ;
+      RECT 4.515 11.210 4.685 11.885 ;
+      RECT 7.275 11.210 7.445 11.885 ;
+      RECT 10.955 11.210 11.125 11.885 ;
+      RECT 10.420 2.800 10.590 4.900 ;
+      RECT 5.435 11.555 5.605 12.760 ;
+      RECT 9.115 11.555 9.285 12.760 ;
+      RECT 11.875 11.555 12.045 12.760 ;
+      RECT 18.315 11.210 18.485 11.885 ;
+      RECT 15.555 11.555 15.725 12.760 ;
+      RECT 19.235 11.555 19.405 12.760 ;
+      RECT 14.635 11.210 14.805 11.885 ;
+      RECT 16.475 11.210 16.645 11.885 ;
     LAYER met1 ;
-      RECT 10.985 2.760 11.245 9.525 ;
-      RECT 12.275 4.600 12.535 9.525 ;
-      RECT 18.935 7.360 19.195 9.915 ;
-      RECT 19.575 6.900 19.835 9.915 ;
-      RECT 20.465 3.220 20.725 9.915 ;
-      RECT 21.105 0.000 21.365 9.915 ;
-      RECT 21.745 7.360 22.005 9.915 ;
-      RECT 26.335 7.360 26.595 9.915 ;
-      RECT 26.975 5.520 27.235 9.915 ;
-      RECT 24.165 6.440 24.425 10.265 ;
-      RECT 24.805 1.380 25.065 10.265 ;
-      RECT 25.445 7.360 25.705 10.265 ;
-      RECT 34.625 2.300 34.885 10.265 ;
-      RECT 35.265 4.140 35.525 10.265 ;
-      RECT 2.685 3.220 2.945 10.305 ;
-      RECT 3.475 2.760 3.735 10.305 ;
-      RECT 4.265 3.220 4.525 10.305 ;
-      RECT 6.835 6.440 7.095 10.305 ;
-      RECT 7.625 2.760 7.885 10.305 ;
-      RECT 8.415 6.440 8.675 10.305 ;
-      RECT 1.005 2.760 1.265 10.645 ;
-      RECT 1.795 6.900 2.055 10.645 ;
-      RECT 9.305 2.760 9.565 10.645 ;
-      RECT 10.095 5.520 10.355 10.645 ;
-      RECT 22.635 7.360 22.895 10.645 ;
-      RECT 23.275 3.680 23.535 10.645 ;
-      RECT 27.865 7.360 28.125 10.645 ;
-      RECT 28.505 4.600 28.765 10.645 ;
-      RECT 31.565 7.360 31.825 10.890 ;
-      RECT 32.205 5.980 32.465 10.890 ;
-      RECT 33.095 7.360 33.355 11.965 ;
-      RECT 33.735 4.140 33.995 11.965 ;
-      RECT 13.165 2.760 13.425 12.325 ;
-      RECT 13.955 5.060 14.215 12.325 ;
-      RECT 5.155 2.760 5.415 12.725 ;
-      RECT 5.945 3.680 6.205 12.725 ;
-      RECT 14.845 5.980 15.105 12.725 ;
-      RECT 15.485 0.920 15.745 12.725 ;
-      RECT 16.125 2.760 16.385 12.725 ;
-      RECT 29.395 5.060 29.655 12.725 ;
-      RECT 30.035 0.460 30.295 12.725 ;
-      RECT 30.675 7.360 30.935 12.725 ;
-      RECT 38.075 1.840 38.335 12.725 ;
-      RECT 39.365 4.140 39.625 12.725 ;
-      RECT 40.655 1.840 40.915 12.725 ;
-      RECT 41.945 4.140 42.205 12.725 ;
-      RECT 43.235 1.840 43.495 12.725 ;
-      RECT 0.255 2.760 0.515 7.970 ;
-      RECT 0.180 7.970 0.590 14.180 ;
-      RECT 0.255 14.180 0.515 14.790 ;
-      RECT 34.945 12.990 35.205 15.250 ;
-      RECT 1.400 12.990 1.660 15.710 ;
-      RECT 3.080 12.990 3.340 15.710 ;
-      RECT 19.255 12.990 19.515 15.710 ;
-      RECT 20.785 12.990 21.045 15.710 ;
-      RECT 7.230 12.990 7.490 16.170 ;
-      RECT 12.720 6.900 12.980 16.170 ;
-      RECT 24.485 12.990 24.745 16.170 ;
-      RECT 15.805 12.990 16.065 16.630 ;
-      RECT 20.020 6.440 20.280 16.630 ;
-      RECT 31.885 12.990 32.145 16.630 ;
-      RECT 3.870 12.990 4.130 17.090 ;
-      RECT 8.020 12.990 8.280 17.090 ;
-      RECT 21.425 12.990 21.685 17.090 ;
-      RECT 25.125 12.990 25.385 17.090 ;
-      RECT 9.700 12.990 9.960 17.550 ;
-      RECT 22.190 5.980 22.450 17.550 ;
-      RECT 26.655 12.990 26.915 17.550 ;
-      RECT 33.415 12.990 33.675 17.550 ;
-      RECT 17.530 5.520 17.790 18.010 ;
-      RECT 29.715 12.990 29.975 18.010 ;
-      RECT 11.630 12.990 11.890 18.470 ;
-      RECT 27.420 5.060 27.680 18.470 ;
-      RECT 28.185 12.990 28.445 18.470 ;
-      RECT 38.720 12.990 38.980 18.470 ;
-      RECT 40.010 12.990 40.270 18.470 ;
-      RECT 41.300 12.990 41.560 18.470 ;
-      RECT 42.590 12.990 42.850 18.470 ;
-      RECT 15.165 12.990 15.425 18.930 ;
-      RECT 23.720 4.600 23.980 18.930 ;
-      RECT 13.560 12.990 13.820 19.390 ;
-      RECT 14.400 3.680 14.660 19.390 ;
-      RECT 30.355 12.990 30.615 19.390 ;
-      RECT 5.550 12.990 5.810 19.850 ;
-      RECT 10.540 3.220 10.800 19.850 ;
-      RECT 22.955 12.990 23.215 19.850 ;
-      RECT 37.325 1.840 37.585 7.970 ;
-      RECT 37.250 7.970 37.660 14.180 ;
-      RECT 37.325 14.180 37.585 20.310 ;
-      RECT 18.185 7.360 18.445 7.970 ;
-      RECT 18.110 7.970 18.520 14.180 ;
-      RECT 18.185 14.180 18.445 20.770 ;
+      RECT 11.265 0.460 11.525 3.605 ;
+      RECT 11.905 0.920 12.165 3.605 ;
+      RECT 9.095 1.380 9.355 4.895 ;
+      RECT 9.735 0.920 9.995 4.895 ;
+      RECT 10.375 1.380 10.635 4.895 ;
+      RECT 3.125 0.000 3.385 6.315 ;
+      RECT 3.915 0.920 4.175 6.315 ;
+      RECT 4.705 0.000 4.965 6.315 ;
+      RECT 5.495 0.920 5.755 6.315 ;
+      RECT 6.285 0.000 6.545 6.315 ;
+      RECT 8.345 1.380 8.605 1.990 ;
+      RECT 8.270 1.990 8.680 6.300 ;
+      RECT 8.345 6.300 8.605 8.310 ;
+      RECT 11.585 5.110 11.845 8.770 ;
+      RECT 9.415 5.110 9.675 9.230 ;
+      RECT 10.055 5.110 10.315 9.230 ;
+      RECT 3.520 6.510 3.780 9.690 ;
+      RECT 4.310 6.510 4.570 9.690 ;
+      RECT 5.100 6.510 5.360 9.690 ;
+      RECT 5.890 6.510 6.150 9.690 ;
+      RECT 2.375 0.000 2.635 1.990 ;
+      RECT 2.300 1.990 2.710 7.700 ;
+      RECT 2.375 7.700 2.635 10.150 ;
+      RECT 0.400 7.950 0.800 10.750 ;
+      RECT 0.000 10.750 19.780 10.790 ;
+      RECT 2.300 10.790 19.780 11.190 ;
+      RECT 0.000 11.190 19.780 11.230 ;
+      RECT 4.010 12.470 4.270 12.515 ;
+      RECT 3.075 12.515 4.285 12.745 ;
+      RECT 4.010 12.745 4.270 12.790 ;
+      RECT 8.150 12.470 8.410 12.515 ;
+      RECT 5.375 12.515 10.265 12.745 ;
+      RECT 8.150 12.745 8.410 12.790 ;
+      RECT 15.510 12.470 15.770 12.515 ;
+      RECT 11.815 12.515 19.465 12.745 ;
+      RECT 15.510 12.745 15.770 12.790 ;
+      RECT 3.550 12.930 3.810 12.975 ;
+      RECT 3.535 12.975 3.825 13.205 ;
+      RECT 3.550 13.205 3.810 13.250 ;
+      RECT 8.610 12.930 8.870 12.975 ;
+      RECT 5.835 12.975 9.805 13.205 ;
+      RECT 8.610 13.205 8.870 13.250 ;
+      RECT 15.970 12.930 16.230 12.975 ;
+      RECT 12.275 12.975 19.005 13.205 ;
+      RECT 15.970 13.205 16.230 13.250 ;
+      RECT 7.690 13.390 7.950 13.435 ;
+      RECT 6.755 13.435 10.725 13.665 ;
+      RECT 7.690 13.665 7.950 13.710 ;
+      RECT 16.890 13.390 17.150 13.435 ;
+      RECT 13.195 13.435 18.085 13.665 ;
+      RECT 16.890 13.665 17.150 13.710 ;
+      RECT 0.000 16.750 19.780 17.030 ;
+      RECT 2.300 17.030 19.780 17.230 ;
+      RECT 2.300 17.230 23.460 17.430 ;
+      RECT 0.000 17.430 23.460 17.710 ;
+      RECT 12.290 20.750 12.550 20.795 ;
+      RECT 8.595 20.795 13.485 21.025 ;
+      RECT 12.290 21.025 12.550 21.070 ;
+      RECT 17.810 20.750 18.070 20.795 ;
+      RECT 16.875 20.795 18.085 21.025 ;
+      RECT 17.810 21.025 18.070 21.070 ;
+      RECT 5.390 21.210 5.650 21.255 ;
+      RECT 3.535 21.255 5.665 21.485 ;
+      RECT 5.390 21.485 5.650 21.530 ;
+      RECT 11.370 21.210 11.630 21.255 ;
+      RECT 7.675 21.255 14.405 21.485 ;
+      RECT 11.370 21.485 11.630 21.530 ;
+      RECT 18.730 21.210 18.990 21.255 ;
+      RECT 15.955 21.255 19.005 21.485 ;
+      RECT 18.730 21.485 18.990 21.530 ;
+      RECT 22.870 21.210 23.130 21.255 ;
+      RECT 21.015 21.255 23.145 21.485 ;
+      RECT 22.870 21.485 23.130 21.530 ;
+      RECT 4.930 21.670 5.190 21.715 ;
+      RECT 3.075 21.715 6.125 21.945 ;
+      RECT 4.930 21.945 5.190 21.990 ;
+      RECT 10.910 21.670 11.170 21.715 ;
+      RECT 7.215 21.715 14.865 21.945 ;
+      RECT 10.910 21.945 11.170 21.990 ;
+      RECT 18.270 21.670 18.530 21.715 ;
+      RECT 15.495 21.715 19.465 21.945 ;
+      RECT 18.270 21.945 18.530 21.990 ;
+      RECT 21.490 21.670 21.750 21.715 ;
+      RECT 20.555 21.715 22.685 21.945 ;
+      RECT 21.490 21.945 21.750 21.990 ;
+      RECT 0.000 23.230 23.460 23.710 ;
     LAYER met2 ;
-      RECT 21.075 0.030 21.395 0.290 ;
-      RECT 30.005 0.490 30.325 0.750 ;
-      RECT 15.455 0.950 15.775 1.210 ;
-      RECT 24.775 1.410 25.095 1.670 ;
-      RECT 37.295 1.870 43.525 2.130 ;
-      RECT 0.225 2.790 16.415 3.050 ;
-      RECT 2.655 3.250 20.755 3.510 ;
-      RECT 5.915 3.710 23.565 3.970 ;
-      RECT 12.245 4.630 28.795 4.890 ;
-      RECT 13.925 5.090 29.685 5.350 ;
-      RECT 10.065 5.550 27.265 5.810 ;
-      RECT 14.815 6.010 32.495 6.270 ;
-      RECT 6.805 6.470 24.455 6.730 ;
-      RECT 1.765 6.930 19.865 7.190 ;
-      RECT 18.155 7.390 33.385 7.650 ;
-      RECT 7.200 15.880 24.775 16.140 ;
-      RECT 15.775 16.340 32.175 16.600 ;
-      RECT 9.670 17.260 33.705 17.520 ;
-      RECT 17.500 17.720 30.005 17.980 ;
-      RECT 11.600 18.180 42.880 18.440 ;
-      RECT 15.135 18.640 24.010 18.900 ;
-      RECT 13.530 19.100 30.645 19.360 ;
-      RECT 5.520 19.560 23.245 19.820 ;
+      RECT 2.345 0.030 6.575 0.290 ;
+      RECT 8.315 1.410 10.665 1.670 ;
+      RECT 0.400 8.010 0.800 8.020 ;
+      RECT 0.400 8.020 8.635 8.280 ;
+      RECT 0.400 8.280 0.800 8.290 ;
+      RECT 24.960 8.930 25.360 8.940 ;
+      RECT 9.385 8.940 25.360 9.200 ;
+      RECT 24.960 9.200 25.360 9.210 ;
+      RECT 24.060 9.390 24.460 9.400 ;
+      RECT 3.490 9.400 24.460 9.660 ;
+      RECT 24.060 9.660 24.460 9.670 ;
+      RECT 4.000 12.155 4.280 12.790 ;
+      RECT 15.500 11.465 15.780 12.790 ;
+      RECT 8.140 12.470 8.420 13.215 ;
+      RECT 3.540 11.465 3.820 13.250 ;
+      RECT 8.600 12.155 8.880 13.250 ;
+      RECT 15.960 12.845 16.240 13.250 ;
+      RECT 7.680 12.155 7.960 13.710 ;
+      RECT 16.880 11.465 17.160 13.710 ;
+      RECT 1.200 17.030 1.800 17.430 ;
+      RECT 17.800 18.635 18.080 21.070 ;
+      RECT 12.280 20.705 12.560 21.075 ;
+      RECT 5.380 18.635 5.660 21.530 ;
+      RECT 11.360 19.325 11.640 21.530 ;
+      RECT 18.720 20.015 19.000 21.530 ;
+      RECT 22.860 17.945 23.140 21.530 ;
+      RECT 4.920 17.945 5.200 21.990 ;
+      RECT 10.900 20.015 11.180 21.990 ;
+      RECT 18.260 17.945 18.540 21.990 ;
+      RECT 21.480 17.945 21.760 21.990 ;
+      RECT 0.300 10.790 0.900 23.670 ;
+    LAYER met3 ;
+      RECT 24.910 8.820 25.410 9.320 ;
+      RECT 24.010 9.280 24.510 9.780 ;
+      RECT 3.480 11.480 12.160 11.820 ;
+      RECT 15.265 11.480 16.015 11.820 ;
+      RECT 16.820 11.480 25.360 11.820 ;
+      RECT 18.200 12.170 24.460 12.510 ;
+      RECT 8.080 12.860 16.300 13.200 ;
+      RECT 4.860 17.960 15.840 18.300 ;
+      RECT 18.200 17.960 21.820 18.300 ;
+      RECT 22.625 17.960 23.375 18.300 ;
+      RECT 5.320 18.650 18.600 18.990 ;
+      RECT 10.840 19.340 11.700 19.680 ;
+      RECT 10.840 20.030 19.060 20.370 ;
+      RECT 11.760 20.720 12.620 21.060 ;
+    LAYER met4 ;
+      RECT 24.960 8.870 25.360 11.850 ;
+      RECT 24.060 9.330 24.460 12.540 ;
+      RECT 15.440 11.450 15.840 18.330 ;
+      RECT 22.800 11.450 23.200 18.330 ;
+      RECT 18.200 12.140 18.600 19.020 ;
+      RECT 10.840 12.140 11.240 19.710 ;
+      RECT 11.760 11.450 12.160 21.090 ;
   END
 END bpswitch_16
 

@@ -6,21 +6,21 @@ MACRO bpswitch_32
   CLASS BLOCK ;
   FOREIGN bpswitch_32 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 56.860 BY 21.690 ;
+  SIZE 28.170 BY 24.210 ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 1.370 16.340 24.825 16.600 ;
+      LAYER met3 ;
+        RECT 8.540 12.670 13.080 13.010 ;
     END
   END D
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 3.840 17.720 29.165 17.980 ;
+      LAYER met3 ;
+        RECT 3.940 12.670 8.020 13.010 ;
     END
   END EN
   PIN BST
@@ -28,7 +28,7 @@ MACRO bpswitch_32
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 42.115 15.880 42.435 16.140 ;
+        RECT 13.135 8.980 13.455 9.240 ;
     END
   END BST
   PIN VIN
@@ -36,7 +36,7 @@ MACRO bpswitch_32
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 41.795 3.250 42.115 3.510 ;
+        RECT 12.815 0.490 13.135 0.750 ;
     END
   END VIN
   PIN VREFP
@@ -44,7 +44,7 @@ MACRO bpswitch_32
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 44.495 20.940 44.815 21.200 ;
+        RECT 2.345 10.360 2.665 10.620 ;
     END
   END VREFP
   PIN PLATE
@@ -52,285 +52,315 @@ MACRO bpswitch_32
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 40.265 5.090 54.595 5.350 ;
+        RECT 3.885 0.950 13.775 1.210 ;
     END
   END PLATE
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met2 ;
-        RECT 0.225 15.420 0.545 15.680 ;
+      LAYER met1 ;
+        RECT 0.000 17.530 2.300 17.930 ;
     END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met2 ;
-        RECT 21.905 21.400 22.225 21.660 ;
+      LAYER met1 ;
+        RECT 0.000 11.290 2.300 11.690 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 28.280 13.880 28.450 14.230 ;
-      RECT 21.860 8.890 43.550 9.300 ;
-      RECT 21.860 14.690 43.550 15.100 ;
-      RECT 43.140 9.300 43.550 14.690 ;
-      RECT 37.530 9.710 37.700 11.820 ;
-      RECT 38.170 9.710 38.340 11.820 ;
-      RECT 38.810 9.710 38.980 11.820 ;
-      RECT 28.600 9.735 28.770 12.865 ;
-      RECT 29.240 9.735 29.410 12.865 ;
-      RECT 31.660 9.735 31.830 12.865 ;
-      RECT 32.300 9.735 32.470 12.865 ;
-      RECT 39.700 9.735 39.870 12.865 ;
-      RECT 40.340 9.735 40.510 12.865 ;
-      RECT 40.980 9.735 41.150 12.865 ;
-      RECT 41.870 9.735 42.040 12.865 ;
-      RECT 42.510 9.735 42.680 12.865 ;
-      RECT 33.190 9.795 33.360 13.605 ;
-      RECT 33.830 9.795 34.000 13.605 ;
-      RECT 34.470 9.795 34.640 13.605 ;
-      RECT 35.360 9.795 35.530 13.605 ;
-      RECT 36.000 9.795 36.170 13.605 ;
-      RECT 36.640 9.795 36.810 13.605 ;
-      RECT 45.320 9.795 45.490 13.605 ;
-      RECT 46.610 9.795 46.780 13.605 ;
-      RECT 47.900 9.795 48.070 13.605 ;
-      RECT 49.190 9.795 49.360 13.605 ;
-      RECT 50.480 9.795 50.650 13.605 ;
-      RECT 51.770 9.795 51.940 13.605 ;
-      RECT 53.060 9.795 53.230 13.605 ;
-      RECT 54.350 9.795 54.520 13.605 ;
-      RECT 55.640 9.795 55.810 13.605 ;
-      RECT 30.130 9.785 30.300 11.215 ;
-      RECT 28.920 13.880 29.090 14.230 ;
-      RECT 30.450 13.880 30.620 14.230 ;
-      RECT 31.980 13.880 32.150 14.230 ;
-      RECT 33.510 13.880 33.680 14.230 ;
-      RECT 34.150 13.880 34.320 14.230 ;
-      RECT 35.680 13.880 35.850 14.230 ;
-      RECT 36.320 13.880 36.490 14.230 ;
-      RECT 37.850 13.880 38.020 14.230 ;
-      RECT 38.490 13.880 38.660 14.230 ;
-      RECT 40.020 13.880 40.190 14.230 ;
-      RECT 40.660 13.880 40.830 14.230 ;
-      RECT 42.190 13.880 42.360 14.230 ;
-      RECT 45.965 13.880 46.135 14.230 ;
-      RECT 47.255 13.880 47.425 14.230 ;
-      RECT 48.545 13.880 48.715 14.230 ;
-      RECT 49.835 13.880 50.005 14.230 ;
-      RECT 51.125 13.880 51.295 14.230 ;
-      RECT 52.415 13.880 52.585 14.230 ;
-      RECT 53.705 13.880 53.875 14.230 ;
-      RECT 54.995 13.880 55.165 14.230 ;
-      RECT 30.770 9.785 30.940 11.215 ;
-      RECT 44.450 8.890 56.680 9.300 ;
-      RECT 44.450 9.300 44.860 14.690 ;
-      RECT 56.270 9.300 56.680 14.690 ;
-      RECT 44.450 14.690 56.680 15.100 ;
-      RECT 21.860 9.300 22.270 14.690 ;
-      RECT 8.460 9.735 8.630 12.865 ;
-      RECT 9.250 9.735 9.420 12.865 ;
-      RECT 27.960 9.735 28.130 12.865 ;
-      RECT 11.820 9.745 11.990 10.495 ;
-      RECT 13.110 9.745 13.280 10.495 ;
-      RECT 22.730 9.710 22.900 11.820 ;
-      RECT 23.370 9.710 23.540 11.820 ;
-      RECT 24.260 9.785 24.430 11.215 ;
-      RECT 24.900 9.785 25.070 11.215 ;
-      RECT 1.445 13.880 1.615 14.230 ;
-      RECT 3.125 13.880 3.295 14.230 ;
-      RECT 3.915 13.880 4.085 14.230 ;
-      RECT 5.595 13.880 5.765 14.230 ;
-      RECT 6.385 13.880 6.555 14.230 ;
-      RECT 8.065 13.880 8.235 14.230 ;
-      RECT 8.855 13.880 9.025 14.230 ;
-      RECT 10.535 13.880 10.705 14.230 ;
-      RECT 12.465 13.880 12.635 14.230 ;
-      RECT 14.395 13.880 14.565 14.230 ;
-      RECT 15.185 13.880 15.355 14.230 ;
-      RECT 16.790 13.880 16.960 14.230 ;
-      RECT 17.430 13.880 17.600 14.230 ;
-      RECT 18.960 13.880 19.130 14.230 ;
-      RECT 19.600 13.880 19.770 14.230 ;
-      RECT 23.050 13.880 23.220 14.230 ;
-      RECT 24.580 13.880 24.750 14.230 ;
-      RECT 25.220 13.880 25.390 14.230 ;
-      RECT 26.750 13.880 26.920 14.230 ;
-      RECT 25.540 9.785 25.710 11.215 ;
-      RECT 10.140 9.810 10.310 12.260 ;
-      RECT 10.930 9.810 11.100 12.260 ;
-      RECT 14.000 9.745 14.170 13.215 ;
-      RECT 14.790 9.745 14.960 13.215 ;
-      RECT 15.580 9.745 15.750 13.215 ;
-      RECT 5.200 9.795 5.370 13.605 ;
-      RECT 5.990 9.795 6.160 13.605 ;
-      RECT 6.780 9.795 6.950 13.605 ;
-      RECT 16.470 9.795 16.640 13.605 ;
-      RECT 17.110 9.795 17.280 13.605 ;
-      RECT 17.750 9.795 17.920 13.605 ;
-      RECT 18.640 9.795 18.810 13.605 ;
-      RECT 19.280 9.795 19.450 13.605 ;
-      RECT 19.920 9.795 20.090 13.605 ;
-      RECT 26.430 9.795 26.600 13.605 ;
-      RECT 27.070 9.795 27.240 13.605 ;
-      RECT 1.050 9.735 1.220 12.865 ;
-      RECT 1.840 9.735 2.010 12.865 ;
-      RECT 2.730 9.735 2.900 12.865 ;
-      RECT 3.520 9.735 3.690 12.865 ;
-      RECT 0.180 8.890 20.960 9.300 ;
-      RECT 0.180 9.300 0.590 14.690 ;
-      RECT 20.550 9.300 20.960 14.690 ;
-      RECT 0.180 14.690 20.960 15.100 ;
-      RECT 4.310 9.735 4.480 12.865 ;
-      RECT 7.670 9.735 7.840 12.865 ;
+      RECT 9.850 1.990 14.570 2.400 ;
+      RECT 14.160 2.400 14.570 7.390 ;
+      RECT 9.850 7.390 14.570 7.800 ;
+      RECT 2.300 11.420 21.620 11.710 ;
+      RECT 5.435 12.055 5.605 13.260 ;
+      RECT 9.115 12.055 9.285 13.260 ;
+      RECT 11.875 12.055 12.045 13.260 ;
+      RECT 15.555 12.055 15.725 13.260 ;
+      RECT 19.235 12.055 19.405 13.260 ;
+      RECT 3.135 12.965 3.305 13.295 ;
+      RECT 4.055 12.965 4.225 13.295 ;
+      RECT 14.175 13.885 14.345 14.215 ;
+      RECT 3.595 12.055 3.765 17.015 ;
+      RECT 6.355 13.000 6.525 17.015 ;
+      RECT 8.195 13.000 8.365 17.015 ;
+      RECT 10.035 13.000 10.205 17.015 ;
+      RECT 13.715 12.055 13.885 17.015 ;
+      RECT 17.395 12.055 17.565 17.015 ;
+      RECT 21.075 12.055 21.245 17.015 ;
+      RECT 2.300 17.270 21.620 17.560 ;
+      RECT 2.300 17.900 26.220 18.190 ;
+      RECT 14.175 21.245 14.345 21.575 ;
+      RECT 2.300 23.750 26.220 24.040 ;
+      RECT 16.935 13.885 17.105 14.215 ;
+      RECT 17.855 13.885 18.025 14.215 ;
+      RECT 20.615 13.885 20.785 14.215 ;
+      RECT 15.555 16.005 15.725 17.270 ;
+      RECT 19.235 16.005 19.405 17.270 ;
+      RECT 16.015 13.425 16.185 13.755 ;
+      RECT 18.775 13.425 18.945 13.755 ;
+      RECT 16.475 18.190 16.645 19.455 ;
+      RECT 17.395 18.190 17.565 19.455 ;
+      RECT 19.235 18.190 19.405 19.455 ;
+      RECT 21.075 18.190 21.245 19.455 ;
+      RECT 21.995 18.190 22.165 19.455 ;
+      RECT 23.835 18.190 24.005 19.455 ;
+      RECT 25.675 18.190 25.845 19.455 ;
+      RECT 19.695 13.425 19.865 13.755 ;
+      RECT 15.095 21.245 15.265 21.575 ;
+      RECT 18.775 21.245 18.945 21.575 ;
+      RECT 19.695 21.245 19.865 21.575 ;
+      RECT 16.015 21.705 16.185 22.035 ;
+      RECT 17.855 21.705 18.025 22.035 ;
+      RECT 20.615 21.705 20.785 22.035 ;
+      RECT 18.315 18.445 18.485 22.460 ;
+      RECT 20.155 18.445 20.325 22.460 ;
+      RECT 22.455 22.165 22.625 22.495 ;
+      RECT 23.375 22.165 23.545 22.495 ;
+      RECT 24.295 22.165 24.465 22.495 ;
+      RECT 25.215 22.165 25.385 22.495 ;
+      RECT 14.635 18.445 14.805 23.405 ;
+      RECT 16.475 22.200 16.645 23.405 ;
+      RECT 17.395 22.200 17.565 23.405 ;
+      RECT 21.075 22.200 21.245 23.405 ;
+      RECT 22.915 18.445 23.085 23.405 ;
+      RECT 24.755 18.445 24.925 23.405 ;
+      RECT 15.555 23.075 15.725 23.750 ;
+      RECT 19.235 23.075 19.405 23.750 ;
+      RECT 21.995 23.075 22.165 23.750 ;
+      RECT 23.835 23.075 24.005 23.750 ;
+      RECT 25.675 23.075 25.845 23.750 ;
+      RECT 15.095 13.425 15.265 13.755 ;
+      RECT 10.955 16.005 11.125 17.270 ;
+      RECT 11.875 16.005 12.045 17.270 ;
+      RECT 9.575 21.705 9.745 22.035 ;
+      RECT 12.335 21.705 12.505 22.035 ;
+      RECT 13.255 21.705 13.425 22.035 ;
+      RECT 12.335 13.425 12.505 13.755 ;
+      RECT 6.815 13.885 6.985 14.215 ;
+      RECT 7.735 13.885 7.905 14.215 ;
+      RECT 10.495 13.885 10.665 14.215 ;
+      RECT 2.675 18.190 2.845 19.455 ;
+      RECT 3.135 22.165 3.305 22.495 ;
+      RECT 4.055 22.165 4.225 22.495 ;
+      RECT 4.975 22.165 5.145 22.495 ;
+      RECT 5.895 22.165 6.065 22.495 ;
+      RECT 6.815 22.165 6.985 22.495 ;
+      RECT 7.735 22.165 7.905 22.495 ;
+      RECT 4.515 18.190 4.685 19.455 ;
+      RECT 6.355 18.190 6.525 19.455 ;
+      RECT 8.195 18.190 8.365 19.455 ;
+      RECT 9.115 18.190 9.285 19.455 ;
+      RECT 3.595 18.445 3.765 23.405 ;
+      RECT 5.435 18.445 5.605 23.405 ;
+      RECT 7.275 18.445 7.445 23.405 ;
+      RECT 9.115 22.200 9.285 23.405 ;
+      RECT 10.955 18.445 11.125 23.405 ;
+      RECT 12.795 22.200 12.965 23.405 ;
+      RECT 12.795 18.190 12.965 19.455 ;
+      RECT 13.255 13.885 13.425 14.215 ;
+      RECT 5.895 13.425 6.065 13.755 ;
+      RECT 8.655 13.425 8.825 13.755 ;
+      RECT 9.575 13.425 9.745 13.755 ;
+      RECT 2.675 16.005 2.845 17.270 ;
+      RECT 2.675 23.075 2.845 23.750 ;
+      RECT 4.515 23.075 4.685 23.750 ;
+      RECT 6.355 23.075 6.525 23.750 ;
+      RECT 8.195 23.075 8.365 23.750 ;
+      RECT 10.035 23.075 10.205 23.750 ;
+      RECT 11.875 23.075 12.045 23.750 ;
+      RECT 13.715 23.075 13.885 23.750 ;
+      RECT 4.515 16.005 4.685 17.270 ;
+      RECT 5.435 16.005 5.605 17.270 ;
+      RECT 10.495 21.245 10.665 21.575 ;
+      RECT 11.415 21.245 11.585 21.575 ;
+      RECT 7.275 16.005 7.445 17.270 ;
+      RECT 9.115 16.005 9.285 17.270 ;
+      RECT 13.210 6.580 13.380 6.930 ;
+      RECT 3.565 6.980 3.735 7.330 ;
+      RECT 4.355 6.980 4.525 7.330 ;
+      RECT 5.145 6.980 5.315 7.330 ;
+      RECT 5.935 6.980 6.105 7.330 ;
+      RECT 6.725 6.980 6.895 7.330 ;
+      RECT 7.515 6.980 7.685 7.330 ;
+      RECT 12.890 2.875 13.060 4.645 ;
+      RECT 9.850 2.400 10.260 7.390 ;
+      RECT 13.530 2.875 13.700 4.645 ;
+      RECT 10.720 2.865 10.890 6.335 ;
+      RECT 2.300 1.990 8.950 2.400 ;
+      RECT 2.300 2.400 2.710 7.790 ;
+      RECT 8.540 2.400 8.950 7.790 ;
+      RECT 2.300 7.790 8.950 8.200 ;
+      RECT 11.360 2.865 11.530 6.335 ;
+      RECT 2.675 11.710 2.845 12.385 ;
+      RECT 4.515 11.710 4.685 12.385 ;
+      RECT 7.275 11.710 7.445 12.385 ;
+      RECT 10.955 11.710 11.125 12.385 ;
+      RECT 12.795 11.710 12.965 12.385 ;
+      RECT 12.000 2.865 12.170 6.335 ;
+      RECT 3.170 2.895 3.340 6.705 ;
+      RECT 3.960 2.895 4.130 6.705 ;
+      RECT 4.750 2.895 4.920 6.705 ;
+      RECT 5.540 2.895 5.710 6.705 ;
+      RECT 6.330 2.895 6.500 6.705 ;
+      RECT 7.120 2.895 7.290 6.705 ;
+      RECT 7.910 2.895 8.080 6.705 ;
+      RECT 11.040 6.580 11.210 6.930 ;
+      RECT 11.680 6.580 11.850 6.930 ;
+      RECT 20.155 11.710 20.325 12.385 ;
+      RECT 14.635 11.710 14.805 12.385 ;
+      RECT 16.475 11.710 16.645 12.385 ;
+      RECT 18.315 11.710 18.485 12.385 ;
     LAYER met1 ;
-      RECT 24.215 4.140 24.475 11.185 ;
-      RECT 24.855 0.000 25.115 11.185 ;
-      RECT 25.495 8.280 25.755 11.185 ;
-      RECT 30.085 8.280 30.345 11.185 ;
-      RECT 30.725 6.440 30.985 11.185 ;
-      RECT 22.685 8.280 22.945 11.810 ;
-      RECT 23.325 7.820 23.585 11.810 ;
-      RECT 37.485 8.280 37.745 11.810 ;
-      RECT 38.125 6.900 38.385 11.810 ;
-      RECT 38.765 8.280 39.025 11.810 ;
-      RECT 10.095 3.680 10.355 12.260 ;
-      RECT 10.885 6.440 11.145 12.260 ;
-      RECT 1.005 3.680 1.265 12.885 ;
-      RECT 1.795 7.820 2.055 12.885 ;
-      RECT 2.685 4.140 2.945 12.885 ;
-      RECT 3.475 3.680 3.735 12.885 ;
-      RECT 4.265 4.140 4.525 12.885 ;
-      RECT 7.625 7.360 7.885 12.885 ;
-      RECT 8.415 3.680 8.675 12.885 ;
-      RECT 9.205 7.360 9.465 12.885 ;
-      RECT 27.915 7.360 28.175 12.885 ;
-      RECT 28.555 2.300 28.815 12.885 ;
-      RECT 29.195 8.280 29.455 12.885 ;
-      RECT 31.615 8.280 31.875 12.885 ;
-      RECT 32.255 5.520 32.515 12.885 ;
-      RECT 39.655 8.280 39.915 12.885 ;
-      RECT 40.295 5.060 40.555 12.885 ;
-      RECT 40.935 8.280 41.195 12.885 ;
-      RECT 41.825 3.220 42.085 12.885 ;
-      RECT 42.465 5.060 42.725 12.885 ;
-      RECT 13.955 3.680 14.215 13.245 ;
-      RECT 14.745 5.980 15.005 13.245 ;
-      RECT 15.535 3.680 15.795 13.245 ;
-      RECT 5.155 3.680 5.415 13.645 ;
-      RECT 5.945 4.600 6.205 13.645 ;
-      RECT 6.735 3.680 6.995 13.645 ;
-      RECT 16.425 6.900 16.685 13.645 ;
-      RECT 17.065 1.840 17.325 13.645 ;
-      RECT 17.705 3.680 17.965 13.645 ;
-      RECT 18.595 6.900 18.855 13.645 ;
-      RECT 19.235 1.380 19.495 13.645 ;
-      RECT 19.875 3.680 20.135 13.645 ;
-      RECT 26.385 8.280 26.645 13.645 ;
-      RECT 27.025 4.600 27.285 13.645 ;
-      RECT 33.145 5.980 33.405 13.645 ;
-      RECT 33.785 0.920 34.045 13.645 ;
-      RECT 34.425 8.280 34.685 13.645 ;
-      RECT 35.315 5.980 35.575 13.645 ;
-      RECT 35.955 0.460 36.215 13.645 ;
-      RECT 36.595 8.280 36.855 13.645 ;
-      RECT 45.275 2.760 45.535 13.645 ;
-      RECT 46.565 5.060 46.825 13.645 ;
-      RECT 47.855 2.760 48.115 13.645 ;
-      RECT 49.145 5.060 49.405 13.645 ;
-      RECT 50.435 2.760 50.695 13.645 ;
-      RECT 51.725 5.060 51.985 13.645 ;
-      RECT 53.015 2.760 53.275 13.645 ;
-      RECT 54.305 5.060 54.565 13.645 ;
-      RECT 55.595 2.760 55.855 13.645 ;
-      RECT 0.180 8.890 0.590 15.100 ;
-      RECT 15.980 7.820 16.240 17.090 ;
-      RECT 23.770 7.360 24.030 17.550 ;
-      RECT 25.940 6.900 26.200 18.470 ;
-      RECT 21.280 6.440 21.540 18.930 ;
-      RECT 32.700 5.980 32.960 19.390 ;
-      RECT 18.150 5.520 18.410 19.850 ;
-      RECT 27.470 4.600 27.730 20.310 ;
-      RECT 13.510 4.140 13.770 20.770 ;
-      RECT 44.450 8.890 44.860 15.100 ;
-      RECT 21.860 8.890 22.270 15.100 ;
-      RECT 44.525 15.100 44.785 21.230 ;
-      RECT 40.615 13.910 40.875 18.470 ;
-      RECT 42.145 13.910 42.405 16.170 ;
-      RECT 33.465 13.910 33.725 18.930 ;
-      RECT 35.635 13.910 35.895 18.930 ;
-      RECT 31.935 13.910 32.195 19.390 ;
-      RECT 37.805 13.910 38.065 17.550 ;
-      RECT 45.920 13.910 46.180 19.390 ;
-      RECT 47.210 13.910 47.470 19.390 ;
-      RECT 48.500 13.910 48.760 19.390 ;
-      RECT 49.790 13.910 50.050 19.390 ;
-      RECT 51.080 13.910 51.340 19.390 ;
-      RECT 52.370 13.910 52.630 19.390 ;
-      RECT 53.660 13.910 53.920 19.390 ;
-      RECT 54.950 13.910 55.210 19.390 ;
-      RECT 38.445 13.910 38.705 17.550 ;
-      RECT 28.875 13.910 29.135 18.010 ;
-      RECT 34.105 13.910 34.365 20.310 ;
-      RECT 36.275 13.910 36.535 20.310 ;
-      RECT 28.235 13.910 28.495 17.090 ;
-      RECT 30.405 13.910 30.665 18.470 ;
-      RECT 39.975 13.910 40.235 18.470 ;
-      RECT 21.935 15.100 22.195 21.690 ;
-      RECT 0.255 15.100 0.515 15.710 ;
-      RECT 17.385 13.910 17.645 17.550 ;
-      RECT 19.555 13.910 19.815 17.550 ;
-      RECT 23.005 13.910 23.265 16.630 ;
-      RECT 24.535 13.910 24.795 16.630 ;
-      RECT 8.020 13.910 8.280 17.090 ;
-      RECT 16.745 13.910 17.005 19.850 ;
-      RECT 3.870 13.910 4.130 18.010 ;
-      RECT 18.915 13.910 19.175 19.850 ;
-      RECT 14.350 13.910 14.610 20.310 ;
-      RECT 15.140 13.910 15.400 20.310 ;
-      RECT 12.420 13.910 12.680 19.390 ;
-      RECT 8.810 13.910 9.070 18.010 ;
-      RECT 25.175 13.910 25.435 18.010 ;
-      RECT 5.550 13.910 5.810 20.770 ;
-      RECT 6.340 13.910 6.600 20.770 ;
-      RECT 1.400 13.910 1.660 16.630 ;
-      RECT 26.705 13.910 26.965 20.770 ;
-      RECT 10.490 13.910 10.750 18.470 ;
-      RECT 3.080 13.910 3.340 16.630 ;
-      RECT 0.255 3.680 0.515 8.890 ;
-      RECT 21.935 8.280 22.195 8.890 ;
-      RECT 11.775 3.680 12.035 10.445 ;
-      RECT 13.065 5.520 13.325 10.445 ;
-      RECT 44.525 2.760 44.785 8.890 ;
+      RECT 12.845 0.460 13.105 4.625 ;
+      RECT 13.485 0.920 13.745 4.625 ;
+      RECT 10.675 1.380 10.935 6.365 ;
+      RECT 11.315 0.920 11.575 6.365 ;
+      RECT 11.955 1.380 12.215 6.365 ;
+      RECT 3.125 0.000 3.385 6.745 ;
+      RECT 3.915 0.920 4.175 6.745 ;
+      RECT 4.705 0.000 4.965 6.745 ;
+      RECT 5.495 0.920 5.755 6.745 ;
+      RECT 6.285 0.000 6.545 6.745 ;
+      RECT 7.075 0.920 7.335 6.745 ;
+      RECT 7.865 0.000 8.125 6.745 ;
+      RECT 9.925 1.380 10.185 1.990 ;
+      RECT 9.850 1.990 10.260 7.800 ;
+      RECT 9.925 7.800 10.185 8.810 ;
+      RECT 13.165 6.610 13.425 9.270 ;
+      RECT 10.995 6.610 11.255 9.730 ;
+      RECT 11.635 6.610 11.895 9.730 ;
+      RECT 3.520 7.010 3.780 10.190 ;
+      RECT 4.310 7.010 4.570 10.190 ;
+      RECT 5.100 7.010 5.360 10.190 ;
+      RECT 5.890 7.010 6.150 10.190 ;
+      RECT 6.680 7.010 6.940 10.190 ;
+      RECT 7.470 7.010 7.730 10.190 ;
+      RECT 2.375 0.000 2.635 1.990 ;
+      RECT 2.300 1.990 2.710 8.200 ;
+      RECT 2.375 8.200 2.635 10.650 ;
+      RECT 0.400 8.450 0.800 11.250 ;
+      RECT 0.000 11.250 21.620 11.290 ;
+      RECT 2.300 11.290 21.620 11.690 ;
+      RECT 0.000 11.690 21.620 11.730 ;
+      RECT 4.010 12.970 4.270 13.015 ;
+      RECT 3.075 13.015 4.285 13.245 ;
+      RECT 4.010 13.245 4.270 13.290 ;
+      RECT 8.150 12.970 8.410 13.015 ;
+      RECT 5.375 13.015 10.265 13.245 ;
+      RECT 8.150 13.245 8.410 13.290 ;
+      RECT 17.350 12.970 17.610 13.015 ;
+      RECT 11.815 13.015 21.305 13.245 ;
+      RECT 17.350 13.245 17.610 13.290 ;
+      RECT 3.550 13.430 3.810 13.475 ;
+      RECT 3.535 13.475 3.825 13.705 ;
+      RECT 3.550 13.705 3.810 13.750 ;
+      RECT 8.610 13.430 8.870 13.475 ;
+      RECT 5.835 13.475 9.805 13.705 ;
+      RECT 8.610 13.705 8.870 13.750 ;
+      RECT 15.970 13.430 16.230 13.475 ;
+      RECT 12.275 13.475 19.925 13.705 ;
+      RECT 15.970 13.705 16.230 13.750 ;
+      RECT 7.690 13.890 7.950 13.935 ;
+      RECT 6.755 13.935 10.725 14.165 ;
+      RECT 7.690 14.165 7.950 14.210 ;
+      RECT 16.890 13.890 17.150 13.935 ;
+      RECT 13.195 13.935 20.845 14.165 ;
+      RECT 16.890 14.165 17.150 14.210 ;
+      RECT 0.000 17.250 21.620 17.530 ;
+      RECT 2.300 17.530 21.620 17.730 ;
+      RECT 2.300 17.730 26.220 17.930 ;
+      RECT 0.000 17.930 26.220 18.210 ;
+      RECT 14.130 21.250 14.390 21.295 ;
+      RECT 10.435 21.295 15.325 21.525 ;
+      RECT 14.130 21.525 14.390 21.570 ;
+      RECT 19.650 21.250 19.910 21.295 ;
+      RECT 18.715 21.295 19.925 21.525 ;
+      RECT 19.650 21.525 19.910 21.570 ;
+      RECT 5.390 21.710 5.650 21.755 ;
+      RECT 3.535 21.755 7.505 21.985 ;
+      RECT 5.390 21.985 5.650 22.030 ;
+      RECT 13.210 21.710 13.470 21.755 ;
+      RECT 9.515 21.755 16.245 21.985 ;
+      RECT 13.210 21.985 13.470 22.030 ;
+      RECT 20.570 21.710 20.830 21.755 ;
+      RECT 17.795 21.755 20.845 21.985 ;
+      RECT 20.570 21.985 20.830 22.030 ;
+      RECT 24.710 21.710 24.970 21.755 ;
+      RECT 22.855 21.755 24.985 21.985 ;
+      RECT 24.710 21.985 24.970 22.030 ;
+      RECT 5.850 22.170 6.110 22.215 ;
+      RECT 3.075 22.215 7.965 22.445 ;
+      RECT 5.850 22.445 6.110 22.490 ;
+      RECT 12.750 22.170 13.010 22.215 ;
+      RECT 9.055 22.215 16.705 22.445 ;
+      RECT 12.750 22.445 13.010 22.490 ;
+      RECT 20.110 22.170 20.370 22.215 ;
+      RECT 17.335 22.215 21.305 22.445 ;
+      RECT 20.110 22.445 20.370 22.490 ;
+      RECT 24.250 22.170 24.510 22.215 ;
+      RECT 22.395 22.215 25.445 22.445 ;
+      RECT 24.250 22.445 24.510 22.490 ;
+      RECT 0.000 23.730 26.220 24.210 ;
     LAYER met2 ;
-      RECT 24.825 0.030 25.145 0.290 ;
-      RECT 35.925 0.490 36.245 0.750 ;
-      RECT 33.755 0.950 34.075 1.210 ;
-      RECT 19.205 1.410 19.525 1.670 ;
-      RECT 17.035 1.870 17.355 2.130 ;
-      RECT 28.525 2.330 28.845 2.590 ;
-      RECT 44.495 2.790 55.885 3.050 ;
-      RECT 0.225 3.710 20.165 3.970 ;
-      RECT 2.655 4.170 24.505 4.430 ;
-      RECT 5.915 4.630 27.760 4.890 ;
-      RECT 13.035 5.550 32.545 5.810 ;
-      RECT 14.715 6.010 35.605 6.270 ;
-      RECT 10.855 6.470 31.015 6.730 ;
-      RECT 16.395 6.930 38.415 7.190 ;
-      RECT 7.595 7.390 28.205 7.650 ;
-      RECT 1.765 7.850 23.615 8.110 ;
-      RECT 21.905 8.310 41.225 8.570 ;
-      RECT 7.990 16.800 28.525 17.060 ;
-      RECT 17.355 17.260 38.735 17.520 ;
-      RECT 10.460 18.180 40.905 18.440 ;
-      RECT 21.250 18.640 35.925 18.900 ;
-      RECT 12.390 19.100 55.240 19.360 ;
-      RECT 16.715 19.560 19.205 19.820 ;
-      RECT 14.320 20.020 36.565 20.280 ;
-      RECT 5.520 20.480 26.995 20.740 ;
+      RECT 2.345 0.030 8.155 0.290 ;
+      RECT 9.895 1.410 12.245 1.670 ;
+      RECT 0.400 8.510 0.800 8.520 ;
+      RECT 0.400 8.520 10.215 8.780 ;
+      RECT 0.400 8.780 0.800 8.790 ;
+      RECT 27.720 9.430 28.120 9.440 ;
+      RECT 10.965 9.440 28.120 9.700 ;
+      RECT 27.720 9.700 28.120 9.710 ;
+      RECT 26.820 9.890 27.220 9.900 ;
+      RECT 3.490 9.900 27.220 10.160 ;
+      RECT 26.820 10.160 27.220 10.170 ;
+      RECT 4.000 12.655 4.280 13.290 ;
+      RECT 17.340 12.655 17.620 13.290 ;
+      RECT 8.140 12.970 8.420 13.715 ;
+      RECT 3.540 11.965 3.820 13.750 ;
+      RECT 8.600 12.655 8.880 13.750 ;
+      RECT 15.960 13.345 16.240 13.750 ;
+      RECT 7.680 12.655 7.960 14.210 ;
+      RECT 16.880 11.965 17.160 14.210 ;
+      RECT 1.200 17.530 1.800 17.930 ;
+      RECT 19.640 18.445 19.920 21.570 ;
+      RECT 14.120 21.205 14.400 21.575 ;
+      RECT 5.380 18.445 5.660 22.030 ;
+      RECT 13.200 19.825 13.480 22.030 ;
+      RECT 20.560 20.515 20.840 22.030 ;
+      RECT 24.700 18.445 24.980 22.030 ;
+      RECT 5.840 19.135 6.120 22.490 ;
+      RECT 12.740 20.515 13.020 22.490 ;
+      RECT 20.100 19.135 20.380 22.490 ;
+      RECT 24.240 19.135 24.520 22.490 ;
+      RECT 0.300 11.290 0.900 24.170 ;
+    LAYER met3 ;
+      RECT 27.670 9.320 28.170 9.820 ;
+      RECT 26.770 9.780 27.270 10.280 ;
+      RECT 3.480 11.980 14.000 12.320 ;
+      RECT 16.820 11.980 28.120 12.320 ;
+      RECT 17.105 12.670 17.855 13.010 ;
+      RECT 20.040 12.670 27.220 13.010 ;
+      RECT 8.080 13.360 16.300 13.700 ;
+      RECT 5.320 18.460 20.440 18.800 ;
+      RECT 24.465 18.460 25.215 18.800 ;
+      RECT 5.780 19.150 17.680 19.490 ;
+      RECT 20.040 19.150 24.580 19.490 ;
+      RECT 12.680 19.840 13.540 20.180 ;
+      RECT 12.680 20.530 20.900 20.870 ;
+      RECT 13.600 21.220 14.460 21.560 ;
+    LAYER met4 ;
+      RECT 27.720 9.370 28.120 12.350 ;
+      RECT 26.820 9.830 27.220 13.040 ;
+      RECT 20.040 12.640 20.440 18.830 ;
+      RECT 24.640 11.950 25.040 18.830 ;
+      RECT 17.280 12.640 17.680 19.520 ;
+      RECT 12.680 12.640 13.080 20.210 ;
+      RECT 13.600 11.950 14.000 21.590 ;
   END
 END bpswitch_32
 

@@ -6,21 +6,21 @@ MACRO bpswitch_4
   CLASS BLOCK ;
   FOREIGN bpswitch_4 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 41.920 BY 20.770 ;
+  SIZE 22.650 BY 17.730 ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 1.370 15.420 21.075 15.680 ;
+      LAYER met3 ;
+        RECT 4.860 13.360 15.380 13.700 ;
     END
   END D
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 3.840 16.800 25.415 17.060 ;
+      LAYER met3 ;
+        RECT 3.020 11.980 6.180 12.320 ;
     END
   END EN
   PIN BST
@@ -28,7 +28,7 @@ MACRO bpswitch_4
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 34.915 14.960 35.235 15.220 ;
+        RECT 8.545 8.980 8.865 9.240 ;
     END
   END BST
   PIN VIN
@@ -36,7 +36,7 @@ MACRO bpswitch_4
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 34.595 2.330 34.915 2.590 ;
+        RECT 8.225 0.490 8.545 0.750 ;
     END
   END VIN
   PIN VREFP
@@ -44,7 +44,7 @@ MACRO bpswitch_4
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 37.295 20.020 37.615 20.280 ;
+        RECT 2.345 10.360 2.665 10.620 ;
     END
   END VREFP
   PIN PLATE
@@ -52,223 +52,209 @@ MACRO bpswitch_4
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 33.705 4.170 39.655 4.430 ;
+        RECT 3.885 0.950 9.185 1.210 ;
     END
   END PLATE
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met2 ;
-        RECT 0.225 14.500 0.545 14.760 ;
+      LAYER met1 ;
+        RECT 0.000 17.290 2.300 17.690 ;
     END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met2 ;
-        RECT 18.155 20.480 18.475 20.740 ;
+      LAYER met1 ;
+        RECT 0.000 11.290 2.300 11.690 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 34.670 8.805 34.840 9.555 ;
-      RECT 35.310 8.805 35.480 9.555 ;
-      RECT 11.030 8.825 11.200 9.575 ;
-      RECT 12.320 8.825 12.490 9.575 ;
-      RECT 22.680 8.905 22.850 9.655 ;
-      RECT 23.320 8.905 23.490 9.655 ;
-      RECT 31.610 8.780 31.780 9.850 ;
-      RECT 32.250 8.780 32.420 9.850 ;
-      RECT 18.980 8.865 19.150 9.955 ;
-      RECT 19.620 8.865 19.790 9.955 ;
-      RECT 20.510 8.865 20.680 9.955 ;
-      RECT 21.150 8.865 21.320 9.955 ;
-      RECT 21.790 8.865 21.960 9.955 ;
-      RECT 24.210 8.865 24.380 9.955 ;
-      RECT 24.850 8.865 25.020 9.955 ;
-      RECT 25.490 8.865 25.660 9.955 ;
-      RECT 26.380 8.865 26.550 9.955 ;
-      RECT 27.020 8.865 27.190 9.955 ;
-      RECT 33.140 8.865 33.310 10.295 ;
-      RECT 33.780 8.865 33.950 10.295 ;
-      RECT 2.730 8.905 2.900 10.335 ;
-      RECT 3.520 8.905 3.690 10.335 ;
-      RECT 4.310 8.905 4.480 10.335 ;
-      RECT 6.880 8.905 7.050 10.335 ;
-      RECT 7.670 8.905 7.840 10.335 ;
-      RECT 8.460 8.905 8.630 10.335 ;
-      RECT 13.210 8.785 13.380 10.555 ;
-      RECT 14.000 8.785 14.170 10.555 ;
-      RECT 1.050 8.895 1.220 10.665 ;
-      RECT 1.840 8.895 2.010 10.665 ;
-      RECT 5.200 8.895 5.370 10.665 ;
-      RECT 5.990 8.895 6.160 10.665 ;
-      RECT 9.350 8.895 9.520 10.665 ;
-      RECT 10.140 8.895 10.310 10.665 ;
-      RECT 14.890 8.895 15.060 10.665 ;
-      RECT 15.530 8.895 15.700 10.665 ;
-      RECT 16.170 8.895 16.340 10.665 ;
-      RECT 27.910 8.895 28.080 10.665 ;
-      RECT 28.550 8.895 28.720 10.665 ;
-      RECT 29.440 8.895 29.610 10.665 ;
-      RECT 30.080 8.895 30.250 10.665 ;
-      RECT 30.720 8.895 30.890 10.665 ;
-      RECT 1.445 10.960 1.615 11.310 ;
-      RECT 3.125 10.960 3.295 11.310 ;
-      RECT 3.915 10.960 4.085 11.310 ;
-      RECT 5.595 10.960 5.765 11.310 ;
-      RECT 7.275 10.960 7.445 11.310 ;
-      RECT 8.065 10.960 8.235 11.310 ;
-      RECT 9.745 10.960 9.915 11.310 ;
-      RECT 11.675 10.960 11.845 11.310 ;
-      RECT 13.605 10.960 13.775 11.310 ;
-      RECT 15.210 10.960 15.380 11.310 ;
-      RECT 15.850 10.960 16.020 11.310 ;
-      RECT 19.300 10.960 19.470 11.310 ;
-      RECT 20.830 10.960 21.000 11.310 ;
-      RECT 21.470 10.960 21.640 11.310 ;
-      RECT 23.000 10.960 23.170 11.310 ;
-      RECT 24.530 10.960 24.700 11.310 ;
-      RECT 25.170 10.960 25.340 11.310 ;
-      RECT 26.700 10.960 26.870 11.310 ;
-      RECT 28.230 10.960 28.400 11.310 ;
-      RECT 29.760 10.960 29.930 11.310 ;
-      RECT 30.400 10.960 30.570 11.310 ;
-      RECT 31.930 10.960 32.100 11.310 ;
-      RECT 33.460 10.960 33.630 11.310 ;
-      RECT 34.990 10.960 35.160 11.310 ;
-      RECT 0.180 7.970 17.210 8.380 ;
-      RECT 0.180 8.380 0.590 11.770 ;
-      RECT 16.800 8.380 17.210 11.770 ;
-      RECT 0.180 11.770 17.210 12.180 ;
-      RECT 18.110 7.970 36.350 8.380 ;
-      RECT 18.110 8.380 18.520 11.770 ;
-      RECT 35.940 8.380 36.350 11.770 ;
-      RECT 18.110 11.770 36.350 12.180 ;
-      RECT 38.120 8.875 38.290 12.685 ;
-      RECT 39.410 8.875 39.580 12.685 ;
-      RECT 40.700 8.875 40.870 12.685 ;
-      RECT 38.765 12.960 38.935 13.310 ;
-      RECT 40.055 12.960 40.225 13.310 ;
-      RECT 37.250 7.970 41.740 8.380 ;
-      RECT 37.250 8.380 37.660 13.770 ;
-      RECT 41.330 8.380 41.740 13.770 ;
-      RECT 37.250 13.770 41.740 14.180 ;
+      RECT 8.300 2.835 8.470 3.245 ;
+      RECT 8.940 2.835 9.110 3.245 ;
+      RECT 6.770 2.855 6.940 3.945 ;
+      RECT 7.410 2.855 7.580 3.945 ;
+      RECT 7.090 4.180 7.260 4.530 ;
+      RECT 8.620 4.180 8.790 4.530 ;
+      RECT 5.900 1.990 9.980 2.400 ;
+      RECT 5.900 2.400 6.310 4.990 ;
+      RECT 9.570 2.400 9.980 4.990 ;
+      RECT 5.900 4.990 9.980 5.400 ;
+      RECT 3.170 2.895 3.340 6.705 ;
+      RECT 3.960 2.895 4.130 6.705 ;
+      RECT 3.565 6.980 3.735 7.330 ;
+      RECT 2.300 1.990 5.000 2.400 ;
+      RECT 2.300 2.400 2.710 7.790 ;
+      RECT 4.590 2.400 5.000 7.790 ;
+      RECT 2.300 7.790 5.000 8.200 ;
+      RECT 2.300 11.420 20.700 11.710 ;
+      RECT 2.675 11.710 2.845 12.385 ;
+      RECT 6.355 11.710 6.525 12.385 ;
+      RECT 8.195 11.710 8.365 12.385 ;
+      RECT 10.035 11.710 10.205 12.385 ;
+      RECT 12.795 11.710 12.965 12.385 ;
+      RECT 14.635 11.710 14.805 12.385 ;
+      RECT 18.315 11.710 18.485 12.385 ;
+      RECT 19.235 11.710 19.405 12.385 ;
+      RECT 4.515 12.055 4.685 13.260 ;
+      RECT 7.275 12.055 7.445 13.260 ;
+      RECT 11.875 12.055 12.045 13.260 ;
+      RECT 15.555 12.055 15.725 13.260 ;
+      RECT 16.475 12.055 16.645 13.260 ;
+      RECT 3.135 12.965 3.305 13.295 ;
+      RECT 5.895 12.965 6.065 13.295 ;
+      RECT 10.495 12.965 10.665 13.295 ;
+      RECT 17.855 12.965 18.025 13.295 ;
+      RECT 19.695 12.965 19.865 13.295 ;
+      RECT 4.975 13.425 5.145 13.755 ;
+      RECT 7.735 13.425 7.905 13.755 ;
+      RECT 8.655 13.425 8.825 13.755 ;
+      RECT 12.335 13.425 12.505 13.755 ;
+      RECT 15.095 13.425 15.265 13.755 ;
+      RECT 16.935 13.425 17.105 13.755 ;
+      RECT 13.255 13.885 13.425 14.215 ;
+      RECT 14.175 13.885 14.345 14.215 ;
+      RECT 3.595 12.055 3.765 17.015 ;
+      RECT 5.435 13.000 5.605 17.015 ;
+      RECT 9.115 12.055 9.285 17.015 ;
+      RECT 10.955 12.055 11.125 17.015 ;
+      RECT 13.715 12.055 13.885 17.015 ;
+      RECT 17.395 13.000 17.565 17.015 ;
+      RECT 20.155 12.055 20.325 17.015 ;
+      RECT 2.675 16.005 2.845 17.270 ;
+      RECT 4.515 16.005 4.685 17.270 ;
+      RECT 6.355 16.005 6.525 17.270 ;
+      RECT 7.275 16.005 7.445 17.270 ;
+      RECT 10.035 16.005 10.205 17.270 ;
+      RECT 11.875 16.005 12.045 17.270 ;
+      RECT 15.555 16.005 15.725 17.270 ;
+      RECT 16.475 16.005 16.645 17.270 ;
+      RECT 18.315 16.005 18.485 17.270 ;
+      RECT 19.235 16.005 19.405 17.270 ;
+      RECT 2.300 17.270 20.700 17.560 ;
     LAYER met1 ;
-      RECT 34.625 2.300 34.885 9.505 ;
-      RECT 35.265 4.140 35.525 9.505 ;
-      RECT 10.985 2.760 11.245 9.525 ;
-      RECT 12.275 4.600 12.535 9.525 ;
-      RECT 22.635 7.360 22.895 9.605 ;
-      RECT 23.275 3.680 23.535 9.605 ;
-      RECT 31.565 7.360 31.825 9.820 ;
-      RECT 32.205 5.980 32.465 9.820 ;
-      RECT 18.935 7.360 19.195 9.915 ;
-      RECT 19.575 6.900 19.835 9.915 ;
-      RECT 20.465 3.220 20.725 9.915 ;
-      RECT 21.105 0.000 21.365 9.915 ;
-      RECT 21.745 7.360 22.005 9.915 ;
-      RECT 24.165 6.440 24.425 9.915 ;
-      RECT 24.805 1.380 25.065 9.915 ;
-      RECT 25.445 7.360 25.705 9.915 ;
-      RECT 26.335 7.360 26.595 9.915 ;
-      RECT 26.975 5.520 27.235 9.915 ;
-      RECT 33.095 7.360 33.355 10.265 ;
-      RECT 33.735 4.140 33.995 10.265 ;
-      RECT 2.685 3.220 2.945 10.305 ;
-      RECT 3.475 2.760 3.735 10.305 ;
-      RECT 4.265 3.220 4.525 10.305 ;
-      RECT 6.835 6.440 7.095 10.305 ;
-      RECT 7.625 2.760 7.885 10.305 ;
-      RECT 8.415 6.440 8.675 10.305 ;
-      RECT 13.165 2.760 13.425 10.535 ;
-      RECT 13.955 5.060 14.215 10.535 ;
-      RECT 1.005 2.760 1.265 10.645 ;
-      RECT 1.795 6.900 2.055 10.645 ;
-      RECT 5.155 2.760 5.415 10.645 ;
-      RECT 5.945 3.680 6.205 10.645 ;
-      RECT 9.305 2.760 9.565 10.645 ;
-      RECT 10.095 5.520 10.355 10.645 ;
-      RECT 14.845 5.980 15.105 10.645 ;
-      RECT 15.485 0.920 15.745 10.645 ;
-      RECT 16.125 2.760 16.385 10.645 ;
-      RECT 27.865 7.360 28.125 10.645 ;
-      RECT 28.505 4.600 28.765 10.645 ;
-      RECT 29.395 5.060 29.655 10.645 ;
-      RECT 30.035 0.460 30.295 10.645 ;
-      RECT 30.675 7.360 30.935 10.645 ;
-      RECT 38.075 1.840 38.335 12.725 ;
-      RECT 39.365 4.140 39.625 12.725 ;
-      RECT 40.655 1.840 40.915 12.725 ;
-      RECT 0.255 2.760 0.515 7.970 ;
-      RECT 0.180 7.970 0.590 12.180 ;
-      RECT 0.255 12.180 0.515 14.790 ;
-      RECT 34.945 10.990 35.205 15.250 ;
-      RECT 1.400 10.990 1.660 15.710 ;
-      RECT 3.080 10.990 3.340 15.710 ;
-      RECT 19.255 10.990 19.515 15.710 ;
-      RECT 20.785 10.990 21.045 15.710 ;
-      RECT 7.230 10.990 7.490 16.170 ;
-      RECT 12.720 6.900 12.980 16.170 ;
-      RECT 24.485 10.990 24.745 16.170 ;
-      RECT 15.805 10.990 16.065 16.630 ;
-      RECT 20.020 6.440 20.280 16.630 ;
-      RECT 31.885 10.990 32.145 16.630 ;
-      RECT 3.870 10.990 4.130 17.090 ;
-      RECT 8.020 10.990 8.280 17.090 ;
-      RECT 21.425 10.990 21.685 17.090 ;
-      RECT 25.125 10.990 25.385 17.090 ;
-      RECT 9.700 10.990 9.960 17.550 ;
-      RECT 22.190 5.980 22.450 17.550 ;
-      RECT 26.655 10.990 26.915 17.550 ;
-      RECT 33.415 10.990 33.675 17.550 ;
-      RECT 17.530 5.520 17.790 18.010 ;
-      RECT 29.715 10.990 29.975 18.010 ;
-      RECT 11.630 10.990 11.890 18.470 ;
-      RECT 25.890 5.060 26.150 18.470 ;
-      RECT 28.185 10.990 28.445 18.470 ;
-      RECT 38.720 12.990 38.980 18.470 ;
-      RECT 40.010 12.990 40.270 18.470 ;
-      RECT 15.165 10.990 15.425 18.930 ;
-      RECT 23.720 4.600 23.980 18.930 ;
-      RECT 13.560 10.990 13.820 19.390 ;
-      RECT 14.400 3.680 14.660 19.390 ;
-      RECT 30.355 10.990 30.615 19.390 ;
-      RECT 5.550 10.990 5.810 19.850 ;
-      RECT 10.540 3.220 10.800 19.850 ;
-      RECT 22.955 10.990 23.215 19.850 ;
-      RECT 37.325 1.840 37.585 7.970 ;
-      RECT 37.250 7.970 37.660 14.180 ;
-      RECT 37.325 14.180 37.585 20.310 ;
-      RECT 18.185 7.360 18.445 7.970 ;
-      RECT 18.110 7.970 18.520 12.180 ;
-      RECT 18.185 12.180 18.445 20.770 ;
+      RECT 8.255 0.460 8.515 3.185 ;
+      RECT 8.895 0.920 9.155 3.185 ;
+      RECT 6.725 1.380 6.985 3.905 ;
+      RECT 7.365 0.920 7.625 3.905 ;
+      RECT 3.125 0.000 3.385 6.745 ;
+      RECT 3.915 0.920 4.175 6.745 ;
+      RECT 5.975 1.380 6.235 1.990 ;
+      RECT 5.900 1.990 6.310 5.400 ;
+      RECT 5.975 5.400 6.235 8.810 ;
+      RECT 8.575 4.210 8.835 9.270 ;
+      RECT 7.045 4.210 7.305 9.730 ;
+      RECT 3.520 7.010 3.780 10.190 ;
+      RECT 2.375 0.000 2.635 1.990 ;
+      RECT 2.300 1.990 2.710 8.200 ;
+      RECT 2.375 8.200 2.635 10.650 ;
+      RECT 0.400 8.450 0.800 11.250 ;
+      RECT 0.000 11.250 20.700 11.290 ;
+      RECT 2.300 11.290 20.700 11.690 ;
+      RECT 0.000 11.690 20.700 11.730 ;
+      RECT 3.090 12.970 3.350 13.015 ;
+      RECT 3.075 13.015 3.365 13.245 ;
+      RECT 3.090 13.245 3.350 13.290 ;
+      RECT 3.550 12.970 3.810 13.015 ;
+      RECT 3.535 13.015 3.825 13.245 ;
+      RECT 3.550 13.245 3.810 13.290 ;
+      RECT 5.390 12.970 5.650 13.015 ;
+      RECT 4.455 13.015 5.665 13.245 ;
+      RECT 5.390 13.245 5.650 13.290 ;
+      RECT 5.850 12.970 6.110 13.015 ;
+      RECT 5.835 13.015 6.125 13.245 ;
+      RECT 5.850 13.245 6.110 13.290 ;
+      RECT 9.070 12.970 9.330 13.015 ;
+      RECT 7.215 13.015 9.345 13.245 ;
+      RECT 9.070 13.245 9.330 13.290 ;
+      RECT 10.450 12.970 10.710 13.015 ;
+      RECT 10.435 13.015 10.725 13.245 ;
+      RECT 10.450 13.245 10.710 13.290 ;
+      RECT 10.910 12.970 11.170 13.015 ;
+      RECT 10.895 13.015 11.185 13.245 ;
+      RECT 10.910 13.245 11.170 13.290 ;
+      RECT 13.670 12.970 13.930 13.015 ;
+      RECT 11.815 13.015 15.785 13.245 ;
+      RECT 13.670 13.245 13.930 13.290 ;
+      RECT 17.350 12.970 17.610 13.015 ;
+      RECT 16.415 13.015 17.625 13.245 ;
+      RECT 17.350 13.245 17.610 13.290 ;
+      RECT 17.810 12.970 18.070 13.015 ;
+      RECT 17.795 13.015 18.085 13.245 ;
+      RECT 17.810 13.245 18.070 13.290 ;
+      RECT 19.650 12.970 19.910 13.015 ;
+      RECT 19.635 13.015 19.925 13.245 ;
+      RECT 19.650 13.245 19.910 13.290 ;
+      RECT 20.110 12.970 20.370 13.015 ;
+      RECT 20.095 13.015 20.385 13.245 ;
+      RECT 20.110 13.245 20.370 13.290 ;
+      RECT 4.930 13.430 5.190 13.475 ;
+      RECT 4.915 13.475 5.205 13.705 ;
+      RECT 4.930 13.705 5.190 13.750 ;
+      RECT 7.690 13.430 7.950 13.475 ;
+      RECT 7.675 13.475 7.965 13.705 ;
+      RECT 7.690 13.705 7.950 13.750 ;
+      RECT 8.610 13.430 8.870 13.475 ;
+      RECT 8.595 13.475 8.885 13.705 ;
+      RECT 8.610 13.705 8.870 13.750 ;
+      RECT 15.050 13.430 15.310 13.475 ;
+      RECT 12.275 13.475 15.325 13.705 ;
+      RECT 15.050 13.705 15.310 13.750 ;
+      RECT 16.890 13.430 17.150 13.475 ;
+      RECT 16.875 13.475 17.165 13.705 ;
+      RECT 16.890 13.705 17.150 13.750 ;
+      RECT 14.130 13.890 14.390 13.935 ;
+      RECT 13.195 13.935 14.405 14.165 ;
+      RECT 14.130 14.165 14.390 14.210 ;
+      RECT 0.000 17.250 20.700 17.290 ;
+      RECT 2.300 17.290 20.700 17.690 ;
+      RECT 0.000 17.690 20.700 17.730 ;
     LAYER met2 ;
-      RECT 21.075 0.030 21.395 0.290 ;
-      RECT 30.005 0.490 30.325 0.750 ;
-      RECT 15.455 0.950 15.775 1.210 ;
-      RECT 24.775 1.410 25.095 1.670 ;
-      RECT 37.295 1.870 40.945 2.130 ;
-      RECT 0.225 2.790 16.415 3.050 ;
-      RECT 2.655 3.250 20.755 3.510 ;
-      RECT 5.915 3.710 23.565 3.970 ;
-      RECT 12.245 4.630 28.795 4.890 ;
-      RECT 13.925 5.090 29.685 5.350 ;
-      RECT 10.065 5.550 27.265 5.810 ;
-      RECT 14.815 6.010 32.495 6.270 ;
-      RECT 6.805 6.470 24.455 6.730 ;
-      RECT 1.765 6.930 19.865 7.190 ;
-      RECT 18.155 7.390 33.385 7.650 ;
-      RECT 7.200 15.880 24.775 16.140 ;
-      RECT 15.775 16.340 32.175 16.600 ;
-      RECT 9.670 17.260 33.705 17.520 ;
-      RECT 17.500 17.720 30.005 17.980 ;
-      RECT 11.600 18.180 40.300 18.440 ;
-      RECT 15.135 18.640 24.010 18.900 ;
-      RECT 13.530 19.100 30.645 19.360 ;
-      RECT 5.520 19.560 23.245 19.820 ;
+      RECT 2.345 0.030 3.415 0.290 ;
+      RECT 5.945 1.410 7.015 1.670 ;
+      RECT 0.400 8.510 0.800 8.520 ;
+      RECT 0.400 8.520 6.265 8.780 ;
+      RECT 0.400 8.780 0.800 8.790 ;
+      RECT 22.200 9.430 22.600 9.440 ;
+      RECT 7.015 9.440 22.600 9.700 ;
+      RECT 22.200 9.700 22.600 9.710 ;
+      RECT 21.300 9.890 21.700 9.900 ;
+      RECT 3.490 9.900 21.700 10.160 ;
+      RECT 21.300 10.160 21.700 10.170 ;
+      RECT 3.080 11.965 3.360 13.290 ;
+      RECT 3.540 12.655 3.820 13.290 ;
+      RECT 5.840 11.965 6.120 13.290 ;
+      RECT 17.340 12.655 17.620 13.290 ;
+      RECT 19.640 12.655 19.920 13.290 ;
+      RECT 20.100 11.965 20.380 13.290 ;
+      RECT 4.920 13.345 5.200 13.750 ;
+      RECT 8.600 11.965 8.880 13.750 ;
+      RECT 15.040 13.345 15.320 13.750 ;
+      RECT 14.120 12.655 14.400 14.210 ;
+      RECT 5.380 12.970 5.660 14.405 ;
+      RECT 7.680 13.430 7.960 14.405 ;
+      RECT 9.060 12.970 9.340 14.405 ;
+      RECT 10.440 12.970 10.720 14.405 ;
+      RECT 13.660 12.970 13.940 14.405 ;
+      RECT 16.880 13.430 17.160 14.405 ;
+      RECT 10.900 12.970 11.180 15.095 ;
+      RECT 17.800 12.970 18.080 15.095 ;
+    LAYER met3 ;
+      RECT 22.150 9.320 22.650 9.820 ;
+      RECT 21.250 9.780 21.750 10.280 ;
+      RECT 8.540 11.980 22.600 12.320 ;
+      RECT 3.480 12.670 14.460 13.010 ;
+      RECT 17.280 12.670 19.980 13.010 ;
+      RECT 5.320 14.050 8.020 14.390 ;
+      RECT 9.000 14.050 10.780 14.390 ;
+      RECT 13.600 14.050 17.220 14.390 ;
+      RECT 10.840 14.740 21.700 15.080 ;
+    LAYER met4 ;
+      RECT 22.200 9.370 22.600 12.350 ;
+      RECT 21.300 9.830 21.700 15.110 ;
   END
 END bpswitch_4
 

@@ -6,21 +6,21 @@ MACRO bpswitch_64
   CLASS BLOCK ;
   FOREIGN bpswitch_64 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 82.220 BY 25.930 ;
+  SIZE 39.210 BY 24.210 ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 1.370 20.580 32.325 20.840 ;
+      LAYER met3 ;
+        RECT 10.380 13.360 14.920 13.700 ;
     END
   END D
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 3.840 21.960 37.305 22.220 ;
+      LAYER met3 ;
+        RECT 3.940 11.980 11.700 12.320 ;
     END
   END EN
   PIN BST
@@ -28,7 +28,7 @@ MACRO bpswitch_64
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 56.515 20.120 57.475 20.380 ;
+        RECT 16.935 8.980 17.255 9.240 ;
     END
   END BST
   PIN VIN
@@ -36,7 +36,7 @@ MACRO bpswitch_64
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 56.195 5.090 57.795 5.350 ;
+        RECT 16.615 0.490 16.935 0.750 ;
     END
   END VIN
   PIN VREFP
@@ -44,7 +44,7 @@ MACRO bpswitch_64
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 59.535 25.180 59.855 25.440 ;
+        RECT 2.345 10.360 2.665 10.620 ;
     END
   END VREFP
   PIN PLATE
@@ -52,397 +52,399 @@ MACRO bpswitch_64
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 53.385 6.930 79.955 7.190 ;
+        RECT 3.885 0.950 17.575 1.210 ;
     END
   END PLATE
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met2 ;
-        RECT 0.225 19.660 0.545 19.920 ;
+      LAYER met1 ;
+        RECT 0.000 17.530 2.300 17.930 ;
     END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met2 ;
-        RECT 29.405 25.640 29.725 25.900 ;
+      LAYER met1 ;
+        RECT 0.000 11.290 2.300 11.690 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 29.360 10.730 58.590 11.140 ;
-      RECT 29.360 18.930 58.590 19.340 ;
-      RECT 58.180 11.140 58.590 18.930 ;
-      RECT 50.650 11.565 50.820 14.355 ;
-      RECT 51.290 11.565 51.460 14.355 ;
-      RECT 51.930 11.565 52.100 14.355 ;
-      RECT 52.820 11.575 52.990 14.705 ;
-      RECT 53.460 11.575 53.630 14.705 ;
-      RECT 54.100 11.575 54.270 14.705 ;
-      RECT 54.740 11.575 54.910 14.705 ;
-      RECT 55.380 11.575 55.550 14.705 ;
-      RECT 56.270 11.575 56.440 14.705 ;
-      RECT 56.910 11.575 57.080 14.705 ;
-      RECT 57.550 11.575 57.720 14.705 ;
-      RECT 41.330 11.635 41.500 15.445 ;
-      RECT 41.970 11.635 42.140 15.445 ;
-      RECT 42.610 11.635 42.780 15.445 ;
-      RECT 43.500 11.635 43.670 15.445 ;
-      RECT 44.140 11.635 44.310 15.445 ;
-      RECT 44.780 11.635 44.950 15.445 ;
-      RECT 45.670 11.635 45.840 15.445 ;
-      RECT 46.310 11.635 46.480 15.445 ;
-      RECT 46.950 11.635 47.120 15.445 ;
-      RECT 47.840 11.635 48.010 15.445 ;
-      RECT 48.480 11.635 48.650 15.445 ;
-      RECT 49.120 11.635 49.290 15.445 ;
-      RECT 60.360 11.635 60.530 15.445 ;
-      RECT 61.650 11.635 61.820 15.445 ;
-      RECT 62.940 11.635 63.110 15.445 ;
-      RECT 64.230 11.635 64.400 15.445 ;
-      RECT 65.520 11.635 65.690 15.445 ;
-      RECT 66.810 11.635 66.980 15.445 ;
-      RECT 68.100 11.635 68.270 15.445 ;
-      RECT 69.390 11.635 69.560 15.445 ;
-      RECT 70.680 11.635 70.850 15.445 ;
-      RECT 71.970 11.635 72.140 15.445 ;
-      RECT 73.260 11.635 73.430 15.445 ;
-      RECT 74.550 11.635 74.720 15.445 ;
-      RECT 75.840 11.635 76.010 15.445 ;
-      RECT 77.130 11.635 77.300 15.445 ;
-      RECT 78.420 11.635 78.590 15.445 ;
-      RECT 79.710 11.635 79.880 15.445 ;
-      RECT 81.000 11.635 81.170 15.445 ;
-      RECT 61.005 15.720 61.175 16.070 ;
-      RECT 62.295 15.720 62.465 16.070 ;
-      RECT 63.585 15.720 63.755 16.070 ;
-      RECT 64.875 15.720 65.045 16.070 ;
-      RECT 66.165 15.720 66.335 16.070 ;
-      RECT 67.455 15.720 67.625 16.070 ;
-      RECT 68.745 15.720 68.915 16.070 ;
-      RECT 70.035 15.720 70.205 16.070 ;
-      RECT 71.325 15.720 71.495 16.070 ;
-      RECT 72.615 15.720 72.785 16.070 ;
-      RECT 73.905 15.720 74.075 16.070 ;
-      RECT 75.195 15.720 75.365 16.070 ;
-      RECT 76.485 15.720 76.655 16.070 ;
-      RECT 77.775 15.720 77.945 16.070 ;
-      RECT 79.065 15.720 79.235 16.070 ;
-      RECT 80.355 15.720 80.525 16.070 ;
-      RECT 59.490 10.730 82.040 11.140 ;
-      RECT 59.490 11.140 59.900 16.530 ;
-      RECT 81.630 11.140 82.040 16.530 ;
-      RECT 59.490 16.530 82.040 16.940 ;
-      RECT 41.650 18.120 41.820 18.470 ;
-      RECT 42.290 18.120 42.460 18.470 ;
-      RECT 43.820 18.120 43.990 18.470 ;
-      RECT 44.460 18.120 44.630 18.470 ;
-      RECT 45.990 18.120 46.160 18.470 ;
-      RECT 46.630 18.120 46.800 18.470 ;
-      RECT 48.160 18.120 48.330 18.470 ;
-      RECT 48.800 18.120 48.970 18.470 ;
-      RECT 50.330 18.120 50.500 18.470 ;
-      RECT 50.970 18.120 51.140 18.470 ;
-      RECT 51.610 18.120 51.780 18.470 ;
-      RECT 53.140 18.120 53.310 18.470 ;
-      RECT 53.780 18.120 53.950 18.470 ;
-      RECT 54.420 18.120 54.590 18.470 ;
-      RECT 55.060 18.120 55.230 18.470 ;
-      RECT 56.590 18.120 56.760 18.470 ;
-      RECT 57.230 18.120 57.400 18.470 ;
-      RECT 50.010 11.565 50.180 14.355 ;
-      RECT 29.360 11.140 29.770 18.930 ;
-      RECT 34.570 11.635 34.740 15.445 ;
-      RECT 35.210 11.635 35.380 15.445 ;
-      RECT 14.690 11.585 14.860 12.335 ;
-      RECT 31.760 11.575 31.930 14.705 ;
-      RECT 32.400 11.575 32.570 14.705 ;
-      RECT 33.040 11.575 33.210 14.705 ;
-      RECT 38.270 11.575 38.440 14.705 ;
-      RECT 38.910 11.575 39.080 14.705 ;
-      RECT 13.400 11.585 13.570 12.335 ;
-      RECT 15.580 11.585 15.750 15.055 ;
-      RECT 16.370 11.585 16.540 15.055 ;
-      RECT 17.160 11.585 17.330 15.055 ;
-      RECT 17.950 11.585 18.120 15.055 ;
-      RECT 18.740 11.585 18.910 15.055 ;
-      RECT 5.200 11.635 5.370 15.445 ;
-      RECT 11.720 11.620 11.890 16.790 ;
-      RECT 12.510 11.620 12.680 16.790 ;
-      RECT 5.990 11.635 6.160 15.445 ;
-      RECT 1.050 11.645 1.220 17.835 ;
-      RECT 1.840 11.645 2.010 17.835 ;
-      RECT 2.730 11.645 2.900 17.835 ;
-      RECT 3.520 11.645 3.690 17.835 ;
-      RECT 4.310 11.645 4.480 17.835 ;
-      RECT 9.250 11.645 9.420 17.835 ;
-      RECT 10.040 11.645 10.210 17.835 ;
-      RECT 10.830 11.645 11.000 17.835 ;
-      RECT 36.100 11.645 36.270 17.835 ;
-      RECT 36.740 11.645 36.910 17.835 ;
-      RECT 37.380 11.645 37.550 17.835 ;
-      RECT 39.800 11.645 39.970 17.835 ;
-      RECT 40.440 11.645 40.610 17.835 ;
-      RECT 1.445 18.120 1.615 18.470 ;
-      RECT 3.125 18.120 3.295 18.470 ;
-      RECT 3.915 18.120 4.085 18.470 ;
-      RECT 5.595 18.120 5.765 18.470 ;
-      RECT 6.385 18.120 6.555 18.470 ;
-      RECT 7.175 18.120 7.345 18.470 ;
-      RECT 7.965 18.120 8.135 18.470 ;
-      RECT 9.645 18.120 9.815 18.470 ;
-      RECT 10.435 18.120 10.605 18.470 ;
-      RECT 12.115 18.120 12.285 18.470 ;
-      RECT 14.045 18.120 14.215 18.470 ;
-      RECT 15.975 18.120 16.145 18.470 ;
-      RECT 16.765 18.120 16.935 18.470 ;
-      RECT 17.555 18.120 17.725 18.470 ;
-      RECT 18.345 18.120 18.515 18.470 ;
-      RECT 19.950 18.120 20.120 18.470 ;
-      RECT 20.590 18.120 20.760 18.470 ;
-      RECT 22.120 18.120 22.290 18.470 ;
-      RECT 22.760 18.120 22.930 18.470 ;
-      RECT 24.290 18.120 24.460 18.470 ;
-      RECT 24.930 18.120 25.100 18.470 ;
-      RECT 26.460 18.120 26.630 18.470 ;
-      RECT 27.100 18.120 27.270 18.470 ;
-      RECT 30.550 18.120 30.720 18.470 ;
-      RECT 32.080 18.120 32.250 18.470 ;
-      RECT 32.720 18.120 32.890 18.470 ;
-      RECT 34.250 18.120 34.420 18.470 ;
-      RECT 34.890 18.120 35.060 18.470 ;
-      RECT 36.420 18.120 36.590 18.470 ;
-      RECT 37.060 18.120 37.230 18.470 ;
-      RECT 38.590 18.120 38.760 18.470 ;
-      RECT 40.120 18.120 40.290 18.470 ;
-      RECT 6.780 11.635 6.950 15.445 ;
-      RECT 7.570 11.635 7.740 15.445 ;
-      RECT 8.360 11.635 8.530 15.445 ;
-      RECT 19.630 11.635 19.800 15.445 ;
-      RECT 20.270 11.635 20.440 15.445 ;
-      RECT 20.910 11.635 21.080 15.445 ;
-      RECT 21.800 11.635 21.970 15.445 ;
-      RECT 22.440 11.635 22.610 15.445 ;
-      RECT 23.080 11.635 23.250 15.445 ;
-      RECT 23.970 11.635 24.140 15.445 ;
-      RECT 24.610 11.635 24.780 15.445 ;
-      RECT 25.250 11.635 25.420 15.445 ;
-      RECT 26.140 11.635 26.310 15.445 ;
-      RECT 26.780 11.635 26.950 15.445 ;
-      RECT 27.420 11.635 27.590 15.445 ;
-      RECT 30.230 11.600 30.400 15.750 ;
-      RECT 30.870 11.600 31.040 15.750 ;
-      RECT 0.180 10.730 28.460 11.140 ;
-      RECT 0.180 11.140 0.590 18.930 ;
-      RECT 28.050 11.140 28.460 18.930 ;
-      RECT 0.180 18.930 28.460 19.340 ;
-      RECT 33.930 11.635 34.100 15.445 ;
+      RECT 2.300 11.420 37.260 11.710 ;
+      RECT 6.355 12.055 6.525 13.260 ;
+      RECT 10.035 12.055 10.205 13.260 ;
+      RECT 13.715 12.055 13.885 13.260 ;
+      RECT 16.475 12.055 16.645 13.260 ;
+      RECT 20.155 12.055 20.325 13.260 ;
+      RECT 23.835 12.055 24.005 13.260 ;
+      RECT 27.515 12.055 27.685 13.260 ;
+      RECT 31.195 12.055 31.365 13.260 ;
+      RECT 3.135 12.965 3.305 13.295 ;
+      RECT 4.055 12.965 4.225 13.295 ;
+      RECT 4.975 12.965 5.145 13.295 ;
+      RECT 32.575 12.965 32.745 13.295 ;
+      RECT 33.495 12.965 33.665 13.295 ;
+      RECT 34.415 12.965 34.585 13.295 ;
+      RECT 35.335 12.965 35.505 13.295 ;
+      RECT 36.255 12.965 36.425 13.295 ;
+      RECT 19.695 13.425 19.865 13.755 ;
+      RECT 3.595 12.055 3.765 17.015 ;
+      RECT 5.435 12.055 5.605 17.015 ;
+      RECT 7.275 13.000 7.445 17.015 ;
+      RECT 9.115 13.000 9.285 17.015 ;
+      RECT 10.955 13.000 11.125 17.015 ;
+      RECT 12.795 13.000 12.965 17.015 ;
+      RECT 14.635 13.000 14.805 17.015 ;
+      RECT 18.315 12.055 18.485 17.015 ;
+      RECT 21.995 12.055 22.165 17.015 ;
+      RECT 25.675 12.055 25.845 17.015 ;
+      RECT 29.355 12.055 29.525 17.015 ;
+      RECT 33.035 12.055 33.205 17.015 ;
+      RECT 34.875 12.055 35.045 17.015 ;
+      RECT 36.715 12.055 36.885 17.015 ;
+      RECT 2.300 17.270 37.260 17.560 ;
+      RECT 2.300 17.900 32.660 18.190 ;
+      RECT 2.300 23.750 32.660 24.040 ;
+      RECT 31.195 16.005 31.365 17.270 ;
+      RECT 32.115 16.005 32.285 17.270 ;
+      RECT 33.955 16.005 34.125 17.270 ;
+      RECT 35.795 16.005 35.965 17.270 ;
+      RECT 20.155 16.005 20.325 17.270 ;
+      RECT 23.835 16.005 24.005 17.270 ;
+      RECT 20.155 18.190 20.325 19.455 ;
+      RECT 21.995 18.190 22.165 19.455 ;
+      RECT 23.835 18.190 24.005 19.455 ;
+      RECT 25.675 18.190 25.845 19.455 ;
+      RECT 26.595 18.190 26.765 19.455 ;
+      RECT 28.435 18.190 28.605 19.455 ;
+      RECT 30.275 18.190 30.445 19.455 ;
+      RECT 32.115 18.190 32.285 19.455 ;
+      RECT 21.995 23.075 22.165 23.750 ;
+      RECT 25.675 23.075 25.845 23.750 ;
+      RECT 26.595 23.075 26.765 23.750 ;
+      RECT 28.435 23.075 28.605 23.750 ;
+      RECT 30.275 23.075 30.445 23.750 ;
+      RECT 32.115 23.075 32.285 23.750 ;
+      RECT 27.515 16.005 27.685 17.270 ;
+      RECT 30.735 13.425 30.905 13.755 ;
+      RECT 21.535 13.885 21.705 14.215 ;
+      RECT 22.455 13.885 22.625 14.215 ;
+      RECT 25.215 13.885 25.385 14.215 ;
+      RECT 26.135 13.885 26.305 14.215 ;
+      RECT 28.895 13.885 29.065 14.215 ;
+      RECT 29.815 13.885 29.985 14.215 ;
+      RECT 20.615 13.425 20.785 13.755 ;
+      RECT 23.375 13.425 23.545 13.755 ;
+      RECT 24.295 13.425 24.465 13.755 ;
+      RECT 27.055 13.425 27.225 13.755 ;
+      RECT 21.535 21.245 21.705 21.575 ;
+      RECT 22.455 21.245 22.625 21.575 ;
+      RECT 25.215 21.245 25.385 21.575 ;
+      RECT 20.615 21.705 20.785 22.035 ;
+      RECT 23.375 21.705 23.545 22.035 ;
+      RECT 24.295 21.705 24.465 22.035 ;
+      RECT 21.075 18.445 21.245 22.460 ;
+      RECT 22.915 18.445 23.085 22.460 ;
+      RECT 24.755 18.445 24.925 22.460 ;
+      RECT 27.055 22.165 27.225 22.495 ;
+      RECT 27.975 22.165 28.145 22.495 ;
+      RECT 28.895 22.165 29.065 22.495 ;
+      RECT 29.815 22.165 29.985 22.495 ;
+      RECT 30.735 22.165 30.905 22.495 ;
+      RECT 31.655 22.165 31.825 22.495 ;
+      RECT 20.155 22.200 20.325 23.405 ;
+      RECT 23.835 22.200 24.005 23.405 ;
+      RECT 27.515 18.445 27.685 23.405 ;
+      RECT 29.355 18.445 29.525 23.405 ;
+      RECT 31.195 18.445 31.365 23.405 ;
+      RECT 27.975 13.425 28.145 13.755 ;
+      RECT 13.715 16.005 13.885 17.270 ;
+      RECT 15.555 16.005 15.725 17.270 ;
+      RECT 2.675 23.075 2.845 23.750 ;
+      RECT 4.515 23.075 4.685 23.750 ;
+      RECT 6.355 23.075 6.525 23.750 ;
+      RECT 9.115 23.075 9.285 23.750 ;
+      RECT 10.955 23.075 11.125 23.750 ;
+      RECT 12.795 23.075 12.965 23.750 ;
+      RECT 14.635 23.075 14.805 23.750 ;
+      RECT 16.475 23.075 16.645 23.750 ;
+      RECT 18.315 23.075 18.485 23.750 ;
+      RECT 16.475 16.005 16.645 17.270 ;
+      RECT 2.675 18.190 2.845 19.455 ;
+      RECT 4.515 18.190 4.685 19.455 ;
+      RECT 6.355 18.190 6.525 19.455 ;
+      RECT 8.195 18.190 8.365 19.455 ;
+      RECT 11.875 18.190 12.045 19.455 ;
+      RECT 15.555 18.190 15.725 19.455 ;
+      RECT 19.235 18.190 19.405 19.455 ;
+      RECT 2.675 16.005 2.845 17.270 ;
+      RECT 4.515 16.005 4.685 17.270 ;
+      RECT 6.355 16.005 6.525 17.270 ;
+      RECT 8.195 16.005 8.365 17.270 ;
+      RECT 10.035 16.005 10.205 17.270 ;
+      RECT 11.875 16.005 12.045 17.270 ;
+      RECT 17.855 13.885 18.025 14.215 ;
+      RECT 8.655 21.705 8.825 22.035 ;
+      RECT 11.415 21.705 11.585 22.035 ;
+      RECT 12.335 21.705 12.505 22.035 ;
+      RECT 15.095 21.705 15.265 22.035 ;
+      RECT 16.015 21.705 16.185 22.035 ;
+      RECT 18.775 21.705 18.945 22.035 ;
+      RECT 18.775 13.885 18.945 14.215 ;
+      RECT 9.575 13.425 9.745 13.755 ;
+      RECT 10.495 13.425 10.665 13.755 ;
+      RECT 13.255 13.425 13.425 13.755 ;
+      RECT 14.175 13.425 14.345 13.755 ;
+      RECT 16.935 13.425 17.105 13.755 ;
+      RECT 3.135 22.165 3.305 22.495 ;
+      RECT 4.055 22.165 4.225 22.495 ;
+      RECT 4.975 22.165 5.145 22.495 ;
+      RECT 5.895 22.165 6.065 22.495 ;
+      RECT 6.815 22.165 6.985 22.495 ;
+      RECT 6.815 13.425 6.985 13.755 ;
+      RECT 7.735 13.885 7.905 14.215 ;
+      RECT 8.655 13.885 8.825 14.215 ;
+      RECT 11.415 13.885 11.585 14.215 ;
+      RECT 9.575 21.245 9.745 21.575 ;
+      RECT 10.495 21.245 10.665 21.575 ;
+      RECT 3.595 18.445 3.765 23.405 ;
+      RECT 5.435 18.445 5.605 23.405 ;
+      RECT 7.275 18.445 7.445 23.405 ;
+      RECT 8.195 22.200 8.365 23.405 ;
+      RECT 10.035 18.445 10.205 23.405 ;
+      RECT 11.875 22.200 12.045 23.405 ;
+      RECT 13.715 18.445 13.885 23.405 ;
+      RECT 15.555 22.200 15.725 23.405 ;
+      RECT 17.395 18.445 17.565 23.405 ;
+      RECT 19.235 22.200 19.405 23.405 ;
+      RECT 13.255 21.245 13.425 21.575 ;
+      RECT 14.175 21.245 14.345 21.575 ;
+      RECT 16.935 21.245 17.105 21.575 ;
+      RECT 17.855 21.245 18.025 21.575 ;
+      RECT 12.335 13.885 12.505 14.215 ;
+      RECT 15.095 13.885 15.265 14.215 ;
+      RECT 17.395 11.710 17.565 12.385 ;
+      RECT 19.235 11.710 19.405 12.385 ;
+      RECT 2.675 11.710 2.845 12.385 ;
+      RECT 4.515 11.710 4.685 12.385 ;
+      RECT 8.195 11.710 8.365 12.385 ;
+      RECT 11.875 11.710 12.045 12.385 ;
+      RECT 15.555 11.710 15.725 12.385 ;
+      RECT 7.910 2.895 8.080 6.705 ;
+      RECT 8.700 2.895 8.870 6.705 ;
+      RECT 9.490 2.895 9.660 6.705 ;
+      RECT 10.280 2.895 10.450 6.705 ;
+      RECT 11.070 2.895 11.240 6.705 ;
+      RECT 13.880 2.895 14.050 6.705 ;
+      RECT 14.520 2.895 14.690 6.705 ;
+      RECT 15.160 2.895 15.330 6.705 ;
+      RECT 15.800 2.895 15.970 6.705 ;
+      RECT 3.565 6.980 3.735 7.330 ;
+      RECT 4.355 6.980 4.525 7.330 ;
+      RECT 5.145 6.980 5.315 7.330 ;
+      RECT 5.935 6.980 6.105 7.330 ;
+      RECT 6.725 6.980 6.895 7.330 ;
+      RECT 7.515 6.980 7.685 7.330 ;
+      RECT 8.305 6.980 8.475 7.330 ;
+      RECT 9.095 6.980 9.265 7.330 ;
+      RECT 9.885 6.980 10.055 7.330 ;
+      RECT 10.675 6.980 10.845 7.330 ;
+      RECT 14.200 6.980 14.370 7.330 ;
+      RECT 14.840 6.980 15.010 7.330 ;
+      RECT 15.480 6.980 15.650 7.330 ;
+      RECT 17.010 6.980 17.180 7.330 ;
+      RECT 2.300 1.990 12.110 2.400 ;
+      RECT 2.300 2.400 2.710 7.790 ;
+      RECT 11.700 2.400 12.110 7.790 ;
+      RECT 2.300 7.790 12.110 8.200 ;
+      RECT 13.010 1.990 18.370 2.400 ;
+      RECT 13.010 2.400 13.420 7.790 ;
+      RECT 17.960 2.400 18.370 7.790 ;
+      RECT 13.010 7.790 18.370 8.200 ;
+      RECT 16.690 2.815 16.860 6.625 ;
+      RECT 17.330 2.815 17.500 6.625 ;
+      RECT 3.170 2.895 3.340 6.705 ;
+      RECT 3.960 2.895 4.130 6.705 ;
+      RECT 4.750 2.895 4.920 6.705 ;
+      RECT 5.540 2.895 5.710 6.705 ;
+      RECT 6.330 2.895 6.500 6.705 ;
+      RECT 7.120 2.895 7.290 6.705 ;
+      RECT 24.755 11.710 24.925 12.385 ;
+      RECT 26.595 11.710 26.765 12.385 ;
+      RECT 28.435 11.710 28.605 12.385 ;
+      RECT 30.275 11.710 30.445 12.385 ;
+      RECT 32.115 11.710 32.285 12.385 ;
+      RECT 33.955 11.710 34.125 12.385 ;
+      RECT 35.795 11.710 35.965 12.385 ;
+      RECT 21.075 11.710 21.245 12.385 ;
+      RECT 22.915 11.710 23.085 12.385 ;
     LAYER met1 ;
-      RECT 49.965 10.120 50.225 14.365 ;
-      RECT 50.605 8.740 50.865 14.365 ;
-      RECT 51.245 10.120 51.505 14.365 ;
-      RECT 51.885 8.740 52.145 14.365 ;
-      RECT 31.715 5.980 31.975 14.725 ;
-      RECT 32.355 0.000 32.615 14.725 ;
-      RECT 32.995 10.120 33.255 14.725 ;
-      RECT 38.225 10.120 38.485 14.725 ;
-      RECT 38.865 8.280 39.125 14.725 ;
-      RECT 52.775 10.120 53.035 14.725 ;
-      RECT 53.415 6.900 53.675 14.725 ;
-      RECT 54.055 10.120 54.315 14.725 ;
-      RECT 54.695 6.900 54.955 14.725 ;
-      RECT 55.335 10.120 55.595 14.725 ;
-      RECT 56.225 5.060 56.485 14.725 ;
-      RECT 56.865 6.900 57.125 14.725 ;
-      RECT 57.505 5.060 57.765 14.725 ;
-      RECT 15.535 5.520 15.795 15.085 ;
-      RECT 16.325 7.820 16.585 15.085 ;
-      RECT 17.115 5.520 17.375 15.085 ;
-      RECT 17.905 7.820 18.165 15.085 ;
-      RECT 18.695 5.520 18.955 15.085 ;
-      RECT 5.155 5.520 5.415 15.485 ;
-      RECT 5.945 6.440 6.205 15.485 ;
-      RECT 6.735 5.520 6.995 15.485 ;
-      RECT 7.525 6.440 7.785 15.485 ;
-      RECT 8.315 5.520 8.575 15.485 ;
-      RECT 19.585 8.740 19.845 15.485 ;
-      RECT 20.225 3.680 20.485 15.485 ;
-      RECT 20.865 5.520 21.125 15.485 ;
-      RECT 21.755 8.740 22.015 15.485 ;
-      RECT 22.395 3.220 22.655 15.485 ;
-      RECT 23.035 5.520 23.295 15.485 ;
-      RECT 23.925 8.740 24.185 15.485 ;
-      RECT 24.565 2.760 24.825 15.485 ;
-      RECT 25.205 5.520 25.465 15.485 ;
-      RECT 26.095 8.740 26.355 15.485 ;
-      RECT 26.735 2.300 26.995 15.485 ;
-      RECT 27.375 5.520 27.635 15.485 ;
-      RECT 33.885 10.120 34.145 15.485 ;
-      RECT 34.525 6.440 34.785 15.485 ;
-      RECT 35.165 10.120 35.425 15.485 ;
-      RECT 41.285 7.820 41.545 15.485 ;
-      RECT 41.925 1.840 42.185 15.485 ;
-      RECT 42.565 10.120 42.825 15.485 ;
-      RECT 43.455 7.820 43.715 15.485 ;
-      RECT 44.095 1.380 44.355 15.485 ;
-      RECT 44.735 10.120 44.995 15.485 ;
-      RECT 45.625 7.820 45.885 15.485 ;
-      RECT 46.265 0.920 46.525 15.485 ;
-      RECT 46.905 10.120 47.165 15.485 ;
-      RECT 47.795 7.820 48.055 15.485 ;
-      RECT 48.435 0.460 48.695 15.485 ;
-      RECT 49.075 10.120 49.335 15.485 ;
-      RECT 60.315 4.600 60.575 15.485 ;
-      RECT 61.605 6.900 61.865 15.485 ;
-      RECT 62.895 4.600 63.155 15.485 ;
-      RECT 64.185 6.900 64.445 15.485 ;
-      RECT 65.475 4.600 65.735 15.485 ;
-      RECT 66.765 6.900 67.025 15.485 ;
-      RECT 68.055 4.600 68.315 15.485 ;
-      RECT 69.345 6.900 69.605 15.485 ;
-      RECT 70.635 4.600 70.895 15.485 ;
-      RECT 71.925 6.900 72.185 15.485 ;
-      RECT 73.215 4.600 73.475 15.485 ;
-      RECT 74.505 6.900 74.765 15.485 ;
-      RECT 75.795 4.600 76.055 15.485 ;
-      RECT 77.085 6.900 77.345 15.485 ;
-      RECT 78.375 4.600 78.635 15.485 ;
-      RECT 79.665 6.900 79.925 15.485 ;
-      RECT 80.955 4.600 81.215 15.485 ;
-      RECT 30.185 10.120 30.445 15.800 ;
-      RECT 30.825 9.660 31.085 15.800 ;
-      RECT 11.675 5.520 11.935 16.690 ;
-      RECT 12.465 8.280 12.725 16.690 ;
-      RECT 1.005 5.520 1.265 17.765 ;
-      RECT 1.795 9.660 2.055 17.765 ;
-      RECT 2.685 5.980 2.945 17.765 ;
-      RECT 3.475 5.520 3.735 17.765 ;
-      RECT 4.265 5.980 4.525 17.765 ;
-      RECT 9.205 9.200 9.465 17.765 ;
-      RECT 9.995 5.520 10.255 17.765 ;
-      RECT 10.785 9.200 11.045 17.765 ;
-      RECT 36.055 9.200 36.315 17.765 ;
-      RECT 36.695 4.140 36.955 17.765 ;
-      RECT 37.335 10.120 37.595 17.765 ;
-      RECT 39.755 10.120 40.015 17.765 ;
-      RECT 40.395 7.360 40.655 17.765 ;
-      RECT 0.180 10.730 0.590 19.340 ;
-      RECT 19.140 9.660 19.400 21.330 ;
-      RECT 31.270 9.200 31.530 21.790 ;
-      RECT 33.440 8.740 33.700 22.710 ;
-      RECT 28.780 8.280 29.040 23.170 ;
-      RECT 47.350 7.820 47.610 23.630 ;
-      RECT 25.650 7.360 25.910 24.090 ;
-      RECT 23.480 6.440 23.740 24.550 ;
-      RECT 21.310 5.980 21.570 25.010 ;
-      RECT 59.490 10.730 59.900 16.940 ;
-      RECT 29.360 10.730 29.770 19.340 ;
-      RECT 59.565 16.940 59.825 25.470 ;
-      RECT 54.375 18.150 54.635 22.710 ;
-      RECT 55.015 18.150 55.275 22.710 ;
-      RECT 57.185 18.150 57.445 20.410 ;
-      RECT 41.605 18.150 41.865 23.170 ;
-      RECT 43.775 18.150 44.035 23.170 ;
-      RECT 45.945 18.150 46.205 23.170 ;
-      RECT 48.115 18.150 48.375 23.170 ;
-      RECT 50.285 18.150 50.545 21.790 ;
-      RECT 60.960 15.750 61.220 23.630 ;
-      RECT 62.250 15.750 62.510 23.630 ;
-      RECT 63.540 15.750 63.800 23.630 ;
-      RECT 64.830 15.750 65.090 23.630 ;
-      RECT 66.120 15.750 66.380 23.630 ;
-      RECT 67.410 15.750 67.670 23.630 ;
-      RECT 68.700 15.750 68.960 23.630 ;
-      RECT 69.990 15.750 70.250 23.630 ;
-      RECT 71.280 15.750 71.540 23.630 ;
-      RECT 72.570 15.750 72.830 23.630 ;
-      RECT 73.860 15.750 74.120 23.630 ;
-      RECT 75.150 15.750 75.410 23.630 ;
-      RECT 76.440 15.750 76.700 23.630 ;
-      RECT 77.730 15.750 77.990 23.630 ;
-      RECT 79.020 15.750 79.280 23.630 ;
-      RECT 80.310 15.750 80.570 23.630 ;
-      RECT 50.925 18.150 51.185 21.790 ;
-      RECT 51.565 18.150 51.825 21.790 ;
-      RECT 42.245 18.150 42.505 24.550 ;
-      RECT 44.415 18.150 44.675 24.550 ;
-      RECT 46.585 18.150 46.845 24.550 ;
-      RECT 48.755 18.150 49.015 24.550 ;
-      RECT 56.545 18.150 56.805 20.410 ;
-      RECT 53.095 18.150 53.355 22.710 ;
-      RECT 53.735 18.150 53.995 22.710 ;
-      RECT 29.435 19.340 29.695 25.930 ;
-      RECT 0.255 19.340 0.515 19.950 ;
-      RECT 20.545 18.150 20.805 21.790 ;
-      RECT 22.715 18.150 22.975 21.790 ;
-      RECT 24.885 18.150 25.145 21.790 ;
-      RECT 27.055 18.150 27.315 21.790 ;
-      RECT 3.080 18.150 3.340 20.870 ;
-      RECT 30.505 18.150 30.765 20.870 ;
-      RECT 32.035 18.150 32.295 20.870 ;
-      RECT 9.600 18.150 9.860 21.330 ;
-      RECT 14.000 18.150 14.260 23.630 ;
-      RECT 19.905 18.150 20.165 24.090 ;
-      RECT 22.075 18.150 22.335 24.090 ;
-      RECT 24.245 18.150 24.505 24.090 ;
-      RECT 40.075 18.150 40.335 23.630 ;
-      RECT 26.415 18.150 26.675 24.090 ;
-      RECT 15.930 18.150 16.190 24.550 ;
-      RECT 16.720 18.150 16.980 24.550 ;
-      RECT 17.510 18.150 17.770 24.550 ;
-      RECT 18.300 18.150 18.560 24.550 ;
-      RECT 3.870 18.150 4.130 22.250 ;
-      RECT 10.390 18.150 10.650 22.250 ;
-      RECT 32.675 18.150 32.935 22.250 ;
-      RECT 37.015 18.150 37.275 22.250 ;
-      RECT 12.070 18.150 12.330 22.710 ;
-      RECT 5.550 18.150 5.810 25.010 ;
-      RECT 6.340 18.150 6.600 25.010 ;
-      RECT 7.130 18.150 7.390 25.010 ;
-      RECT 7.920 18.150 8.180 25.010 ;
-      RECT 1.400 18.150 1.660 20.870 ;
-      RECT 34.205 18.150 34.465 25.010 ;
-      RECT 34.845 18.150 35.105 25.010 ;
-      RECT 38.545 18.150 38.805 22.710 ;
-      RECT 36.375 18.150 36.635 21.330 ;
-      RECT 29.435 10.120 29.695 10.730 ;
-      RECT 0.255 5.520 0.515 10.730 ;
-      RECT 13.355 5.520 13.615 12.285 ;
-      RECT 14.645 7.360 14.905 12.285 ;
-      RECT 59.565 4.600 59.825 10.730 ;
+      RECT 0.000 11.250 37.260 11.290 ;
+      RECT 2.300 11.290 37.260 11.690 ;
+      RECT 0.000 11.690 37.260 11.730 ;
+      RECT 16.415 13.015 31.425 13.245 ;
+      RECT 16.875 13.475 30.965 13.705 ;
+      RECT 17.795 13.935 30.045 14.165 ;
+      RECT 0.000 17.250 37.260 17.530 ;
+      RECT 2.300 17.530 37.260 17.730 ;
+      RECT 2.300 17.730 32.660 17.930 ;
+      RECT 0.000 17.930 32.660 18.210 ;
+      RECT 8.595 21.755 19.005 21.985 ;
+      RECT 8.135 22.215 19.465 22.445 ;
+      RECT 0.000 23.730 32.660 24.210 ;
+      RECT 32.975 13.475 36.945 13.705 ;
+      RECT 34.830 13.705 35.090 13.750 ;
+      RECT 25.170 13.890 25.430 13.935 ;
+      RECT 23.790 13.245 24.050 13.290 ;
+      RECT 25.170 14.165 25.430 14.210 ;
+      RECT 34.370 12.970 34.630 13.015 ;
+      RECT 32.515 13.015 36.485 13.245 ;
+      RECT 34.370 13.245 34.630 13.290 ;
+      RECT 24.250 13.430 24.510 13.475 ;
+      RECT 22.410 21.250 22.670 21.295 ;
+      RECT 21.475 21.295 25.445 21.525 ;
+      RECT 22.410 21.525 22.670 21.570 ;
+      RECT 23.790 12.970 24.050 13.015 ;
+      RECT 23.330 21.710 23.590 21.755 ;
+      RECT 20.555 21.755 24.525 21.985 ;
+      RECT 23.330 21.985 23.590 22.030 ;
+      RECT 29.310 21.710 29.570 21.755 ;
+      RECT 27.455 21.755 31.425 21.985 ;
+      RECT 29.310 21.985 29.570 22.030 ;
+      RECT 24.250 13.705 24.510 13.750 ;
+      RECT 22.870 22.170 23.130 22.215 ;
+      RECT 20.095 22.215 24.985 22.445 ;
+      RECT 22.870 22.445 23.130 22.490 ;
+      RECT 29.770 22.170 30.030 22.215 ;
+      RECT 26.995 22.215 31.885 22.445 ;
+      RECT 29.770 22.445 30.030 22.490 ;
+      RECT 34.830 13.430 35.090 13.475 ;
+      RECT 3.075 13.015 5.205 13.245 ;
+      RECT 4.010 13.245 4.270 13.290 ;
+      RECT 10.910 12.970 11.170 13.015 ;
+      RECT 5.390 21.710 5.650 21.755 ;
+      RECT 3.535 21.755 7.505 21.985 ;
+      RECT 5.390 21.985 5.650 22.030 ;
+      RECT 15.050 21.710 15.310 21.755 ;
+      RECT 6.295 13.015 14.865 13.245 ;
+      RECT 15.050 21.985 15.310 22.030 ;
+      RECT 10.910 13.245 11.170 13.290 ;
+      RECT 11.370 13.890 11.630 13.935 ;
+      RECT 7.675 13.935 15.325 14.165 ;
+      RECT 11.370 14.165 11.630 14.210 ;
+      RECT 5.390 13.430 5.650 13.475 ;
+      RECT 3.535 13.475 5.665 13.705 ;
+      RECT 4.930 22.170 5.190 22.215 ;
+      RECT 3.075 22.215 7.045 22.445 ;
+      RECT 4.930 22.445 5.190 22.490 ;
+      RECT 13.670 22.170 13.930 22.215 ;
+      RECT 5.390 13.705 5.650 13.750 ;
+      RECT 13.670 22.445 13.930 22.490 ;
+      RECT 10.450 13.430 10.710 13.475 ;
+      RECT 6.755 13.475 14.405 13.705 ;
+      RECT 10.450 13.705 10.710 13.750 ;
+      RECT 4.010 12.970 4.270 13.015 ;
+      RECT 14.130 21.250 14.390 21.295 ;
+      RECT 9.515 21.295 18.085 21.525 ;
+      RECT 14.130 21.525 14.390 21.570 ;
+      RECT 8.260 7.010 8.520 10.190 ;
+      RECT 9.050 7.010 9.310 10.190 ;
+      RECT 9.840 7.010 10.100 10.190 ;
+      RECT 10.630 7.010 10.890 10.190 ;
+      RECT 2.375 0.000 2.635 1.990 ;
+      RECT 2.300 1.990 2.710 8.200 ;
+      RECT 2.375 8.200 2.635 10.650 ;
+      RECT 0.400 8.450 0.800 11.250 ;
+      RECT 16.645 0.460 16.905 6.665 ;
+      RECT 17.285 0.920 17.545 6.665 ;
+      RECT 3.125 0.000 3.385 6.745 ;
+      RECT 3.915 0.920 4.175 6.745 ;
+      RECT 4.705 0.000 4.965 6.745 ;
+      RECT 5.495 0.920 5.755 6.745 ;
+      RECT 6.285 0.000 6.545 6.745 ;
+      RECT 7.075 0.920 7.335 6.745 ;
+      RECT 7.865 0.000 8.125 6.745 ;
+      RECT 8.655 0.920 8.915 6.745 ;
+      RECT 9.445 0.000 9.705 6.745 ;
+      RECT 10.235 0.920 10.495 6.745 ;
+      RECT 11.025 0.000 11.285 6.745 ;
+      RECT 13.835 1.380 14.095 6.745 ;
+      RECT 14.475 0.920 14.735 6.745 ;
+      RECT 15.115 1.380 15.375 6.745 ;
+      RECT 15.755 0.920 16.015 6.745 ;
+      RECT 13.085 1.380 13.345 1.990 ;
+      RECT 13.010 1.990 13.420 8.200 ;
+      RECT 13.085 8.200 13.345 8.810 ;
+      RECT 16.965 7.010 17.225 9.270 ;
+      RECT 14.155 7.010 14.415 9.730 ;
+      RECT 14.795 7.010 15.055 9.730 ;
+      RECT 15.435 7.010 15.695 9.730 ;
+      RECT 3.520 7.010 3.780 10.190 ;
+      RECT 4.310 7.010 4.570 10.190 ;
+      RECT 5.100 7.010 5.360 10.190 ;
+      RECT 5.890 7.010 6.150 10.190 ;
+      RECT 6.680 7.010 6.940 10.190 ;
+      RECT 7.470 7.010 7.730 10.190 ;
     LAYER met2 ;
-      RECT 32.325 0.030 32.645 0.290 ;
-      RECT 48.405 0.490 48.725 0.750 ;
-      RECT 46.235 0.950 46.555 1.210 ;
-      RECT 44.065 1.410 44.385 1.670 ;
-      RECT 41.895 1.870 42.215 2.130 ;
-      RECT 26.705 2.330 27.025 2.590 ;
-      RECT 24.535 2.790 24.855 3.050 ;
-      RECT 22.365 3.250 22.685 3.510 ;
-      RECT 20.195 3.710 20.515 3.970 ;
-      RECT 36.665 4.170 36.985 4.430 ;
-      RECT 59.535 4.630 81.245 4.890 ;
-      RECT 0.225 5.550 27.665 5.810 ;
-      RECT 2.655 6.010 32.005 6.270 ;
-      RECT 5.915 6.470 34.815 6.730 ;
-      RECT 14.615 7.390 40.685 7.650 ;
-      RECT 16.295 7.850 48.085 8.110 ;
-      RECT 12.435 8.310 39.155 8.570 ;
-      RECT 19.555 8.770 52.175 9.030 ;
-      RECT 9.175 9.230 36.345 9.490 ;
-      RECT 1.765 9.690 31.115 9.950 ;
-      RECT 29.405 10.150 55.625 10.410 ;
-      RECT 9.570 21.040 36.665 21.300 ;
-      RECT 20.515 21.500 51.855 21.760 ;
-      RECT 12.040 22.420 55.305 22.680 ;
-      RECT 28.750 22.880 48.405 23.140 ;
-      RECT 13.970 23.340 80.600 23.600 ;
-      RECT 19.875 23.800 26.705 24.060 ;
-      RECT 15.900 24.260 49.045 24.520 ;
-      RECT 5.520 24.720 35.135 24.980 ;
+      RECT 2.345 0.030 11.315 0.290 ;
+      RECT 13.055 1.410 15.405 1.670 ;
+      RECT 0.400 8.510 0.800 8.520 ;
+      RECT 0.400 8.520 13.375 8.780 ;
+      RECT 0.400 8.780 0.800 8.790 ;
+      RECT 38.760 9.430 39.160 9.440 ;
+      RECT 14.125 9.440 39.160 9.700 ;
+      RECT 38.760 9.700 39.160 9.710 ;
+      RECT 37.860 9.890 38.260 9.900 ;
+      RECT 3.490 9.900 38.260 10.160 ;
+      RECT 37.860 10.160 38.260 10.170 ;
+      RECT 4.000 11.965 4.280 13.290 ;
+      RECT 23.780 11.965 24.060 13.290 ;
+      RECT 34.360 11.965 34.640 13.290 ;
+      RECT 5.380 12.655 5.660 13.750 ;
+      RECT 10.440 13.345 10.720 13.750 ;
+      RECT 34.820 13.345 35.100 13.750 ;
+      RECT 11.360 11.965 11.640 14.210 ;
+      RECT 25.160 12.655 25.440 14.210 ;
+      RECT 10.900 12.970 11.180 14.405 ;
+      RECT 24.240 13.430 24.520 14.405 ;
+      RECT 1.200 17.530 1.800 17.930 ;
+      RECT 14.120 19.825 14.400 21.570 ;
+      RECT 22.400 19.135 22.680 21.570 ;
+      RECT 5.380 19.135 5.660 22.030 ;
+      RECT 15.040 21.205 15.320 22.030 ;
+      RECT 23.320 20.515 23.600 22.030 ;
+      RECT 29.300 18.445 29.580 22.030 ;
+      RECT 4.920 18.445 5.200 22.490 ;
+      RECT 13.660 20.515 13.940 22.490 ;
+      RECT 22.860 19.825 23.140 22.490 ;
+      RECT 29.760 19.825 30.040 22.490 ;
+      RECT 0.300 11.290 0.900 24.170 ;
+    LAYER met3 ;
+      RECT 38.710 9.320 39.210 9.820 ;
+      RECT 37.810 9.780 38.310 10.280 ;
+      RECT 23.720 11.980 34.700 12.320 ;
+      RECT 5.320 12.670 14.000 13.010 ;
+      RECT 25.100 12.670 39.160 13.010 ;
+      RECT 34.760 13.360 38.260 13.700 ;
+      RECT 10.840 14.050 24.580 14.390 ;
+      RECT 4.860 18.460 24.120 18.800 ;
+      RECT 29.065 18.460 29.815 18.800 ;
+      RECT 5.320 19.150 35.160 19.490 ;
+      RECT 13.600 19.840 14.460 20.180 ;
+      RECT 22.800 19.840 30.100 20.180 ;
+      RECT 13.600 20.530 23.660 20.870 ;
+      RECT 14.520 21.220 15.380 21.560 ;
+    LAYER met4 ;
+      RECT 38.760 9.370 39.160 13.040 ;
+      RECT 37.860 9.830 38.260 13.730 ;
+      RECT 23.720 11.950 24.120 18.830 ;
+      RECT 29.240 12.640 29.640 18.830 ;
+      RECT 34.760 13.330 35.160 19.520 ;
+      RECT 13.600 12.640 14.000 20.210 ;
+      RECT 14.520 13.330 14.920 21.590 ;
   END
 END bpswitch_64
 

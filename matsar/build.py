@@ -11,6 +11,7 @@ import sys
 from functools import partial
 from pathlib import Path
 
+from matsar.analysis.devices import DevicesError, device_lines
 from matsar.analysis.leakage import cell_leakage
 from matsar.analysis.wiring import WiringError, measure
 from matsar.blocks.cdac import Cdac
@@ -78,6 +79,14 @@ def main() -> None:
         for line in wiring_lines(list(CELLS), Path("build/extracted")):
             print(line)
     except WiringError as error:
+        sys.exit(f"build: {error}")
+
+    # device capacitance on the residue nodes
+    print("\ndevice capacitance on TOP, A and B at tt, and its share of k2")
+    try:
+        for line in device_lines(Path("build/extracted"), args.out / "sim_devices"):
+            print(line)
+    except DevicesError as error:
         sys.exit(f"build: {error}")
 
 

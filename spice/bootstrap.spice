@@ -19,5 +19,5 @@ Xb_pn b_P b_PON b_CB VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35
 Xb_pp b_P b_PON VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5
 Xb_ct VDD BST b_CT b_CT sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 Xb_tg BST b_P b_CT b_CT sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-Xb_c b_CT b_CB sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
+Xb_c b_CT b_CB sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 .ends bootstrap

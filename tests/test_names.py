@@ -254,7 +254,7 @@ def test_readme_example_runs_as_written(tmp_path):
     (tmp_path / "example.py").write_text(blocks[0])
     result = subprocess.run([sys.executable, "example.py"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    names = ["cdac_r64", "comparator_inputw6_inputnf8_tailnf6"]
+    names = ["cdac_u2_r64", "comparator_inputw6_inputnf8_tailnf6"]
     assert [line.split()[0] for line in result.stdout.splitlines()] == names
     for name in names:
         for view in ("spice", "gds", "lef"):

@@ -108,18 +108,35 @@ def test_group_sizes_are_refused_unless_binary():
         Bpswitch(units=256)
 
 
-def test_switch_widths_scale_with_the_group():
+def test_switch_widths_grow_with_the_group_and_with_drive():
+    widths = [Bpswitch(units=units).refp_w for units in (128, 64, 32, 16, 8)]
+    assert widths == sorted(widths, reverse=True) and len(set(widths)) == len(widths)
+    assert Bpswitch(units=128).refp_w == pytest.approx(64.0)
+    assert Bpswitch(units=64, drive=2).refp_w == pytest.approx(2 * Bpswitch(units=64).refp_w)
+    assert Bpswitch(units=64, drive=2).vss_w == pytest.approx(2 * Bpswitch(units=64).vss_w)
     big, small = Bpswitch(units=128), Bpswitch(units=64)
-    assert big.refp_w == pytest.approx(2 * small.refp_w)
     assert big.vin_w == pytest.approx(2 * small.vin_w)
 
 
 def test_groups_under_the_floor_take_the_floor_sizes():
     floor = Bpswitch(units=8)
-    for units in (1, 2, 4):
+    for units in (1, 2):
         cell = Bpswitch(units=units)
-        assert (cell.refp_w, cell.vss_w, cell.vin_w) == (floor.refp_w, floor.vss_w, floor.vin_w)
-    assert Bpswitch(units=16).refp_w == pytest.approx(2 * floor.refp_w)
+        assert (cell.refp_w, cell.vss_w, cell.vin_w) == (Bpswitch(units=4).refp_w, Bpswitch(units=4).vss_w,
+                                                          floor.vin_w)
+    assert Bpswitch(units=16).vin_w == pytest.approx(2 * floor.vin_w)
+
+
+def test_driver_is_built_from_gate_cells_of_at_most_eight_fingers():
+    for units in (128, 64, 8, 1):
+        cell = Bpswitch(units=units)
+        drives = [instance.gate.drive for instance in cell.instances()]
+        assert max(drives) <= 8
+        kinds = {instance.gate.cell_name for instance in cell.instances()}
+        assert kinds <= {"inv", "nand2", "nor2"}
+    # the VREFP switch gate is driven by 16 fingers in b7, split in two
+    pg = [instance for instance in Bpswitch(units=128).instances() if dict(instance.nets)["Y"] == "PG"]
+    assert sum(instance.gate.drive for instance in pg) == 16 and len(pg) == 2
 
 
 # ---------------------------------------------------------------------------

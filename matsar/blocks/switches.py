@@ -6,21 +6,23 @@ from __future__ import annotations
 
 import math
 
+import klayout.db as db
 from pydantic import Field, model_validator
 
 from matsar import tech
 from matsar.cell import Cell, Drawing, Mim, Mos, Port, Schematic
 from matsar.primitives.bootstrap import Bootstrap, draw_caps, gate_cap
-from matsar.primitives.channel import label_ports, route
+from matsar.primitives.channel import TRACK, label_ports, route
 from matsar.primitives.guard_ring import Group
-from matsar.primitives.logic import Stages, inverter, nand2
+from matsar.primitives.gates import RAIL, Inverter, Nand2, Nor2
+from matsar.primitives.logic import Stages
+from matsar.primitives.placer import M4_HALF, Instance, arrange, devices, place, stamp, via
 from matsar.primitives.mosfet import Island
 from matsar.primitives.row import merge_wells, place_row
 
 FINGER    = 4.0      # widest finger, um
 FLOOR     = 8        # least group size the switches are sized for
 GROUPS    = (128, 64, 32, 16, 8, 4, 2, 1)
-DRIVER_L  = 0.5      # PMOS of the switch drivers
 
 
 def fingers(total: float) -> tuple[float, int]:
@@ -32,10 +34,10 @@ def fingers(total: float) -> tuple[float, int]:
 def device(name: str, kind: str, d: str, g: str, s: str, b: str, total: float, l: float) -> Stages:
     """One device of several fingers on one island, drain strips shared."""
     w, count = fingers(total)
-    devices = [Mos(f"{name}_{index}", kind, d, g, s, b, w, l) for index in range(count)]
+    found = [Mos(f"{name}_{index}", kind, d, g, s, b, w, l) for index in range(count)]
     strips = tuple(s if index % 2 == 0 else d for index in range(count + 1))
     island = Island(kind, w, l, strips, (g,) * count)
-    return Stages(devices, [island] if kind == "n" else [], [island] if kind == "p" else [])
+    return Stages(found, [island] if kind == "n" else [], [island] if kind == "p" else [])
 
 
 def row_layout(name: str, groups: list[Group], ports: list[Port], caps: list[Mim]) -> Drawing:
@@ -58,6 +60,42 @@ def row_layout(name: str, groups: list[Group], ports: list[Port], caps: list[Mim
 BP_PORTS = [Port("D", "INPUT"), Port("EN", "INPUT"), Port("BST", "INPUT"), Port("VIN", "INPUT"),
             Port("VREFP", "INOUT", "POWER"), Port("PLATE", "OUTPUT"),
             Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
+
+# Switch widths at drive 1 (um). The VREFP switch grows faster than the
+# group below b7, because each plate's wiring and coupling to the other
+# plates add about 100 fF to 250 fF to what its switch must charge.
+REFP_WIDTH    = {128: 64.0, 64: 40.0, 32: 24.0, 16: 14.0, 8: 8.0, 4: 4.0, 2: 4.0, 1: 4.0}
+VSS_RATIO     = 0.30     # VSS NMOS at L 0.35 um to VREFP PMOS at L 0.5 um
+VIN_PER_UNIT  = 0.06     # input NMOS on the boosted bus
+REFP_L        = 0.50
+
+# Driver sizing: each gate drives about 2.5 times its own input
+STAGE_EFFORT  = 2.5
+FANOUT_NAND   = 4 / 3 / STAGE_EFFORT     # fingers per finger of a NAND2 driven
+VSS_GATE      = 0.52                     # inverter inputs per um of VSS switch width
+
+# Switch row under the driver rows (um)
+SWITCH_X      = 2.30     # clear of the ground column
+SWITCH_GAP    = 0.60     # highest switch track to the lowest rail
+GROUND_X      = 0.60
+JOIN_START    = 0.80     # driver rows' end to the first gate column
+JOIN_PITCH    = 0.90
+
+
+def _fingers(value: float) -> int:
+    return max(1, math.ceil(value - 1e-9))
+
+
+def _instances(name: str, kind, fingers: int, **nets: str) -> list[Instance]:
+    """One gate of a given finger count, as parallel instances of at most eight fingers."""
+    fingers = max(1, fingers)
+    count = math.ceil(fingers / 8)
+    found = []
+    for index in range(count):
+        drive = fingers // count + (1 if index < fingers % count else 0)
+        label = name if count == 1 else f"{name}{index}"
+        found.append(Instance.of(label, kind(drive=drive), **nets))
+    return found
 
 
 class Bpswitch(Cell):
@@ -85,103 +123,106 @@ class Bpswitch(Cell):
         return f"bpswitch_{self.units}"
 
     # switch widths
-    # Groups under FLOOR units are sized as FLOOR units, because their
-    # plates carry more wiring and coupling to the neighbouring groups'
-    # plates than MIM capacitance.
+    @property
+    def size(self) -> float:
+        return max(self.units, FLOOR) * self.drive
+
     @property
     def refp_w(self) -> float:
-        return 1.0 * max(self.units, FLOOR) * self.drive
+        return round(REFP_WIDTH[self.units] * self.drive, 2)
 
     @property
     def vss_w(self) -> float:
-        return max(tech.MOS_W_MIN, self.refp_w / 5)
+        return round(max(tech.MOS_W_MIN, VSS_RATIO * self.refp_w), 2)
 
     @property
     def vin_w(self) -> float:
-        return max(tech.MOS_W_MIN, 0.1 * max(self.units, FLOOR) * self.drive)
+        return round(max(tech.MOS_W_MIN, VIN_PER_UNIT * self.size), 2)
 
     def port_list(self) -> list[Port]:
         return list(BP_PORTS)
 
-    def _stages(self) -> tuple[Stages, Stages]:
-        """Driver and NMOS switches, and the VREFP switch alone.
+    def instances(self) -> list[Instance]:
+        """The non-overlapping driver, from the gate cells.
 
-        The last stage of each gate driver is an inverter with a second,
-        series device that holds it until the other switch's gate has
-        crossed (read back through a small inverter), so the VREFP and VSS
-        switches never conduct together. Turning a switch off is never held.
+        PG, the VREFP switch's gate, is an inverter of NOR2(UPB, NG), so it
+        falls only once NG is low; NG, the VSS switch's gate, is an inverter
+        of NAND2(DN, PG), so it rises only once PG is high. Each path from D
+        to a switch gate is five gates, and turning a switch off waits for
+        no read-back. In each NOR2 and NAND2 the input that arrives last
+        drives the device next to the output.
         """
-        refp, vss = self.refp_w, self.vss_w
-        logic = Stages()
+        pg = _fingers(self.refp_w / 4.0)
+        pgb = _fingers(2 * pg / STAGE_EFFORT)
+        ub = _fingers(pgb * FANOUT_NAND)
+        ng = _fingers((VSS_GATE * self.vss_w + pgb) / STAGE_EFFORT)
+        ngb = _fingers(ng / STAGE_EFFORT)
+        dn = 2 * ngb
+        found = []
+        found += _instances("enb", Inverter, _fingers(dn / 2), A="EN", Y="ENB")
+        found += _instances("ub", Nand2, ub, A="D", B="EN", Y="UPB")
+        found += _instances("pgb", Nor2, pgb, A="UPB", B="NG", Y="PGB")
+        found += _instances("pg", Inverter, pg, A="PGB", Y="PG")
+        found += _instances("dn", Nor2, dn, A="D", B="ENB", Y="DN")
+        found += _instances("ngb", Nand2, ngb, A="DN", B="PG", Y="NGB")
+        found += _instances("ng", Inverter, ng, A="NGB", Y="NG")
+        return found
 
-        # requests
-        logic.add(inverter("db", "D", "DB", max(1.26, vss / 3), max(2.0, vss / 2), p_l=DRIVER_L))
-        logic.add(nand2("ua", "D", "EN", "UPB", max(1.26, refp / 20), max(1.68, refp / 10),
-                        p_l=DRIVER_L))
-        logic.add(_buffer("ub", "UPB", "UP", max(0.84, refp / 8), max(1.68, refp / 4)))
-        logic.add(nand2("da", "DB", "EN", "DOWNB", max(1.26, vss / 2), max(1.68, vss / 2),
-                        p_l=DRIVER_L))
-
-        # read-back of each switch gate
-        logic.add(inverter("ngb", "NG", "NGB", max(1.26, refp / 20), max(2.0, refp / 12),
-                           p_l=DRIVER_L))
-        # PGB switches low, with a strong NMOS against a weak PMOS, so that NG
-        # may rise as soon as the VREFP switch is off rather than when PG
-        # crosses VDD/2; a plate returning to VSS then floats for less time
-        # while the next trial group moves TOP.
-        logic.add(inverter("pgb", "PG", "PGB", max(2.0, vss / 2), 0.84, p_l=1.0))
-
-        # PMOS gate falls only once NG is low
-        logic.add(device("pgu", "p", "PG", "UP", "VDD", "VDD", max(0.84, refp / 4.5), DRIVER_L))
-        logic.add(_series("pgd", "n", "PG", "UP", "NGB", "VSS", max(0.84, refp / 4)))
-
-        # NMOS gate rises only once PG is high
-        logic.add(device("ngd", "n", "NG", "DOWNB", "VSS", "VSS", max(0.84, vss / 1.5), tech.MOS_L_MIN))
-        logic.add(_series("ngu", "p", "NG", "DOWNB", "PGB", "VDD", max(1.26, vss / 0.8)))
-
-        # NMOS switches
-        logic.add(device("sn", "n", "PLATE", "NG", "VSS", "VSS", self.vss_w, tech.MOS_L_MIN))
-        logic.add(device("si", "n", "PLATE", "BST", "VIN", "VSS", self.vin_w, tech.MOS_L_MIN))
-        switch = device("sp", "p", "PLATE", "PG", "VREFP", "VREFP", self.refp_w, 1.0)
-        return logic, switch
+    def switches(self) -> Stages:
+        found = Stages()
+        found.add(device("sp", "p", "PLATE", "PG", "VREFP", "VREFP", self.refp_w, REFP_L))
+        found.add(device("sn", "n", "PLATE", "NG", "VSS", "VSS", self.vss_w, tech.MOS_L_MIN))
+        found.add(device("si", "n", "PLATE", "BST", "VIN", "VSS", self.vin_w, tech.MOS_L_MIN))
+        return found
 
     def schematic(self) -> Schematic:
-        logic, refp = self._stages()
         sheet = Schematic([port.name for port in BP_PORTS])
-        sheet.add(logic.devices + refp.devices)
+        sheet.add(devices(self.instances()) + self.switches().devices)
         return sheet
 
     def layout(self) -> Drawing:
-        logic, refp = self._stages()
-        groups = [Group("p", logic.p, "VDD"), Group("n", logic.n, "VSS"), Group("p", refp.p, "VREFP")]
-        return row_layout(self.name, groups, BP_PORTS, [])
+        """Driver rows above, the switches in their rings below, gates joined on met4."""
+        instances = self.instances()
+        _, ends = arrange(instances)
+        joins = {net: round(max(ends) + JOIN_START + index * JOIN_PITCH, 3)
+                 for index, net in enumerate(("PG", "NG"))}
+        placement = place(self.name, instances, ["D", "EN", "VDD", "VSS"],
+                          anchors={net: [(x, 0)] for net, x in joins.items()})
+        drawing = placement.drawing
 
+        # switches, with their channels, below the rows
+        part = Drawing("switches")
+        stages = self.switches()
+        row = place_row(part, [Group("p", stages.p, "VREFP"), Group("n", stages.n, "VSS")],
+                        x=SWITCH_X)
+        tracks = route(part, row.pins, row.bottom, row.top, row.x1 + 0.6, ["VSS"], ["VSS"],
+                       slots=row.slots)
+        label_ports(part, tracks, ["PLATE", "BST", "VIN", "VREFP"])
+        merge_wells(part)
+        lift = -(part.bbox_um()[3] + SWITCH_GAP)
+        stamp(drawing, part, db.Trans(0, tech.nm(lift)))
 
-def _series(name: str, kind: str, y: str, a: str, lock: str, rail: str, total: float) -> Stages:
-    """Two devices in series from y to a rail, fingers on one island each.
+        # switch gates up to the driver's tracks
+        for net, x in joins.items():
+            upper = next(track for track in placement.tracks[net] if track.row == 0).y
+            lower = max(tracks[net], key=lambda track: track.y)
+            y = round(lower.y + lift, 4)
+            drawing.rect("met2", lower.x0, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+            drawing.rect("met2", x - 0.2, y - 0.14, x + 0.2, y + 0.14)
+            drawing.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+            drawing.rect("met4", x - M4_HALF, y - M4_HALF, x + M4_HALF, upper + M4_HALF)
+            via(drawing, "via2", x, y)
+            via(drawing, "via3", x, y)
+            via(drawing, "via3", x, upper)
 
-    The lock device sits at y. The node between the two then follows y
-    while the lock is on, and its fall does not kick that node beyond the
-    rail. A PMOS pair takes the shortest length, since two in series leak
-    little.
-    """
-    l = tech.MOS_L_MIN
-    w, count = fingers(total)
-    devices = []
-    for index in range(count):
-        middle = f"{name}_m{index}"
-        devices += [Mos(f"{name}_l{index}", kind, y, lock, middle, rail, w, l),
-                    Mos(f"{name}_a{index}", kind, middle, a, rail, rail, w, l)]
-    islands = [Island(kind, w, l, (y, f"{name}_m{index}", rail), (lock, a)) for index in range(count)]
-    return Stages(devices, islands if kind == "n" else [], islands if kind == "p" else [])
-
-
-def _buffer(name: str, a: str, y: str, n_w: float, p_w: float) -> Stages:
-    """Inverter whose devices may need several fingers."""
-    found = Stages()
-    found.add(device(f"{name}_n", "n", y, a, "VSS", "VSS", n_w, tech.MOS_L_MIN))
-    found.add(device(f"{name}_p", "p", y, a, "VDD", "VDD", p_w, DRIVER_L))
-    return found
+        # ground of the switch rings to the lowest rail
+        lower = max(tracks["VSS"], key=lambda track: track.y)
+        y = round(lower.y + lift, 4)
+        drawing.rect("met2", GROUND_X - 0.2, y - TRACK / 2, lower.x0 + 0.2, y + TRACK / 2)
+        drawing.rect("met2", GROUND_X - 0.2, y - 0.14, GROUND_X + 0.2, y + 0.14)
+        drawing.rect("met1", GROUND_X - 0.2, y - 0.2, GROUND_X + 0.2, RAIL)
+        via(drawing, "via1", GROUND_X, y)
+        return drawing.to_origin()
 
 
 # ---------------------------------------------------------------------------

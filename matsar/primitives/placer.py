@@ -127,7 +127,8 @@ def _point(x: float, y: float, row: int) -> tuple[float, float]:
     return (round(x, 4), round((row + 1) * HEIGHT - y, 4))
 
 
-def _copy(drawing: Drawing, source: Drawing, trans: db.Trans) -> None:
+def stamp(drawing: Drawing, source: Drawing, trans: db.Trans) -> None:
+    """Copy every shape of a drawing into another, moved by trans."""
     for name in source.layer_names():
         target = drawing.layer(name)
         drawing.cell.shapes(target).insert(source.cell.shapes(source.layer(name)), trans)
@@ -167,7 +168,7 @@ def place(name: str, instances: list[Instance], ports: list[str], rows: int | No
         for index in members:
             instance = instances[index]
             part, placed = shapes[instance.gate.name]
-            _copy(drawing, part, _transform(x, row))
+            stamp(drawing, part, _transform(x, row))
             placement.places[instance.name] = (x, row)
             for port, (pin_x, pin_y) in placed.pins.items():
                 net = instance.net(port)

@@ -24,14 +24,14 @@ sign-off configuration need.
 
 Every cell is a class whose parameters are checked when it is made. A cell made with a
 parameter away from its default takes a name that spells the changed parameters (the array
-below is `cdac_u1p5_r64`, the comparator `comparator_inputw6_inputnf8_tailnf6`), so several variants
+below is `cdac_u2_r64`, the comparator `comparator_inputw6_inputnf8_tailnf6`), so several variants
 can live in one GDS file and one netlist. A cell made with its defaults keeps its plain name.
 
 ```python
 from matsar.blocks.cdac import Cdac
 from matsar.blocks.comparator import Comparator
 
-array = Cdac(unit=1.5, residue_units=64)
+array = Cdac(unit=2.0, residue_units=64)
 comparator = Comparator(input_w=6.0, input_nf=8, tail_nf=6)
 
 for cell in (array, comparator):
