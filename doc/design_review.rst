@@ -264,11 +264,14 @@ fix that the cells or the benches now carry and the run that shows it.
        switch turning on, and the next trial group's step pushes it 0.36 V above VREFP
        (tt, extracted).
      - blocks the safe-operating-area row
-     - The plate switch reads back PG through an inverter with a low threshold, so the VSS
-       switch turns on as soon as the VREFP switch is off, and the VREFP switch's
-       pull-up is a quarter of the switch's width, which limits its charge injection.
+     - Revision C read PG back through an inverter with a low threshold, so that the VSS
+       switch turned on as soon as the VREFP switch was off. The gate-cell driver of
+       revision D turns NG on two gates after PG crosses the threshold of the NAND2 that
+       enables it, 1.3 ns after PG at the slow corner.
      - soa bench, every corner
-     - closed; 0.28 V at tt and fast
+     - closed; the plate switches of revision D read PG back through the NAND2 that
+       enables NG, and the largest forward bias is 0.261 V at tt (b7's VREFP switch drain),
+       0.270 V at the slow corner and 0.272 V at the fast corner, within the 0.3 V row
    * - S3
      - At turn-on of a bootstrap, the two capacitor plates, which have almost no
        capacitance to ground, were dragged to -0.48 V while the gate charged, and the
