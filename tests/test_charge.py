@@ -280,9 +280,9 @@ def test_plate_parasitics_add_the_switch_junctions():
     assert all(later > earlier for earlier, later in zip(bare, with_switches))
 
 
-@pytest.mark.parametrize("case, message", [("charge_plates_garbled.spice", "not a number"),
+@pytest.mark.parametrize("case, message", [("charge_plates_garbled.spice", "no readable value"),
                                            ("charge_plates_no_bpt.spice", "no port BPT"),
-                                           ("charge_plates_missing.spice", "cannot read")])
+                                           ("charge_plates_missing.spice", "no such file")])
 def test_plate_parasitics_refuse_a_bad_netlist(case, message):
     with pytest.raises(ChargeError, match=message):
         plate_parasitics(CASES / case)

@@ -12,8 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from matsar.analysis.capacitance import CapacitanceError, parse_value
-from matsar.analysis.spice import one_subcircuit
+from matsar.analysis.capacitance import CapacitanceError, parse_value, read
 from matsar.blocks.switches import GROUPS, Bpswitch
 from matsar.cell import Mos
 from matsar.primitives.bootstrap import gate_cap
@@ -503,31 +502,25 @@ def plate_parasitics(netlist: str | Path, switches: bool = True) -> tuple[list[f
     and the coupling between plates, in fF, from the wiring capacitors of
     the extracted array; with switches, the drain junctions of the plate
     switch cells are added to each plate."""
-    path = Path(netlist)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise ChargeError(f"cannot read {path}: {error.strerror}") from None
-    _, ports, elements = one_subcircuit(text, str(path), ChargeError, what="the extracted array")
-    missing = [net for net in PLATE_NETS if net not in ports]
-    if missing or "TOP" not in ports:
-        raise ChargeError(f"{path}: the array has no port {' '.join(missing or ['TOP'])}")
+        array = read(netlist)
+    except CapacitanceError as error:
+        raise ChargeError(str(error)) from None
+    missing = [net for net in [*PLATE_NETS, "TOP"] if net not in array.ports]
+    if missing:
+        raise ChargeError(f"{netlist}: the array has no port {' '.join(missing)}")
     bottom = dict.fromkeys(PLATE_NETS.values(), 0.0)
     coupling: dict[tuple[str, str], float] = {}
-    for where, tokens in elements:
+    for capacitor in array.capacitors:
+        tokens = capacitor.text.split()
         if not tokens[0].lower().startswith("c"):
             continue
-        if len(tokens) < 4:
-            raise ChargeError(f"{where}: capacitor without a value")
-        try:
-            value = parse_value(tokens[3]) * 1e15
-        except (CapacitanceError, ValueError):
-            raise ChargeError(f"{where}: capacitor value {tokens[3]!r} is not a number") from None
-        first, second = (PLATE_NETS.get(tokens[1]), PLATE_NETS.get(tokens[2]))
+        value = parse_value(tokens[3]) * 1e15
+        first, second = (PLATE_NETS.get(node) for node in capacitor.nodes)
         if first and second:
             key = tuple(sorted((first, second)))
             coupling[key] = coupling.get(key, 0.0) + value
-        elif (first or second) and "TOP" not in tokens[1:3]:
+        elif (first or second) and "TOP" not in capacitor.nodes:
             bottom[first or second] += value
     if switches:
         for name in bottom:

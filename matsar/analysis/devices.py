@@ -15,6 +15,7 @@ from pathlib import Path
 
 from matsar.analysis.capacitance import MIM_MODEL, MOS_MODEL, SPICE_ERROR, CapacitanceError
 from matsar.analysis.spice import one_subcircuit
+from matsar.analysis.wiring import Nodes
 from matsar.analysis.zero import Zero, ZeroError, from_netlist, predict
 
 NODES     = ("TOP", "A", "B")
@@ -112,17 +113,6 @@ class Netlist:
         return "\n".join(lines) + "\n"
 
 
-def _joined(nets: set[str], resistors: list[tuple[str, str]]) -> dict[str, frozenset[str]]:
-    group = {net: {net} for net in nets}
-    for first, second in resistors:
-        if group[first] is group[second]:
-            continue
-        merged = group[first] | group[second]
-        for net in merged:
-            group[net] = merged
-    return {net: frozenset(members) for net, members in group.items()}
-
-
 def read(path) -> Netlist:
     """The one subcircuit of an extracted netlist, its devices apart from its wiring."""
     path = Path(path)
@@ -133,8 +123,9 @@ def read(path) -> Netlist:
     cell, ports, elements = one_subcircuit(text, str(path), DevicesError)
 
     devices, wiring, joins, mosfets = [], [], [], []
-    nets: set[str] = {port.lower() for port in ports}
-    resistors: list[tuple[str, str]] = []
+    nodes = Nodes()
+    for port in ports:
+        nodes.add(port)
     on_device: set[str] = set()
     for where, tokens in elements:
         name, letter = tokens[0], tokens[0][0].lower()
@@ -142,14 +133,14 @@ def read(path) -> Netlist:
             if len(tokens) != 4:
                 raise DevicesError(f"{where}: capacitor {name} needs two nodes and a value")
             wiring.append(" ".join(tokens))
-            nets.update(node.lower() for node in tokens[1:3])
+            nodes.add(tokens[1])
+            nodes.add(tokens[2])
             continue
         if letter == "r":
             if len(tokens) != 4:
                 raise DevicesError(f"{where}: resistor {name} needs two nodes and a value")
             joins.append(" ".join(tokens))
-            resistors.append((tokens[1].lower(), tokens[2].lower()))
-            nets.update(node.lower() for node in tokens[1:3])
+            nodes.join(tokens[1], tokens[2])
             continue
         if letter != "x":
             raise DevicesError(f"{where}: element {name} is not a MOSFET, MIM, capacitor or resistor")
@@ -157,24 +148,29 @@ def read(path) -> Netlist:
         positional = [token for token in tokens[1:] if "=" not in token]
         if len(positional) < 2 or any("=" not in token for token in tokens[len(positional) + 1:]):
             raise DevicesError(f"{where}: instance {name} is not understood")
-        model, nodes = positional[-1], tuple(positional[:-1])
+        model, terminals = positional[-1], tuple(positional[:-1])
         if MOS_MODEL.match(model):
-            if len(nodes) != 4:
-                raise DevicesError(f"{where}: MOSFET {name} needs 4 nodes, found {len(nodes)}")
+            if len(terminals) != 4:
+                raise DevicesError(f"{where}: MOSFET {name} needs 4 nodes, found {len(terminals)}")
             kind = "p" if "pfet" in model.lower() else "n"
-            mosfets.append(Mosfet(name, kind, nodes))
+            mosfets.append(Mosfet(name, kind, terminals))
         elif model.lower() == MIM_MODEL:
-            if len(nodes) != 2:
-                raise DevicesError(f"{where}: {MIM_MODEL} {name} needs 2 nodes, found {len(nodes)}")
+            if len(terminals) != 2:
+                raise DevicesError(f"{where}: {MIM_MODEL} {name} needs 2 nodes, found {len(terminals)}")
         else:
             raise DevicesError(f"{where}: instance {name} of model {model} is not understood")
         devices.append(" ".join(tokens))
-        nets.update(node.lower() for node in nodes)
-        on_device.update(node.lower() for node in nodes)
+        for node in terminals:
+            nodes.add(node)
+        on_device.update(node.lower() for node in terminals)
 
     if not devices:
         raise DevicesError(f"{path}: subcircuit {cell} holds no device")
-    touched = {net: members for net, members in _joined(nets, resistors).items() if members & on_device}
+    groups: dict[str, set[str]] = {}
+    for key in nodes.parent:
+        groups.setdefault(nodes.find(key), set()).add(key)
+    touched = {key: frozenset(groups[nodes.find(key)]) for key in nodes.parent
+               if groups[nodes.find(key)] & on_device}
     return Netlist(str(path), cell, tuple(ports), tuple(devices), tuple(wiring), tuple(joins),
                    tuple(mosfets), touched)
 

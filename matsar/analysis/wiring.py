@@ -39,7 +39,7 @@ class Extraction:
     transistors: int
 
 
-class _Nodes:
+class Nodes:
     """Union of nodes that parasitic resistors join, without regard to case."""
 
     def __init__(self):
@@ -137,7 +137,7 @@ def parse(text: str, source: str = "netlist") -> Extraction:
     names: set[str] = set()
     capacitors: list[tuple[str, str, float]] = []
     gate_nodes: list[str] = []
-    nodes = _Nodes()
+    nodes = Nodes()
     transistors = 0
 
     cell, ports, elements = one_subcircuit(text, source, WiringError, inline=True, what="a flat netlist")
