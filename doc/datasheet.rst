@@ -862,7 +862,12 @@ gates first release the gate's pull-down and only then connect CT to the gate th
 second PMOS, so the top plate never drains into VSS. CB is tied to the reference by a plain
 NMOS and by one whose gate is the boosted gate. The plain device is needed because the two
 plates together have almost no capacitance to ground and would be dragged below VSS while
-the gate charges. The two PMOS on CT (L 1 um) sit in an N-well of their own, tied to CT.
+the gate charges. CB is held at VSS until one gate after PON rises, so that PON pulls P down
+while it still has a full VDD above CB; above a CB at VCM, PON is under a threshold at the
+slow corner. The PMOS that charges CT from VDD is at L 1 um, because it is off with VCM
+across it while the gate is boosted, and the PMOS from CT to the gate is at L 0.5 um for a
+faster turn-on (design review record, finding E5). Both sit in an N-well of their own, tied
+to CT. The inverter, the two NOR gates and the inverter that drives CB's hold are gate cells.
 The cascode is eight times wider than the device below it, so its source stays near VDD
 less a threshold while the gate falls from its boosted level.
 
@@ -871,9 +876,9 @@ within a few LSB of VCM whenever they close, and CB then draws its charge from V
 of from TOP, A or B. The capacitor is a square ``cap_mim_m3_1`` of at least ten times the
 gate of the switches that it drives (9 fF/um2 of channel and 0.5 fF/um of overlap, against
 1.78 fF/um2 and 0.055 um of growth per side at the low-capacitance corner). A cell refuses a
-smaller one. The residue cell sizes its capacitors for sixteen times the switch and the
-driver's own gates, because they are recharged in the short window after each CLK rise.
-The table below gives the instances.
+smaller one. The residue cell sizes its capacitors for eleven times the switch and the
+driver's own gates, and S2's for sixteen times, because S2 is re-armed in a window of a few
+ns. The table below gives the instances.
 
 .. list-table::
    :header-rows: 1
@@ -890,24 +895,24 @@ The table below gives the instances.
      - 19.4 um, 674 fF
    * - S0 (TOP to VCM)
      - ``topswitch``
-     - 16 um
-     - 58.4 fF
-     - 18.9 um, 640 fF
+     - 10 um
+     - 36.5 fF
+     - 15.0 um, 403 fF
    * - S1 (A to TOP)
      - ``residue``
      - 10 um
      - 36.5 fF
-     - 27.1 um, 1313 fF
+     - 18.1 um, 587 fF
    * - S2 (A to VCM)
      - ``residue``
      - 2 um
      - 7.3 fF
-     - 16.4 um, 482 fF
+     - 21.7 um, 842 fF
    * - S3 (B to VCM)
      - ``residue``
      - 10 um
      - 36.5 fF
-     - 27.1 um, 1313 fF
+     - 18.1 um, 587 fF
 
 7.2 Bottom-plate switch cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1044,65 +1049,88 @@ the following ports.
      - supply
      - supply and ground
 
-SHARE rising starts five steps: S2 opens, S3 closes, S1 closes, S1 opens, then S3 opens and
-S2 closes a short delay later. Only the third step, while S1 shares A with TOP, is set by a
-delay of its own, two inverters at L 1 um each loaded by 2 um of NMOS gate. The other steps
-keep the order through two plain inverters, and each switch's control is as many gates from
-its delay tap as the others'. With the latched NS_EN low, or while RST_N is low, S3 stays
-closed except in the charge window. The phases of the extracted cell
-(``build/extracted/residue.spice``, run with ideal CLK, RST_N, NS_EN and SHARE, C_R of
-1.24 pF and TOP of 2.6 pF) are given below in ns, from the CLK rise for the charge window
-and from SHARE rising for the steps.
+With the latched NS_EN high, SHARE rising starts five steps: S2 opens, S3 and S1 close, S1
+opens, S3 opens, and S2 closes. S1 and S3 close in the same step, a few tenths of a ns apart,
+because the share ends in the same state whichever closes first, and the slow corner's 20 ns
+has no room for a step between them. The steps that only keep an order are two to four gates
+apart, and S1's step is a delay cell of 4.0 ns nominal. With NS_EN low, S1 stays open and S2
+stays closed, and S3 closes from the second step until SHARE falls at the next CLK rise, so
+that one plain share clears C_R. Opening S2 in a plain share, as the plan's step list reads,
+would leave C_R's voltage in place, because A and B would never be held together. S3 closes
+in no other phase except reset, so B floats through the bit cycles in both modes (design
+review record, finding E2). Every CLK rise opens S2 and S3 for a charge window of 4.0 ns
+nominal, and RST_N falling holds them open for one window before both close and clear C_R.
+The sequencer is drawn from the gate cells in four placed rows, each switch's steps ending
+beside its driver's order gates.
+
+The share bench (``benches/share.sp``) runs the extracted cell with C_T, C_R, C_A and C_B of
+the extracted array, a reset, a noise-shaped share with TOP 60 mV above VCM, and a plain
+share. Its figures from ``signoff run signoff/nssar.toml`` are given below in ns from SHARE
+rising at 50 %. A switch counts as closed while its gate is above VCM + VDD/4, and the share
+ends when G2 reaches 90 % of its boost.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Charge window
      - S2 opens
      - S3 closes
      - S1 closes
      - S1 opens
      - S3 opens
      - S2 closes
-   * - slow
-     - 4.9 to 19.4
-     - 9.0
-     - 18.0
-     - 20.2
-     - 35.6
-     - 43.4
-     - 58.5
+     - share_time
+     - least gap
    * - tt
-     - 3.5 to 12.0
-     - 5.1
-     - 10.1
-     - 11.1
-     - 19.6
-     - 24.1
-     - 26.3
+     - 3.73
+     - 4.82
+     - 5.36
+     - 9.00
+     - 9.98
+     - 10.54
+     - 11.08
+     - 0.55
+   * - slow
+     - 6.12
+     - 8.05
+     - 8.96
+     - 14.56
+     - 16.04
+     - 17.35
+     - 18.50
+     - 0.92
    * - fast
-     - 2.8 to 9.1
-     - 4.0
-     - 7.1
-     - 7.9
-     - 14.0
-     - 17.0
-     - 18.5
+     - 2.80
+     - 3.59
+     - 4.03
+     - 6.85
+     - 7.60
+     - 8.04
+     - 8.45
+     - 0.43
 
-A and TOP, 60 mV apart before the share, end 7 uV, 12 uV and 51 uV apart 0.3 ns before S1
-opens at the slow, tt and fast corners, within the 0.1 % that the residue needs. The share
-takes 58.5 ns at the slow corner against the 20 ns of the plan (design review record,
-finding S7).
+The own row ``share_time`` (at most 20 ns) holds at every corner, and its key left
+signoff/pending. The least break-before-make gap is that between S3 opening and S2 closing.
+The noise-shaped share leaves 34.4 mV, 33.4 mV and 36.4 mV across C_R at tt, slow and fast,
+and the plain share after it leaves 1.88 mV, 1.63 mV and 5.27 mV, S3's charge injection as
+it opens. In the plain share S1's gate stays 0.54 V to 0.66 V below VCM and S2's 0.93 V to
+1.10 V above it. TOP and A, 60 mV apart before the share, are 1.27 %, 0.34 % and 2.86 % of
+that apart 1 ns before S1 opens at tt, slow and fast, against the 0.1 % of the plan. The gap
+stops falling near 0.2 mV to 1 mV because the sequencer's edges kick S1's floating gate and
+TOP through the cell's wiring, which a constant residue offset absorbs but which is not yet
+traced (section 7.7).
 
 7.4 Layout
 ~~~~~~~~~~
 
-The bootstrap cells and the residue network are one row of device groups each, every group
-inside its own guard ring, with met2 track channels above and below the row and the MIM
-capacitors beside it. The residue cell places each cluster of gates as a PMOS group beside
-an NMOS group, so that their nets stay short, and kinds alternate along the row so that no
-two N-wells meet.
+The bootstrap cells and the residue network are drawn with ``matsar.primitives.stack``: their
+gate cells are placed by the row placer of section 8.3, and below the rows one row of device
+groups, each inside its own guard ring, carries met2 channels above and below it. PON, PONB
+and GD of each driver leave their gate row on met3 tracks past the rows' end and drop on
+met4 columns to the device row, a met1 column joins the rings' VSS to the lowest rail and a
+met2 column joins their VDD to the VDD strap. The MIM capacitors sit right of both parts.
+The residue cell's device row holds the VDD-well PMOS of the three drivers, then for each
+switch its NMOS and its CT well, so kinds alternate and no two N-wells meet.
 
 A plate switch cell is drawn in two parts. Its driver is placed by the row placer of section
 8.3 in rows of gate cells no longer than three times their height. Below the rows, the VREFP
@@ -1120,14 +1148,14 @@ from ``make build``, are given below.
      - Size
      - Devices
    * - bootstrap
-     - 53.49 um x 26.63 um
-     - 20
+     - 45.51 um x 33.25 um
+     - 32
    * - topswitch
-     - 56.44 um x 26.84 um
-     - 24
+     - 43.92 um x 27.51 um
+     - 35
    * - residue
-     - 403.72 um x 90.74 um
-     - 195
+     - 133.30 um x 59.54 um
+     - 271
    * - bpswitch_128
      - 39.21 um x 30.69 um
      - 211
@@ -1150,9 +1178,10 @@ from ``make build``, are given below.
 The nine plate switch cells take 5460 um2 in all, 55 % of the capacitor array and less than
 half of the row layouts of revision C (12540 um2). The build's wiring figures give the
 drivers' control nets a median of 17.5 fF in ``bpswitch_128`` and 3.3 fF in ``bpswitch_1``,
-the largest being NG of ``bpswitch_128`` at 33.9 fF. The residue cell's row is long, and its
-nets carry a median of 32.4 fF of wiring, which sets most of its step times. It is 3.7 times
-the area of the capacitor array.
+the largest being NG of ``bpswitch_128`` at 33.9 fF. The residue cell is 7937 um2, against
+36633 um2 as a single row in revision C, with its longer side 2.2 times the shorter, and its
+control nets carry a median of 5.2 fF of wiring against 32.4 fF before (largest 27.7 fF on
+PON of S1's driver, which runs to the device row).
 
 The pictures below show each cell as built.
 
@@ -1280,8 +1309,9 @@ unit, and the bus's capacitor shrank with their gates to 19.4 um square.
 
 The ron bench reads each bootstrapped switch with 5 mV across it. The input switch of b7 is
 read over the whole VIN ramp, from the difference of two plates 5 mV either side of VIN, so
-the current that charges the plates cancels. S0 to S3 are read near VCM in the second
-period. The results are listed below. S1's row limit of 690 ohm follows from settling A and
+the current that charges the plates cancels. S0 and S2 are read near VCM in the second
+period, and S1 and S3 in the share, 1 ns before S1's gate falls through VCM + VDD/4. The
+results are listed below. S1's row limit of 690 ohm follows from settling A and
 TOP within 0.1 % in 4 ns through C_R in series with C_T (0.84 pF).
 
 .. list-table::
@@ -1292,28 +1322,29 @@ TOP within 0.1 % in 4 ns through C_R in series with C_T (0.84 pF).
      - slow (ohm)
      - fast (ohm)
    * - input, VIN 0 to VREFP
-     - 360 to 586
-     - 366 to 734
-     - 357 to 536
+     - 339 to 519
+     - 347 to 636
+     - 336 to 481
    * - S0
-     - 234
-     - 264
-     - 226
+     - 351
+     - 394
+     - 338
    * - S1
-     - 312
-     - 345
-     - 299
+     - 271
+     - 304
+     - 302
    * - S2
-     - 3461
-     - 11038
-     - 2693
+     - 2407
+     - 6424
+     - 2005
    * - S3
-     - 359
-     - 3663
-     - 604
+     - 314
+     - 378
+     - 310
 
-S2 and S3 are weak at the slow corner, where VCM (0.54 V) leaves them little overdrive. S2
-only restores A over most of a period, but S3 must return B to VCM within the share.
+S2 is weak at the slow corner, where VCM (0.54 V) leaves it little overdrive, but it only
+restores A after the share and clears C_R with S3 over the rest of a plain share. S0 is
+10 um for the 1.6 pF array rather than 16 um, and the track rows still hold with margin.
 
 The soa bench runs a code 0 conversion, whose plates all end at VSS, the next track phase,
 a code 255 conversion with VIN at VREFP and the start of the next track phase, and the own
@@ -1329,36 +1360,40 @@ charges the boost capacitors from the operating point and is not judged.
      - slow
      - fast
    * - largest Vgs (1.8 V)
-     - 1.462 V
-     - 1.327 V
-     - 1.575 V
+     - 1.534 V
+     - 1.515 V
+     - 1.608 V
    * - largest Vgd (1.8 V)
-     - 1.471 V
-     - 1.327 V
-     - 1.636 V
+     - 1.534 V
+     - 1.515 V
+     - 1.608 V
    * - largest Vds (1.8 V)
-     - 1.605 V
-     - 1.539 V
-     - 1.636 V
+     - 1.574 V
+     - 1.489 V
+     - 1.598 V
    * - largest junction forward bias (0.3 V)
-     - 0.261 V
+     - 0.263 V
      - 0.270 V
-     - 0.272 V
+     - 0.298 V
 
-The largest Vgs is S1's, and the largest Vds the input bus's cascode as the bus falls from
-VIN + VDD. The largest forward bias is b7's VREFP switch drain at tt, while its returning
-plate floats between the switches and b6's rising plate lifts TOP (finding S2), the inner
+The largest Vgs and Vgd are those of a device in the residue cell's drivers at the charge
+window after a CLK rise, and the largest Vds the input bus's cascode as the bus falls from
+VIN + VDD. The largest forward bias is b7's VREFP switch drain at tt (finding S2), the inner
 node of the NAND2 before NG in b5's driver at the slow corner, and the PMOS that charges the
-input bus's capacitor, in its boosted well, at the fast corner. The array in this deck is
+input bus's capacitor, in its boosted well, at the fast corner, 2 mV inside the row. With the
+charge window left out in noise-shaped mode, S2's capacitor was recharged only in the share,
+and the PMOS that charges it was forward biased by 0.33 V at tt and 0.35 V at the fast
+corner as S2 opened, so the window stays in both modes. The array in this deck is
 drawn as the dnl bench's capacitances of the 1.5 um array at tt. The check's boosted-gate test
 agrees with the hand value VDD Cb/(Cb + Cg + Cgate) within 0.1 %.
 
-The droop bench holds S3 closed in plain mode for 50 periods at the fast corner. The
-boosted gate changes by at most 0.86 mV within a period (row limit 10 mV), and B stays within
-28 uV of VCM before each CLK rise (row limit 100 uV). The least gate-source voltage, 0.79 V,
-is that of the first period, which starts from the operating point. On the schematic netlist
-the gate reaches its steady 1.05 V within about four periods, because each charge window
-tops up the capacitor only partly.
+The droop bench holds S2, the switch closed longest, in plain mode for 50 periods and reads
+its gate against A 20 ns after each CLK rise and 1 ns before the next SHARE rise. The first
+ten periods are left out, because the capacitor charges from the operating point over
+several windows. At the fast corner the gate changes by at most 1.26 mV within a period and
+at ff, 85 C and 1.08 V by 1.25 mV (rows ``droop`` and ``droop_low_vdd``, at most 10 mV), and A
+stays within 0.022 uV and 0.027 uV of VCM (rows ``droop_a`` and ``droop_a_low_vdd``, at most
+100 uV).
 
 7.6 Leakage and current
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1377,15 +1412,15 @@ top plate counts as a supply of its own well. The counts are listed below.
    * - comparator
      - 4.763
    * - bootstrap, topswitch
-     - 0.401 each
+     - 0.339 each
    * - residue
-     - 3.671
+     - 3.297
    * - bpswitch_128, _64, _32, _16, _8
      - 4.090, 2.696, 1.676, 1.404, 0.760
    * - bpswitch_4 to bpswitch_1, and the termination's second bpswitch_1
      - 0.469 each
    * - all cells of the converter
-     - 21.74
+     - 21.24
 
 The plate switch cells count 12.50 uA together, against 9.7 uA in revision C, because every
 gate cell's PMOS is 1 um wide at L 0.5 um and the drivers are wider. The count of
@@ -1395,8 +1430,8 @@ its two complementary states (D low and high, EN high) is 4.557 uA (1.936 uA and
 the plan (design review record, finding S6).
 
 The switch_current bench converts codes 0, 128 and 255 on the extracted plate switch cells,
-bootstraps and array, with VIN at the centre of each code and C_R held at VCM. Its controls
-are written by ``python -m matsar.stimulus --switches 0 0 128 255 0``. The plate switch
+bootstraps, residue network and array, with VIN at the centre of each code and every share
+noise-shaped. Its controls are written by ``python -m matsar.stimulus 0 0 128 255 0``. The plate switch
 drivers have a supply of their own, and each code is averaged over one period from S0's
 opening, so that its window holds the precharge that recharges the plates the code left at
 VSS. The averages from ``signoff run signoff/nssar.toml`` are given below.
@@ -1432,10 +1467,22 @@ VSS. The averages from ``signoff run signoff/nssar.toml`` are given below.
      - 7.40
      - 7.06
      - 8.09
-   * - bootstraps S0 and input bus (VDD), code 0
-     - 3.16
-     - 2.47
-     - 4.11
+   * - bootstraps and residue network (VDD), code 0
+     - 12.38
+     - 10.58
+     - 16.75
+   * - bootstraps and residue network (VDD), code 128
+     - 11.84
+     - 9.54
+     - 16.33
+   * - bootstraps and residue network (VDD), code 255
+     - 11.92
+     - 9.53
+     - 16.54
+   * - residue network alone (VDD), code 0
+     - 10.00
+     - 8.68
+     - 13.74
 
 Code 0 is the worst code for both, as the plan expects. The own rows ``drivers_current``
 (at most 17 uA) and ``array_current`` (at most 22 uA) take the worst code at each corner,
@@ -1566,6 +1613,20 @@ consecutive groups are neighbours (7, 5, 3, 1, T, 0, 2, 4, 6). It gave 25.57 uA 
 0.099 LSB at tt, and was not kept, because it buys 4 % of current for three times the DNL.
 The row needs a change to the precharge, which draws C_DAC VREFP from VREFP for every plate
 that a conversion leaves at VSS (section 2.2 of the plan), and is open for the next review.
+
+The own row ``boost_current`` (at most 11 uA over the bootstraps of S0 and the input bus and
+the residue network, worst code) misses at tt and at the fast corner: 12.38 uA at tt,
+10.58 uA at the slow corner and 16.75 uA at the fast corner. It
+is printed as a stretch row until the next review locks its key. Three designs of the
+residue cell were measured on the extracted cell with ``benches/switch_current.sp`` and an
+own breakdown of the cell alone (VDD, noise-shaped, tt and fast): the first, with the charge
+window in both modes and every driver at its final sizes, drew 8.5 uA at tt and 12.3 uA at
+the fast corner; leaving the window out in noise-shaped mode took the fast figure to
+10.1 uA, but forward biased S2's charging PMOS (section 7.5), so it was not kept; the design
+as built draws 10.0 uA at tt and 13.7 uA at the fast corner, 1.6 uA of it leakage. Each
+bootstrap cycle costs about 2 uA at the fast corner, four cycles per period (S1, S2 twice,
+S3), and the drivers' order gates were sized up for the slow corner's share time. A hand
+count of the switched charge was not made. The leakage count of the three cells is 3.98 uA.
 
 7.8 Tests
 ~~~~~~~~~

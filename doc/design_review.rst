@@ -289,7 +289,8 @@ fix that the cells or the benches now carry and the run that shows it.
      - The benches close S0 at the start of track and precharge 2.5 ns later. The SAR
        logic must wait for S0 at least as long.
      - settle and soa benches
-     - open; the SAR logic is not built
+     - open; S0 is 10 um with a 403 fF capacitor, its turn-on time at the slow corner was
+       not measured in this step, and the SAR logic is not built
    * - S5
      - With the VREFP switch at L 1 um, the plate switches settled TOP within 0.1 LSB in
        3.7 ns to 8.0 ns at the slow corner after extraction, against 5 ns, and their drivers
@@ -323,10 +324,12 @@ fix that the cells or the benches now carry and the run that shows it.
        against the 20 ns of the plan, which leaves no idle time in the slow corner's
        period.
      - degrades the time budget of the conversion at the slow corner
-     - None in this step. The gates of the logic step, drawn to one row height, are
-       expected to cut the wiring.
-     - share timing of the extracted residue cell (datasheet section 7.3)
-     - open
+     - The sequencer is drawn from the gate cells in four placed rows over one row of device
+       groups (7937 um2, median 5.2 fF per net), S1 and S3 close in one step, and each
+       driver holds CB at VSS until one gate after PON rises, so that P falls at the slow
+       corner.
+     - share bench on the extracted cell, every corner (datasheet section 7.3)
+     - closed; 11.1 ns, 18.5 ns and 8.5 ns at tt, slow and fast against the 20 ns row
 
    * - S8
      - Drivers built from the gate cells that settle every step within 5 ns at the slow
@@ -397,9 +400,12 @@ below with the fix that revision D carries and its status.
        plain mode, so B floats at VCM through the bit cycles in both modes.
      - conversion bench with the fitted offset of both modes; kickback bench with both
        inputs floating on the extracted array's capacitances
-     - open; the kickback bench floats TOP and B on the extracted array's C_T and
-       C_R + C_B (2.598 pF and 1.308 pF) with 1.5 ns resets and drifts by at most 134 uV
-       (datasheet section 2.5); the residue cell and the conversion bench wait
+     - open; the residue cell closes S3 only in the share and in reset in both modes and
+       never closes S1 in plain mode. In plain mode S2 stays closed through the share and S3
+       stays closed until SHARE falls, because a plain share that opens S2 keeps C_R's
+       voltage; one plain share leaves 1.6 mV to 5.3 mV, S3's injection, of the 33 mV to
+       36 mV that the share bench stores (datasheet section 7.3). The kickback bench still
+       floats TOP and B on 2.598 pF and 1.308 pF, and the conversion bench waits
    * - E3
      - At code 0 every VREFP switch gate charges twice per conversion, so 0.76 pF of
        switch gate takes about 9 uA at tt before the driver chains, the whole driver line,
@@ -431,4 +437,6 @@ below with the fix that revision D carries and its status.
      - The PMOS that charges the boost capacitor from VDD stays at L 1 um, the one that
        connects it to the gate may be L 0.5 um, and each capacitor is sized for droop.
      - droop bench on S2 at the fast corner and at ff, 85 C, 1.08 V
-     - open; the bootstraps are not yet redrawn for revision D
+     - closed; every charging PMOS is at L 1 um and every PMOS from CT to the gate at
+       L 0.5 um, and S2 droops by 1.26 mV per period at the fast corner and 1.25 mV at ff,
+       85 C, 1.08 V (datasheet section 7.5)

@@ -6,13 +6,13 @@ MACRO topswitch
   CLASS BLOCK ;
   FOREIGN topswitch 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 56.440 BY 26.840 ;
+  SIZE 43.920 BY 27.510 ;
   PIN ON
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 1.370 23.790 14.935 24.050 ;
+      LAYER met3 ;
+        RECT 3.940 22.450 13.540 22.790 ;
     END
   END ON
   PIN TOP
@@ -20,7 +20,7 @@ MACRO topswitch
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 24.505 10.840 26.105 11.100 ;
+        RECT 15.625 8.890 17.225 9.150 ;
     END
   END TOP
   PIN VCM
@@ -28,206 +28,247 @@ MACRO topswitch
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 20.165 10.380 26.745 10.640 ;
+        RECT 10.395 8.430 16.585 8.690 ;
     END
   END VCM
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met2 ;
-        RECT 0.225 22.870 19.275 23.130 ;
+      LAYER met1 ;
+        RECT 0.000 27.070 2.300 27.470 ;
     END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met2 ;
-        RECT 9.845 24.250 10.165 24.510 ;
+      LAYER met1 ;
+        RECT 0.000 21.070 2.300 21.470 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 10.670 13.275 10.840 14.025 ;
-      RECT 11.310 13.275 11.480 14.025 ;
-      RECT 16.540 13.275 16.710 14.025 ;
-      RECT 17.180 13.275 17.350 14.025 ;
-      RECT 17.820 13.275 17.990 14.025 ;
-      RECT 1.050 13.265 1.220 15.035 ;
-      RECT 1.840 13.265 2.010 15.035 ;
-      RECT 12.200 13.265 12.370 15.035 ;
-      RECT 12.840 13.265 13.010 15.035 ;
-      RECT 13.480 13.265 13.650 15.035 ;
-      RECT 14.370 13.265 14.540 15.035 ;
-      RECT 15.010 13.265 15.180 15.035 ;
-      RECT 15.650 13.265 15.820 15.035 ;
-      RECT 20.240 13.265 20.410 15.035 ;
-      RECT 20.880 13.265 21.050 15.035 ;
-      RECT 21.520 13.265 21.690 15.035 ;
-      RECT 29.310 13.265 29.480 15.035 ;
-      RECT 30.600 13.265 30.770 15.035 ;
-      RECT 7.070 13.255 7.240 16.045 ;
-      RECT 7.860 13.255 8.030 16.045 ;
-      RECT 22.410 13.255 22.580 16.045 ;
-      RECT 23.050 13.255 23.220 16.045 ;
-      RECT 2.730 13.245 2.900 17.055 ;
-      RECT 3.370 13.245 3.540 17.055 ;
-      RECT 4.010 13.245 4.180 17.055 ;
-      RECT 4.900 13.245 5.070 17.055 ;
-      RECT 5.540 13.245 5.710 17.055 ;
-      RECT 6.180 13.245 6.350 17.055 ;
-      RECT 18.710 13.245 18.880 17.055 ;
-      RECT 19.350 13.245 19.520 17.055 ;
-      RECT 23.940 13.245 24.110 17.055 ;
-      RECT 24.580 13.245 24.750 17.055 ;
-      RECT 25.220 13.245 25.390 17.055 ;
-      RECT 25.860 13.245 26.030 17.055 ;
-      RECT 26.500 13.245 26.670 17.055 ;
-      RECT 1.445 17.330 1.615 17.680 ;
-      RECT 3.050 17.330 3.220 17.680 ;
-      RECT 3.690 17.330 3.860 17.680 ;
-      RECT 5.220 17.330 5.390 17.680 ;
-      RECT 5.860 17.330 6.030 17.680 ;
-      RECT 7.465 17.330 7.635 17.680 ;
-      RECT 10.990 17.330 11.160 17.680 ;
-      RECT 12.520 17.330 12.690 17.680 ;
-      RECT 13.160 17.330 13.330 17.680 ;
-      RECT 14.690 17.330 14.860 17.680 ;
-      RECT 15.330 17.330 15.500 17.680 ;
-      RECT 16.860 17.330 17.030 17.680 ;
-      RECT 17.500 17.330 17.670 17.680 ;
-      RECT 19.030 17.330 19.200 17.680 ;
-      RECT 20.560 17.330 20.730 17.680 ;
-      RECT 21.200 17.330 21.370 17.680 ;
-      RECT 22.730 17.330 22.900 17.680 ;
-      RECT 24.260 17.330 24.430 17.680 ;
-      RECT 24.900 17.330 25.070 17.680 ;
-      RECT 25.540 17.330 25.710 17.680 ;
-      RECT 26.180 17.330 26.350 17.680 ;
-      RECT 0.180 12.340 8.900 12.750 ;
-      RECT 0.180 12.750 0.590 18.140 ;
-      RECT 8.490 12.750 8.900 18.140 ;
-      RECT 0.180 18.140 8.900 18.550 ;
-      RECT 9.800 12.340 27.540 12.750 ;
-      RECT 9.800 12.750 10.210 18.140 ;
-      RECT 27.130 12.750 27.540 18.140 ;
-      RECT 9.800 18.140 27.540 18.550 ;
-      RECT 31.490 13.205 31.660 21.095 ;
-      RECT 32.780 13.205 32.950 21.095 ;
-      RECT 29.955 21.330 30.125 21.680 ;
-      RECT 32.135 21.330 32.305 21.680 ;
-      RECT 28.440 12.340 33.820 12.750 ;
-      RECT 28.440 12.750 28.850 22.140 ;
-      RECT 33.410 12.750 33.820 22.140 ;
-      RECT 28.440 22.140 33.820 22.550 ;
+      RECT 6.770 11.325 6.940 12.075 ;
+      RECT 7.410 11.325 7.580 12.075 ;
+      RECT 8.050 11.325 8.220 12.075 ;
+      RECT 12.000 11.325 12.170 12.075 ;
+      RECT 12.640 11.325 12.810 12.075 ;
+      RECT 19.790 11.325 19.960 12.075 ;
+      RECT 21.080 11.325 21.250 12.075 ;
+      RECT 3.170 11.315 3.340 13.085 ;
+      RECT 3.960 11.315 4.130 13.085 ;
+      RECT 10.470 11.315 10.640 13.085 ;
+      RECT 11.110 11.315 11.280 13.085 ;
+      RECT 13.530 11.315 13.700 13.085 ;
+      RECT 14.170 11.315 14.340 13.085 ;
+      RECT 3.565 13.380 3.735 13.730 ;
+      RECT 15.060 11.300 15.230 14.430 ;
+      RECT 15.700 11.300 15.870 14.430 ;
+      RECT 16.340 11.300 16.510 14.430 ;
+      RECT 16.980 11.300 17.150 14.430 ;
+      RECT 2.300 10.390 5.000 10.800 ;
+      RECT 2.300 10.800 2.710 14.190 ;
+      RECT 4.590 10.800 5.000 14.190 ;
+      RECT 2.300 14.190 5.000 14.600 ;
+      RECT 8.940 11.295 9.110 15.105 ;
+      RECT 9.580 11.295 9.750 15.105 ;
+      RECT 21.970 11.295 22.140 15.105 ;
+      RECT 22.760 11.295 22.930 15.105 ;
+      RECT 7.090 15.380 7.260 15.730 ;
+      RECT 7.730 15.380 7.900 15.730 ;
+      RECT 9.260 15.380 9.430 15.730 ;
+      RECT 10.790 15.380 10.960 15.730 ;
+      RECT 12.320 15.380 12.490 15.730 ;
+      RECT 13.850 15.380 14.020 15.730 ;
+      RECT 15.380 15.380 15.550 15.730 ;
+      RECT 16.020 15.380 16.190 15.730 ;
+      RECT 16.660 15.380 16.830 15.730 ;
+      RECT 20.435 15.380 20.605 15.730 ;
+      RECT 22.365 15.380 22.535 15.730 ;
+      RECT 5.900 10.390 18.020 10.800 ;
+      RECT 5.900 10.800 6.310 16.190 ;
+      RECT 17.610 10.800 18.020 16.190 ;
+      RECT 5.900 16.190 18.020 16.600 ;
+      RECT 18.920 10.390 23.800 10.800 ;
+      RECT 18.920 10.800 19.330 16.190 ;
+      RECT 23.390 10.800 23.800 16.190 ;
+      RECT 18.920 16.190 23.800 16.600 ;
+      RECT 2.300 21.200 16.100 21.490 ;
+      RECT 2.675 21.490 2.845 22.165 ;
+      RECT 4.515 21.490 4.685 22.165 ;
+      RECT 6.355 21.490 6.525 22.165 ;
+      RECT 8.195 21.490 8.365 22.165 ;
+      RECT 10.955 21.490 11.125 22.165 ;
+      RECT 12.795 21.490 12.965 22.165 ;
+      RECT 14.635 21.490 14.805 22.165 ;
+      RECT 5.435 21.835 5.605 23.040 ;
+      RECT 9.115 21.835 9.285 23.040 ;
+      RECT 10.035 21.835 10.205 23.040 ;
+      RECT 13.715 21.835 13.885 23.040 ;
+      RECT 3.135 22.745 3.305 23.075 ;
+      RECT 4.055 22.745 4.225 23.075 ;
+      RECT 15.095 22.745 15.265 23.075 ;
+      RECT 5.895 23.205 6.065 23.535 ;
+      RECT 8.655 23.205 8.825 23.535 ;
+      RECT 10.495 23.205 10.665 23.535 ;
+      RECT 13.255 23.205 13.425 23.535 ;
+      RECT 6.815 23.665 6.985 23.995 ;
+      RECT 7.735 23.665 7.905 23.995 ;
+      RECT 11.415 23.665 11.585 23.995 ;
+      RECT 12.335 23.665 12.505 23.995 ;
+      RECT 3.595 21.835 3.765 26.795 ;
+      RECT 7.275 21.835 7.445 26.795 ;
+      RECT 11.875 21.835 12.045 26.795 ;
+      RECT 15.555 21.835 15.725 26.795 ;
+      RECT 2.675 25.785 2.845 27.050 ;
+      RECT 4.515 25.785 4.685 27.050 ;
+      RECT 5.435 25.785 5.605 27.050 ;
+      RECT 9.115 25.785 9.285 27.050 ;
+      RECT 10.035 25.785 10.205 27.050 ;
+      RECT 13.715 25.785 13.885 27.050 ;
+      RECT 14.635 25.785 14.805 27.050 ;
+      RECT 2.300 27.050 16.100 27.340 ;
     LAYER met1 ;
-      RECT 10.625 11.730 10.885 13.975 ;
-      RECT 11.265 8.050 11.525 13.975 ;
-      RECT 16.495 9.430 16.755 13.975 ;
-      RECT 17.135 11.730 17.395 13.975 ;
-      RECT 17.775 6.670 18.035 13.975 ;
-      RECT 1.005 9.890 1.265 15.015 ;
-      RECT 1.795 8.050 2.055 15.015 ;
-      RECT 12.155 7.130 12.415 15.015 ;
-      RECT 12.795 11.730 13.055 15.015 ;
-      RECT 13.435 7.130 13.695 15.015 ;
-      RECT 14.325 8.510 14.585 15.015 ;
-      RECT 14.965 11.730 15.225 15.015 ;
-      RECT 15.605 8.510 15.865 15.015 ;
-      RECT 20.195 10.350 20.455 15.015 ;
-      RECT 20.835 9.430 21.095 15.015 ;
-      RECT 21.475 10.350 21.735 15.015 ;
-      RECT 29.265 9.890 29.525 15.015 ;
-      RECT 30.555 8.970 30.815 15.015 ;
-      RECT 7.025 9.890 7.285 16.055 ;
-      RECT 7.815 7.590 8.075 16.055 ;
-      RECT 22.365 9.430 22.625 16.055 ;
-      RECT 23.005 7.590 23.265 16.055 ;
-      RECT 2.685 7.130 2.945 17.095 ;
-      RECT 3.325 5.750 3.585 17.095 ;
-      RECT 3.965 9.890 4.225 17.095 ;
-      RECT 4.855 8.510 5.115 17.095 ;
-      RECT 5.495 6.210 5.755 17.095 ;
-      RECT 6.135 9.890 6.395 17.095 ;
-      RECT 18.665 6.670 18.925 17.095 ;
-      RECT 19.305 11.270 19.565 17.095 ;
-      RECT 23.895 10.350 24.155 17.095 ;
-      RECT 24.535 10.810 24.795 17.095 ;
-      RECT 25.175 10.350 25.435 17.095 ;
-      RECT 25.815 10.810 26.075 17.095 ;
-      RECT 26.455 10.350 26.715 17.095 ;
-      RECT 31.445 8.970 31.705 21.075 ;
-      RECT 32.735 11.270 32.995 21.075 ;
-      RECT 0.255 9.890 0.515 12.340 ;
-      RECT 0.180 12.340 0.590 18.550 ;
-      RECT 0.255 18.550 0.515 23.160 ;
-      RECT 18.985 17.360 19.245 23.160 ;
-      RECT 20.515 17.360 20.775 23.620 ;
-      RECT 24.215 17.360 24.475 23.620 ;
-      RECT 24.855 17.360 25.115 23.620 ;
-      RECT 25.495 17.360 25.755 23.620 ;
-      RECT 26.135 17.360 26.395 23.620 ;
-      RECT 27.860 11.270 28.120 23.620 ;
-      RECT 29.910 21.360 30.170 23.620 ;
-      RECT 1.400 17.360 1.660 24.080 ;
-      RECT 5.175 17.360 5.435 24.080 ;
-      RECT 10.945 17.360 11.205 24.080 ;
-      RECT 14.645 17.360 14.905 24.080 ;
-      RECT 9.875 11.730 10.135 12.340 ;
-      RECT 9.800 12.340 10.210 18.550 ;
-      RECT 9.875 18.550 10.135 24.540 ;
-      RECT 28.515 8.970 28.775 12.340 ;
-      RECT 28.440 12.340 28.850 22.550 ;
-      RECT 28.515 22.550 28.775 25.000 ;
-      RECT 3.645 17.360 3.905 25.460 ;
-      RECT 11.710 8.510 11.970 25.460 ;
-      RECT 13.115 17.360 13.375 25.460 ;
-      RECT 16.815 17.360 17.075 25.460 ;
-      RECT 17.455 17.360 17.715 25.460 ;
-      RECT 3.005 17.360 3.265 25.920 ;
-      RECT 6.580 8.050 6.840 25.920 ;
-      RECT 12.475 17.360 12.735 25.920 ;
-      RECT 19.750 7.590 20.010 26.380 ;
-      RECT 32.090 21.360 32.350 26.380 ;
-      RECT 5.815 17.360 6.075 26.840 ;
-      RECT 7.420 17.360 7.680 26.840 ;
-      RECT 13.880 7.130 14.140 26.840 ;
-      RECT 15.285 17.360 15.545 26.840 ;
-      RECT 21.155 17.360 21.415 26.840 ;
-      RECT 22.685 17.360 22.945 26.840 ;
+      RECT 6.725 7.480 6.985 12.025 ;
+      RECT 7.365 9.780 7.625 12.025 ;
+      RECT 8.005 6.100 8.265 12.025 ;
+      RECT 11.955 7.480 12.215 12.025 ;
+      RECT 12.595 8.400 12.855 12.025 ;
+      RECT 19.745 7.940 20.005 12.025 ;
+      RECT 21.035 7.020 21.295 12.025 ;
+      RECT 3.125 7.940 3.385 13.065 ;
+      RECT 3.915 6.560 4.175 13.065 ;
+      RECT 10.425 8.400 10.685 13.065 ;
+      RECT 11.065 7.480 11.325 13.065 ;
+      RECT 13.485 7.480 13.745 13.065 ;
+      RECT 14.125 6.560 14.385 13.065 ;
+      RECT 15.015 8.400 15.275 14.450 ;
+      RECT 15.655 8.860 15.915 14.450 ;
+      RECT 16.295 8.400 16.555 14.450 ;
+      RECT 16.935 8.860 17.195 14.450 ;
+      RECT 8.895 6.100 9.155 15.145 ;
+      RECT 9.535 9.320 9.795 15.145 ;
+      RECT 21.925 7.020 22.185 15.145 ;
+      RECT 22.715 9.320 22.975 15.145 ;
+      RECT 5.975 9.780 6.235 10.390 ;
+      RECT 5.900 10.390 6.310 16.600 ;
+      RECT 5.975 16.600 6.235 17.210 ;
+      RECT 2.375 7.940 2.635 10.390 ;
+      RECT 2.300 10.390 2.710 14.600 ;
+      RECT 2.375 14.600 2.635 17.670 ;
+      RECT 9.215 15.410 9.475 17.670 ;
+      RECT 10.745 15.410 11.005 18.130 ;
+      RECT 14.570 9.320 14.830 18.130 ;
+      RECT 15.335 15.410 15.595 18.130 ;
+      RECT 15.975 15.410 16.235 18.130 ;
+      RECT 16.615 15.410 16.875 18.130 ;
+      RECT 20.390 15.410 20.650 18.130 ;
+      RECT 18.995 7.020 19.255 10.390 ;
+      RECT 18.920 10.390 19.330 16.600 ;
+      RECT 18.995 16.600 19.255 18.590 ;
+      RECT 7.685 15.410 7.945 19.050 ;
+      RECT 13.040 6.560 13.300 19.510 ;
+      RECT 22.320 15.410 22.580 19.510 ;
+      RECT 3.520 13.410 3.780 19.970 ;
+      RECT 12.275 15.410 12.535 19.970 ;
+      RECT 13.805 15.410 14.065 19.970 ;
+      RECT 7.045 15.410 7.305 20.430 ;
+      RECT 0.400 16.850 0.800 21.030 ;
+      RECT 0.000 21.030 16.100 21.070 ;
+      RECT 2.300 21.070 16.100 21.470 ;
+      RECT 0.000 21.470 16.100 21.510 ;
+      RECT 4.010 22.750 4.270 22.795 ;
+      RECT 3.075 22.795 4.285 23.025 ;
+      RECT 4.010 23.025 4.270 23.070 ;
+      RECT 7.230 22.750 7.490 22.795 ;
+      RECT 5.375 22.795 9.345 23.025 ;
+      RECT 7.230 23.025 7.490 23.070 ;
+      RECT 11.830 22.750 12.090 22.795 ;
+      RECT 9.975 22.795 13.945 23.025 ;
+      RECT 11.830 23.025 12.090 23.070 ;
+      RECT 15.050 22.750 15.310 22.795 ;
+      RECT 15.035 22.795 15.325 23.025 ;
+      RECT 15.050 23.025 15.310 23.070 ;
+      RECT 15.510 22.750 15.770 22.795 ;
+      RECT 15.495 22.795 15.785 23.025 ;
+      RECT 15.510 23.025 15.770 23.070 ;
+      RECT 3.550 23.210 3.810 23.255 ;
+      RECT 3.535 23.255 3.825 23.485 ;
+      RECT 3.550 23.485 3.810 23.530 ;
+      RECT 8.610 23.210 8.870 23.255 ;
+      RECT 5.835 23.255 8.885 23.485 ;
+      RECT 8.610 23.485 8.870 23.530 ;
+      RECT 13.210 23.210 13.470 23.255 ;
+      RECT 10.435 23.255 13.485 23.485 ;
+      RECT 13.210 23.485 13.470 23.530 ;
+      RECT 7.690 23.670 7.950 23.715 ;
+      RECT 6.755 23.715 7.965 23.945 ;
+      RECT 7.690 23.945 7.950 23.990 ;
+      RECT 12.290 23.670 12.550 23.715 ;
+      RECT 11.355 23.715 12.565 23.945 ;
+      RECT 12.290 23.945 12.550 23.990 ;
+      RECT 0.000 27.030 16.100 27.070 ;
+      RECT 2.300 27.070 16.100 27.470 ;
+      RECT 0.000 27.470 16.100 27.510 ;
     LAYER met2 ;
-      RECT 3.295 5.780 3.615 6.040 ;
-      RECT 5.465 6.240 5.785 6.500 ;
-      RECT 17.745 6.700 18.955 6.960 ;
-      RECT 2.655 7.160 14.170 7.420 ;
-      RECT 7.785 7.620 23.295 7.880 ;
-      RECT 1.765 8.080 11.555 8.340 ;
-      RECT 4.825 8.540 15.895 8.800 ;
-      RECT 35.515 8.945 35.885 9.000 ;
-      RECT 28.485 9.000 35.885 9.260 ;
-      RECT 35.515 9.260 35.885 9.315 ;
-      RECT 36.775 9.405 37.145 9.460 ;
-      RECT 16.465 9.460 37.145 9.720 ;
-      RECT 36.775 9.720 37.145 9.775 ;
-      RECT 0.225 9.920 29.555 10.180 ;
-      RECT 19.275 11.300 33.025 11.560 ;
-      RECT 9.845 11.760 17.425 12.020 ;
-      RECT 20.485 23.330 30.200 23.590 ;
-      RECT 28.485 24.710 28.805 24.970 ;
-      RECT 3.615 25.170 17.745 25.430 ;
-      RECT 2.975 25.630 12.765 25.890 ;
-      RECT 19.720 26.090 32.380 26.350 ;
-      RECT 5.785 26.550 22.975 26.810 ;
+      RECT 7.975 6.130 9.185 6.390 ;
+      RECT 3.885 6.590 14.415 6.850 ;
+      RECT 26.895 6.995 27.265 7.050 ;
+      RECT 18.965 7.050 27.265 7.310 ;
+      RECT 26.895 7.310 27.265 7.365 ;
+      RECT 28.155 7.455 28.525 7.510 ;
+      RECT 6.695 7.510 28.525 7.770 ;
+      RECT 28.155 7.770 28.525 7.825 ;
+      RECT 2.345 7.970 20.035 8.230 ;
+      RECT 9.505 9.350 23.005 9.610 ;
+      RECT 5.945 9.810 7.655 10.070 ;
+      RECT 0.400 16.910 0.800 16.920 ;
+      RECT 0.400 16.920 6.265 17.180 ;
+      RECT 0.400 17.180 0.800 17.190 ;
+      RECT 10.715 17.840 20.680 18.100 ;
+      RECT 18.965 18.300 19.285 18.560 ;
+      RECT 18.500 18.750 18.900 18.760 ;
+      RECT 7.655 18.760 18.900 19.020 ;
+      RECT 18.500 19.020 18.900 19.030 ;
+      RECT 13.010 19.220 22.610 19.480 ;
+      RECT 16.700 19.670 17.100 19.680 ;
+      RECT 3.490 19.680 17.100 19.940 ;
+      RECT 16.700 19.940 17.100 19.950 ;
+      RECT 17.600 20.130 18.000 20.140 ;
+      RECT 7.015 20.140 18.000 20.400 ;
+      RECT 17.600 20.400 18.000 20.410 ;
+      RECT 4.000 22.435 4.280 23.070 ;
+      RECT 15.500 21.745 15.780 23.070 ;
+      RECT 7.220 22.750 7.500 23.495 ;
+      RECT 15.040 22.750 15.320 23.495 ;
+      RECT 3.540 21.745 3.820 23.530 ;
+      RECT 8.600 21.745 8.880 23.530 ;
+      RECT 13.200 22.435 13.480 23.530 ;
+      RECT 12.280 23.125 12.560 23.990 ;
+      RECT 7.680 23.670 7.960 24.185 ;
+      RECT 11.820 22.750 12.100 24.185 ;
+      RECT 1.200 17.380 9.505 17.640 ;
+      RECT 1.200 17.640 1.800 27.470 ;
     LAYER met3 ;
-      RECT 35.400 8.830 36.000 9.430 ;
-      RECT 37.260 0.000 56.440 9.290 ;
-      RECT 36.660 9.290 56.440 9.890 ;
-      RECT 37.260 9.890 56.440 19.180 ;
+      RECT 26.780 6.880 27.380 7.480 ;
+      RECT 28.640 0.000 43.920 7.340 ;
+      RECT 28.040 7.340 43.920 7.940 ;
+      RECT 28.640 7.940 43.920 15.280 ;
+      RECT 18.450 18.640 18.950 19.140 ;
+      RECT 16.650 19.560 17.150 20.060 ;
+      RECT 17.550 20.020 18.050 20.520 ;
+      RECT 3.480 21.760 8.940 22.100 ;
+      RECT 15.440 21.760 18.000 22.100 ;
+      RECT 7.160 23.140 17.100 23.480 ;
+      RECT 7.620 23.830 18.900 24.170 ;
     LAYER met4 ;
-      RECT 37.400 0.140 56.300 8.830 ;
-      RECT 35.400 8.830 56.300 9.430 ;
-      RECT 37.400 9.430 56.300 19.040 ;
+      RECT 28.780 0.140 43.780 6.880 ;
+      RECT 26.780 6.880 43.780 7.480 ;
+      RECT 28.780 7.480 43.780 15.140 ;
+      RECT 17.600 20.070 18.000 22.130 ;
+      RECT 16.700 19.610 17.100 23.510 ;
+      RECT 18.500 18.690 18.900 24.200 ;
   END
 END topswitch
 

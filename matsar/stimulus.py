@@ -24,11 +24,15 @@ SET_OTHERS  = 27.5
 FIRST_CYCLE = 42.0
 CYCLE       = 15.0
 SHARE_ON    = 150.0
-SHARE_OFF   = 200.2
+SHARE_OFF   = 200.2      # with the next CLK rise
+CLOCK_ON    = 0.2        # CLK rise, kept after t = 0
+CLOCK_OFF   = 25.0
+RESET_OFF   = 100.0      # RST_N rises once, in the first period
 WINDOW      = 26.0       # a code's window starts here and ends here in the next period
 
 GROUPS      = ("D7", "D6", "D5", "D4", "D3", "D2", "D1", "D0")
-SWITCHES    = list(GROUPS) + ["DT", "EN", "EN7", "S0ON", "BON"]     # without the residue network
+SWITCHES    = list(GROUPS) + ["DT", "EN", "EN7", "S0ON", "BON"]
+RESIDUE     = ["CLK", "RST_N", "NS_EN", "SHARE"]
 
 
 class StimulusError(ValueError):
@@ -46,13 +50,18 @@ def _check(codes: list[int]) -> None:
 def levels(codes: list[int]) -> dict[str, list[tuple[float, int]]]:
     """Logic level of every control from each time on, in ns, for one conversion per period."""
     _check(codes)
-    found: dict[str, list[tuple[float, int]]] = {name: [(0.0, 0)] for name in
-                                                 GROUPS + ("DT", "EN", "EN7", "S0ON", "BON", "SHARE")}
+    found: dict[str, list[tuple[float, int]]] = {name: [(0.0, 0)] for name in SWITCHES + RESIDUE}
+
+    # residue network: reset over the first CLK rise, noise shaping from then on
+    found["RST_N"].append((RESET_OFF, 1))
+    found["NS_EN"] = [(0.0, 1)]
+
     for period, code in enumerate(codes):
         start = period * PERIOD
         bits = [(code >> (7 - index)) & 1 for index in range(8)]
 
-        # track: S0, precharge, bus
+        # track: CLK, S0, precharge, bus
+        found["CLK"] += [(start + CLOCK_ON, 1), (start + CLOCK_OFF, 0)]
         found["S0ON"] += [(start + S0_ON, 1), (start + S0_OFF, 0)]
         for name in GROUPS + ("DT",):
             found[name].append((start + PRECHARGE, 1))
@@ -123,7 +132,8 @@ def vin(codes: list[int]) -> str:
 def main(argv: list[str] | None = None) -> None:
     parser = argparse.ArgumentParser(description="print the control sources of a switch bench")
     parser.add_argument("codes", type=int, nargs="+", help="one code per period")
-    parser.add_argument("--switches", action="store_true", help="only the controls of the switch cells")
+    parser.add_argument("--switches", action="store_true",
+                        help="only the controls of the switch cells, without the residue network's")
     args = parser.parse_args(argv)
     print(vin(args.codes) + sources(args.codes, SWITCHES if args.switches else None), end="")
 

@@ -21,8 +21,12 @@ from tests.paths import ROOT
     ("benches/ron.sp", {}, "", 1, "exit 1"),
     ("benches/droop.sp", {"droop_mv": "nan"}, "", 0, "droop_mv printed as nan"),
     ("benches/droop.sp", {"droop_mv": None}, "", 0, "not printed: droop_mv"),
-    ("benches/droop.sp", {}, "Error: no such vector v(xres.g3)", 0, "no such vector"),
+    ("benches/droop.sp", {}, "Error: no such vector v(xres.g2)", 0, "no such vector"),
     ("benches/droop.sp", {}, "", 1, "exit 1"),
+    ("benches/share.sp", {"share_time_ns": "nan"}, "", 0, "share_time_ns printed as nan"),
+    ("benches/share.sp", {"order_margin_ns": None}, "", 0, "not printed: order_margin_ns"),
+    ("benches/share.sp", {}, " meas tran s2_open when v(xres.g2)=9.000000e-01 fall=1 failed!", 0, "s2_open"),
+    ("benches/share.sp", {}, "", 1, "exit 1"),
 ])
 def test_garbled_output_raises(deck, changed, extra, code, message):
     """A nan, a missing figure, an error line or a non-zero exit leaves no figures."""
@@ -34,7 +38,7 @@ def test_garbled_output_raises(deck, changed, extra, code, message):
         bench.figures(subprocess.CompletedProcess([], code, output, ""), ROOT / deck)
 
 
-@pytest.mark.parametrize("deck", ["benches/settle.sp", "benches/ron.sp", "benches/droop.sp"])
+@pytest.mark.parametrize("deck", ["benches/settle.sp", "benches/ron.sp", "benches/droop.sp", "benches/share.sp"])
 def test_clean_output_gives_every_printed_figure(deck):
     names = bench.printed(ROOT / deck)
     output = "".join(f"{name} = {index}.5\n" for index, name in enumerate(names))

@@ -40,8 +40,8 @@ def test_default_views(tmp_path, name):
     (TopSwitch, dict(switch_w=33.0), "switch_w"),
     (Residue, dict(s1_w=0.9), "s1_w"),
     (Residue, dict(s2_w=0.41), "s2_w"),
-    (Residue, dict(window_count=3), "window_count"),
-    (Residue, dict(charge_count=1), "charge_count"),
+    (Residue, dict(tail=3), "tail"),
+    (Residue, dict(charge_ns=1.0), "charge_ns"),
 ])
 def test_parameter_out_of_range_writes_nothing(tmp_path, kind, values, parameter):
     with pytest.raises(ParameterError) as error:

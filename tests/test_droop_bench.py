@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
-# test_droop_bench.py  S3 gate droop and B error on a leaking stand-in
+# test_droop_bench.py  S2 gate droop and A error on a leaking stand-in
 # ---------------------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
@@ -12,7 +13,7 @@ from tests.paths import CASES, KIT, ROOT
 
 DECK = ROOT / "benches/droop.sp"
 RESIDUE = CASES / "droop_residue.spice"
-NO_G3 = CASES / "droop_residue_no_g3.spice"
+NO_G2 = CASES / "droop_residue_no_g2.spice"
 
 # stand-in values
 VDD        = 1.2
@@ -20,14 +21,14 @@ GATE_F     = 1e-12
 LEAK_A     = 40e-9
 OFFSET_V   = 30e-6
 BOOST_V    = VDD / 2 + VDD
-EARLY      = 3
+EARLY      = 12
 LATE       = 48
 MIDDLE     = 25
 
-# read times in one period, from its start
-ARMED_S    = 50e-9
-LAST_S     = 209e-9
-OPEN_S     = 35.3e-9
+# read times in one period from its start, and the end of the stand-in's charge window
+ARMED_S    = 30e-9
+LAST_S     = 159e-9
+OPEN_S     = 10.1e-9 + 5e-9 * math.log(2)
 
 # limits and targets
 LIMIT_MV   = 10.0
@@ -39,12 +40,12 @@ INSIDE_UV  = 98.0
 
 
 def _leak(droop_mv: float) -> float:
-    """Leak current that takes droop_mv off the gate from 40 ns after a CLK rise to 1 ns before the next."""
+    """Leak current that takes droop_mv off the gate from 20 ns after a CLK rise to 1 ns before SHARE rises."""
     return droop_mv * 1e-3 * GATE_F / (LAST_S - ARMED_S)
 
 
 def _vgs_end(leak: float, offset: float) -> float:
-    """Gate less B 1 ns before the next CLK rise, the leak running from the fall of CLK."""
+    """Gate less A 1 ns before SHARE rises, the leak running from the end of the charge window."""
     return BOOST_V - leak * (LAST_S - OPEN_S) / GATE_F - (VDD / 2 + offset)
 
 
@@ -52,8 +53,8 @@ def _deck(droop_mv: float, leak_period: int, offset_uv: float, offset_period: in
           residue: Path = RESIDUE) -> str:
     title, body = DECK.read_text().split("\n", 1)
     assert not re.search(r"^\s*\.param\s+vdd\b", body, re.MULTILINE | re.IGNORECASE), "the deck sets vdd"
-    for text in ("vgs[(k - 1) * 200 + 50]", "vgs[k * 200 + 9]", "error[k * 200 + 9]", ".tran 1n 10.02u",
-                 "pulse(0 {vdd} 10n 200p 200p 25n {tclk})"):
+    for text in ("vgs[(k - 1) * 200 + 30]", "vgs[(k - 1) * 200 + 159]", "error[(k - 1) * 200 + 159]",
+                 ".tran 1n 9.96u", "pulse(0 {vdd} 10n 200p 200p 25n {tclk})", "pulse(0 {vdd} 160n "):
         assert text in body, "the deck's clock or read times changed; update this test"
     assert re.search(r"^\.param\s+tclk\s*=\s*200n\s*$", body, re.MULTILINE), "the deck's period changed"
     values = {"gate_farad": GATE_F, "leak_amp": LEAK_A, "worst_leak_amp": _leak(droop_mv),
@@ -64,7 +65,7 @@ def _deck(droop_mv: float, leak_period: int, offset_uv: float, offset_period: in
                       f".include {residue}", body])
 
 
-# name: droop of the odd period, its period, B error of the odd period, its period
+# name: droop of the odd period, its period, A error of the odd period, its period
 RUNS = {
     "droop_early": (PAST_MV, EARLY, PAST_UV, LATE),
     "droop_late": (INSIDE_MV, LATE, INSIDE_UV, EARLY),
@@ -76,7 +77,7 @@ RUNS = {
 def runs(tmp_path_factory):
     """Two runs at a time, each on one thread."""
     decks = {name: _deck(*plant) for name, plant in RUNS.items()}
-    decks["no_g3"] = _deck(*RUNS["droop_early"], residue=NO_G3)
+    decks["no_g2"] = _deck(*RUNS["droop_early"], residue=NO_G2)
     yield from bench.launch(tmp_path_factory, "droop", decks)
 
 
@@ -86,14 +87,14 @@ def runs(tmp_path_factory):
 
 @pytest.mark.parametrize("name", ["droop_early", "droop_late"])
 def test_worst_period_is_picked(runs, name):
-    """The odd period's droop I t / C and B error are compared with the plant.
+    """The odd period's droop I t / C and A error are compared with the plant.
 
-    Its droop is early when its B error is late, and the other way round.
+    Its droop is early when its A error is late, and the other way round.
     """
     droop_mv, leak_period, offset_uv, _ = RUNS[name]
     figures = bench.figures(runs[name].result(), DECK)
     assert figures["droop_mv"] == pytest.approx(droop_mv, rel=0.02)
-    assert figures["b_error_uv"] == pytest.approx(offset_uv, rel=0.02)
+    assert figures["a_error_uv"] == pytest.approx(offset_uv, rel=0.02)
     assert figures["vgs_end_min_v"] == pytest.approx(_vgs_end(_leak(droop_mv), OFFSET_V), abs=1e-4)
 
 
@@ -116,12 +117,12 @@ def test_droop_just_inside_the_limit(runs):
     assert bench.figures(runs["droop_late"].result(), DECK)["droop_mv"] < LIMIT_MV
 
 
-def test_b_error_just_past_the_limit(runs):
-    assert bench.figures(runs["droop_early"].result(), DECK)["b_error_uv"] > LIMIT_UV
+def test_a_error_just_past_the_limit(runs):
+    assert bench.figures(runs["droop_early"].result(), DECK)["a_error_uv"] > LIMIT_UV
 
 
-def test_b_error_just_inside_the_limit(runs):
-    assert bench.figures(runs["droop_late"].result(), DECK)["b_error_uv"] < LIMIT_UV
+def test_a_error_just_inside_the_limit(runs):
+    assert bench.figures(runs["droop_late"].result(), DECK)["a_error_uv"] < LIMIT_UV
 
 
 # ---------------------------------------------------------------------------
@@ -129,10 +130,10 @@ def test_b_error_just_inside_the_limit(runs):
 # ---------------------------------------------------------------------------
 
 def test_missing_gate_node_fails_the_run(runs):
-    with pytest.raises(bench.BenchError, match="g3"):
-        bench.figures(runs["no_g3"].result(), DECK)
+    with pytest.raises(bench.BenchError, match="g2"):
+        bench.figures(runs["no_g2"].result(), DECK)
 
 
 def test_missing_gate_node_prints_no_droop(runs):
-    result = runs["no_g3"].result()
+    result = runs["no_g2"].result()
     assert result.returncode != 0 or "droop_mv" not in bench.found(result.stdout)

@@ -29,7 +29,7 @@ VARIANTS = {
     "comparator_inputw6_inputnf8":     (Comparator, dict(input_w=6.0, input_nf=8)),
     "bootstrap_d0p75":                 (BootstrapBus, dict(drive=0.75)),
     "topswitch_w12p5":                 (TopSwitch, dict(switch_w=12.5)),
-    "residue_s1w12_windowcount4":      (Residue, dict(s1_w=12.0, window_count=4)),
+    "residue_s1w12_windowns5":         (Residue, dict(s1_w=12.0, window_ns=5.0)),
     "bpswitch_64_d1p5":                (Bpswitch, dict(units=64, drive=1.5)),
     "inv_x4":                          (Inverter, dict(drive=4)),
     "nand2_x2":                        (Nand2, dict(drive=2)),

@@ -14,7 +14,7 @@ from tests.paths import CASES, KIT, ROOT
 DECK = ROOT / "benches/ron.sp"
 SWITCHES = CASES / "ron_switches.spice"
 RESIDUE = CASES / "ron_residue.spice"
-NO_S1_ON = CASES / "ron_residue_no_s1_on.spice"
+NO_G1 = CASES / "ron_residue_no_g1.spice"
 
 # stand-in values
 VDD        = 1.2
@@ -23,6 +23,9 @@ BUMP_OHM   = 100.0
 WIDTH_VOLT = 0.1
 SWITCH_OHM = {"ron_s0_ohm": 250.0, "ron_s1_ohm": 290.0, "ron_s2_ohm": 1600.0, "ron_s3_ohm": 320.0}
 ORDERS     = {"peak_early": (0.3, 0.9), "peak_late": (0.9, 0.3)}
+
+# mode of the residue network in the deck
+NS_HIGH    = "vns     NS_EN 0     {vdd}"
 
 # input ramp
 RAMP_START = 20e-9
@@ -48,11 +51,13 @@ def _expected(peak: float, dip: float) -> dict[str, float]:
             "ron_in_low_ohm": window[0], "ron_in_high_ohm": window[-1], **SWITCH_OHM}
 
 
-def _deck(peak: float, dip: float, residue: Path = RESIDUE, lines=()) -> str:
+def _deck(peak: float, dip: float, residue: Path = RESIDUE, lines=(), mode: str = "{vdd}") -> str:
     title, body = DECK.read_text().split("\n", 1)
     assert not re.search(r"^\s*\.param\s+vdd\b", body, re.MULTILINE | re.IGNORECASE), "the deck sets vdd"
     assert "pwl(0 0 20n 0 200n {vdd})" in body, "the deck's VIN ramp changed; update this test"
     assert "from=25n to=200n" in body, "the deck's read window changed; update this test"
+    assert NS_HIGH in body, "the deck's NS_EN changed; update this test"
+    body = body.replace(NS_HIGH, f"vns     NS_EN 0     {mode}")
     values = {"input_ohm": INPUT_OHM, "bump_ohm": BUMP_OHM, "width_volt": WIDTH_VOLT,
               "peak_volt": peak, "dip_volt": dip,
               **{name.replace("ron_", ""): value for name, value in SWITCH_OHM.items()}}
@@ -65,7 +70,8 @@ def _deck(peak: float, dip: float, residue: Path = RESIDUE, lines=()) -> str:
 def runs(tmp_path_factory):
     """Two runs at a time, each on one thread."""
     decks = {name: _deck(*order) for name, order in ORDERS.items()}
-    decks["no_s1_on"] = _deck(*ORDERS["peak_early"], residue=NO_S1_ON)
+    decks["no_g1"] = _deck(*ORDERS["peak_early"], residue=NO_G1)
+    decks["plain"] = _deck(*ORDERS["peak_early"], mode="0")
     decks["loaded_plate"] = _deck(*ORDERS["peak_early"],
                                   lines=[f"cplate PLATE 0 {PLATE_F}", f"cplate2 PLATE2 0 {PLATE_F}"])
     yield from bench.launch(tmp_path_factory, "ron", decks)
@@ -85,6 +91,7 @@ def test_input_switch_over_vin(runs, order):
 
 
 def test_s0_to_s3(runs):
+    """S3 closes only while SHARE is high, so its figure holds only if it is read in the share."""
     figures = bench.figures(runs["peak_early"].result(), DECK)
     for name, ohms in SWITCH_OHM.items():
         assert figures[name] == pytest.approx(ohms, rel=0.01), name
@@ -104,5 +111,11 @@ def test_plate_capacitance_leaves_the_input_figures(runs):
 # ---------------------------------------------------------------------------
 
 def test_missing_s1_control_fails_the_run(runs):
-    with pytest.raises(bench.BenchError, match="s1_on"):
-        bench.figures(runs["no_s1_on"].result(), DECK)
+    with pytest.raises(bench.BenchError, match="g1"):
+        bench.figures(runs["no_g1"].result(), DECK)
+
+
+def test_plain_mode_fails_the_run(runs):
+    """With NS_EN low S1 never closes, so the S1 and S3 reads find no share."""
+    with pytest.raises(bench.BenchError, match="s1off"):
+        bench.figures(runs["plain"].result(), DECK)

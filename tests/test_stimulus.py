@@ -70,8 +70,60 @@ def test_codes_outside_eight_bits_are_refused(codes):
 
 
 def test_unknown_control_is_refused():
-    with pytest.raises(StimulusError, match="no control named CLK"):
-        sources([0], ["CLK"])
+    with pytest.raises(StimulusError, match="no control named RDY"):
+        sources([0], ["RDY"])
+
+
+# ---------------------------------------------------------------------------
+# Residue network
+# ---------------------------------------------------------------------------
+
+def test_clock_rises_as_each_period_starts_and_falls_25_ns_in():
+    found = levels(DECK_CODES)
+    for period in range(len(DECK_CODES)):
+        start = period * stimulus.PERIOD
+        assert _level(found["CLK"], start + stimulus.CLOCK_ON - 0.1) == 0
+        assert _level(found["CLK"], start + stimulus.CLOCK_ON + 0.1) == 1
+        assert _level(found["CLK"], start + 24.9) == 1
+        assert _level(found["CLK"], start + 25.1) == 0
+
+
+def test_first_clock_edge_stays_after_zero():
+    text = pwl(levels([0])["CLK"])
+    assert text.startswith("pwl(0 0 0.1n 0 0.3n {vdd} 24.9n {vdd} 25.1n 0")
+
+
+def test_reset_spans_the_first_clock_rise_and_ends_before_the_first_windowed_period():
+    changes = levels(DECK_CODES)["RST_N"]
+    assert changes == [(0.0, 0), (stimulus.RESET_OFF, 1)]
+    assert stimulus.CLOCK_ON + stimulus.EDGE / 2 < stimulus.RESET_OFF - stimulus.EDGE / 2
+    assert stimulus.RESET_OFF + stimulus.EDGE / 2 < stimulus.PERIOD + stimulus.CLOCK_ON - stimulus.EDGE / 2
+    assert pwl(changes) == "pwl(0 0 99.9n 0 100.1n {vdd})"
+
+
+def test_noise_shaping_is_enabled_throughout():
+    changes = levels(DECK_CODES)["NS_EN"]
+    assert changes == [(0.0, 1)]
+    assert pwl(changes) == "pwl(0 {vdd})"
+
+
+def test_every_share_from_the_second_period_on_is_noise_shaped():
+    found = levels(DECK_CODES)
+    for period in range(1, len(DECK_CODES)):
+        start = period * stimulus.PERIOD
+        latch = start + stimulus.CLOCK_ON
+        assert _level(found["RST_N"], latch - stimulus.EDGE) == 1
+        assert _level(found["NS_EN"], latch - stimulus.EDGE) == 1
+        assert _level(found["SHARE"], start + stimulus.SHARE_ON + 0.1) == 1
+        assert _level(found["RST_N"], start + stimulus.SHARE_ON + 0.1) == 1
+
+
+def test_share_ends_with_the_next_clock_rise():
+    found = levels([0, 0])
+    assert stimulus.SHARE_OFF == pytest.approx(stimulus.PERIOD + stimulus.CLOCK_ON)
+    assert _level(found["SHARE"], stimulus.SHARE_OFF - 0.1) == 1
+    assert _level(found["SHARE"], stimulus.SHARE_OFF + 0.1) == 0
+    assert _level(found["CLK"], stimulus.SHARE_OFF + 0.1) == 1
 
 
 # ---------------------------------------------------------------------------
@@ -91,8 +143,27 @@ def test_vin_sits_at_the_centre_of_each_code_and_steps_in_the_precharge():
     assert "pwl(0 {0.00195312 * vdd} 202.9n {0.00195312 * vdd} 203.1n {0.998047 * vdd})" in text
 
 
-def test_switch_current_deck_holds_the_generated_controls():
+def _printed(capsys, *options) -> list[str]:
+    stimulus.main([*options, *(str(code) for code in DECK_CODES)])
+    return capsys.readouterr().out.splitlines()
+
+
+def _names(lines: list[str]) -> list[str]:
+    return [line.split()[1] for line in lines]
+
+
+def test_command_prints_the_switch_and_residue_controls(capsys):
+    assert _names(_printed(capsys)) == ["VIN"] + stimulus.SWITCHES + stimulus.RESIDUE
+
+
+def test_switches_option_leaves_out_the_residue_network(capsys):
+    lines = _printed(capsys, "--switches")
+    assert _names(lines) == ["VIN"] + stimulus.SWITCHES
+    assert "\n".join(lines) + "\n" == vin(DECK_CODES) + sources(DECK_CODES, stimulus.SWITCHES)
+
+
+def test_switch_current_deck_holds_the_generated_controls(capsys):
     lines = DECK.read_text().splitlines()
-    generated = (vin(DECK_CODES) + sources(DECK_CODES, stimulus.SWITCHES)).splitlines()
+    generated = _printed(capsys)
     start = lines.index(generated[0])
     assert lines[start:start + len(generated)] == generated

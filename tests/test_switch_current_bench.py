@@ -10,12 +10,28 @@ from tests.paths import CASES, ROOT
 DECK = ROOT / "benches/switch_current.sp"
 CELLS = CASES / "switch_current_cells.spice"
 NO_BOOTSTRAP = CASES / "switch_current_no_bootstrap.spice"
+NO_RESIDUE = CASES / "switch_current_no_residue.spice"
 VDD = 1.2
+CODES = (0, 128, 255)
 
-# currents of b7's stand-in per code window (uA)
-RISING = {"drv0": 10.0, "drv128": 20.0, "drv255": 30.0, "ref0": 5.0, "ref128": 15.0, "ref255": 25.0}
-FALLING = {"drv0": 30.0, "drv128": 20.0, "drv255": 10.0, "ref0": 25.0, "ref128": 15.0, "ref255": 5.0}
-MIDDLE = {"drv0": 12.0, "drv128": 17.0, "drv255": 16.0, "ref0": 3.0, "ref128": 9.0, "ref255": 8.5}
+# stand-in currents per code window (uA): b7's drivers and VREFP, S0 and the
+# input bus on VDD, the residue network on its own VDD and on VCM
+RISING = {"drv0": 10.0, "drv128": 20.0, "drv255": 30.0, "ref0": 5.0, "ref128": 15.0, "ref255": 25.0,
+          "top0": 1.0, "top128": 2.0, "top255": 3.0, "bus0": 2.0, "bus128": 3.0, "bus255": 4.0,
+          "res0": 0.5, "res128": 1.5, "res255": 2.5, "vcm0": -2.0, "vcm128": 1.0, "vcm255": 4.0}
+FALLING = {"drv0": 30.0, "drv128": 20.0, "drv255": 10.0, "ref0": 25.0, "ref128": 15.0, "ref255": 5.0,
+           "top0": 3.0, "top128": 2.0, "top255": 1.0, "bus0": 4.0, "bus128": 3.0, "bus255": 2.0,
+           "res0": 2.5, "res128": 1.5, "res255": 0.5, "vcm0": 4.0, "vcm128": 1.0, "vcm255": -2.0}
+
+# The bootstraps alone peak at code 255 here, but with the residue network
+# the boost figure peaks at code 128, so a worst code taken from VDD alone fails.
+MIDDLE = {"drv0": 12.0, "drv128": 17.0, "drv255": 16.0, "ref0": 3.0, "ref128": 9.0, "ref255": 8.5,
+          "top0": 1.0, "top128": 1.5, "top255": 2.5, "bus0": 1.0, "bus128": 1.5, "bus255": 1.2,
+          "res0": 1.0, "res128": 2.25, "res255": 0.1, "vcm0": 0.5, "vcm128": -1.5, "vcm255": 2.0}
+
+
+def _boost(currents: dict[str, float], code: int) -> float:
+    return currents[f"top{code}"] + currents[f"bus{code}"] + currents[f"res{code}"]
 
 
 def _deck(currents: dict[str, float], cells=CELLS) -> str:
@@ -29,7 +45,7 @@ def _deck(currents: dict[str, float], cells=CELLS) -> str:
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     decks = {"rising": _deck(RISING), "falling": _deck(FALLING), "middle": _deck(MIDDLE),
-             "no_bootstrap": _deck(RISING, NO_BOOTSTRAP)}
+             "no_bootstrap": _deck(RISING, NO_BOOTSTRAP), "no_residue": _deck(RISING, NO_RESIDUE)}
     yield from bench.launch(tmp_path_factory, "switch_current", decks)
 
 
@@ -39,18 +55,35 @@ def _result(runs, name: str) -> dict[str, float]:
 
 def test_each_code_averages_its_own_window(runs):
     figures = _result(runs, "rising")
-    for code in (0, 128, 255):
+    for code in CODES:
         assert figures[f"drivers_code{code}_ua"] == pytest.approx(RISING[f"drv{code}"], rel=1e-3)
         assert figures[f"array_code{code}_ua"] == pytest.approx(RISING[f"ref{code}"], rel=1e-3)
 
 
 @pytest.mark.parametrize("case, currents", [("rising", RISING), ("falling", FALLING), ("middle", MIDDLE)])
+def test_boost_adds_the_residue_network_to_both_bootstraps(runs, case, currents):
+    figures = _result(runs, case)
+    for code in CODES:
+        assert figures[f"boost_code{code}_ua"] == pytest.approx(_boost(currents, code), rel=1e-3)
+        assert figures[f"residue_code{code}_ua"] == pytest.approx(currents[f"res{code}"], rel=1e-3)
+
+
+@pytest.mark.parametrize("case, currents", [("rising", RISING), ("falling", FALLING), ("middle", MIDDLE)])
+def test_vcm_is_signed_and_positive_when_drawn(runs, case, currents):
+    figures = _result(runs, case)
+    for code in CODES:
+        assert figures[f"vcm_code{code}_ua"] == pytest.approx(currents[f"vcm{code}"], rel=1e-3)
+
+
+@pytest.mark.parametrize("case, currents", [("rising", RISING), ("falling", FALLING), ("middle", MIDDLE)])
 def test_rows_take_the_worst_code_in_any_order(runs, case, currents):
     figures = _result(runs, case)
-    assert figures["drivers_ua"] == pytest.approx(max(currents[f"drv{code}"] for code in (0, 128, 255)), rel=1e-3)
-    assert figures["array_ua"] == pytest.approx(max(currents[f"ref{code}"] for code in (0, 128, 255)), rel=1e-3)
+    assert figures["drivers_ua"] == pytest.approx(max(currents[f"drv{code}"] for code in CODES), rel=1e-3)
+    assert figures["array_ua"] == pytest.approx(max(currents[f"ref{code}"] for code in CODES), rel=1e-3)
+    assert figures["boost_ua"] == pytest.approx(max(_boost(currents, code) for code in CODES), rel=1e-3)
 
 
-def test_missing_cell_fails_the_run(runs):
+@pytest.mark.parametrize("case", ["no_bootstrap", "no_residue"])
+def test_missing_cell_fails_the_run(runs, case):
     with pytest.raises(bench.BenchError):
-        _result(runs, "no_bootstrap")
+        _result(runs, case)

@@ -145,7 +145,11 @@ def test_driver_is_built_from_gate_cells_of_at_most_eight_fingers():
 
 @pytest.fixture(scope="module")
 def sequence(tmp_path_factory):
-    """Reset from 20 ns, a plain period, NS_EN raised mid-period, then a noise-shaped share."""
+    """Reset from 20 ns to 100 ns, two plain shares, two noise-shaped shares and a plain one.
+
+    TOP is held 60 mV above VCM until just before each share, so that each
+    noise-shaped share leaves a residue on C_R.
+    """
     tmp_path = tmp_path_factory.mktemp("residue")
     cell = Residue()
     text = cell.spice_text() + f"""
@@ -154,42 +158,92 @@ vss VSS 0 0
 vcm VCM 0 {{vdd / 2}}
 vclk CLK 0 pulse(0 {{vdd}} 10n 200p 200p 25n 200n)
 vrst RST_N 0 pwl(0 {{vdd}} 20n {{vdd}} 20.2n 0 100n 0 100.2n {{vdd}})
-vns NS_EN 0 pwl(0 0 300n 0 300.2n {{vdd}})
-vsh SHARE 0 pulse(0 {{vdd}} 560n 200p 200p 49n 200n)
+vns NS_EN 0 pwl(0 0 300n 0 300.2n {{vdd}} 700n {{vdd}} 700.2n 0)
+vsh SHARE 0 pulse(0 {{vdd}} 160n 200p 200p 50n 200n)
 x1 CLK RST_N NS_EN SHARE TOP A B VCM VDD VSS {cell.name}
-ct TOP 0 2.6p
-cr A B 1.24p
+ct TOP 0 1.609p
+cr A B 1.481p
+ca A 0 127f
+cb B 0 106f
+vtop PRESET 0 {{vdd / 2 + 0.06}}
+shold TOP PRESET HOLD 0 preset
+vhold HOLD 0 pulse(1 0 155n 100p 100p 45n 200n)
+.model preset sw vt=0.5 ron=100 roff=1e12
 """
-    return _run(tmp_path, "sequence", text, ["x1.s1_on", "x1.s2_on", "x1.s3_on", "x1.ns"], "640n")
+    return _run(tmp_path, "sequence", text, ["x1.s1_on", "x1.s2_on", "x1.s3_on", "x1.ns", "a", "b"], "1030n")
 
 
-def test_share_steps_come_in_order_without_overlap(sequence):
+def _share_edges(sequence, start):
     time = sequence["time"] * 1e9
-    s1 = _edges(time, sequence["x1.s1_on"], VDD / 2, after=555)
-    s2 = _edges(time, sequence["x1.s2_on"], VDD / 2, after=555)
-    s3 = _edges(time, sequence["x1.s3_on"], VDD / 2, after=555)
-    order = [s2[0], s3[0], s1[0], s1[1], s3[1], s2[1]]
-    assert [sense for _, sense in order] == ["fall", "rise", "rise", "fall", "fall", "rise"]
-    moments = [moment for moment, _ in order]
-    print("share edges (ns):", [round(moment, 2) for moment in moments])
-    assert all(later - earlier > 0.2 for earlier, later in zip(moments, moments[1:]))
+    return {switch: _edges(time, sequence[f"x1.{switch}_on"], VDD / 2, after=start)
+            for switch in ("s1", "s2", "s3")}
+
+
+def _across(sequence, moment):
+    """Voltage across C_R at a time in ns."""
+    time = sequence["time"] * 1e9
+    return float(np.interp(moment, time, sequence["a"]) - np.interp(moment, time, sequence["b"]))
+
+
+def test_noise_shaped_share_keeps_break_before_make(sequence):
+    """S2 opens before S1 and S3 close, S1 opens before S3, and S3 before S2 closes.
+
+    S1 and S3 close in the same step, because the share ends in the same
+    state whichever closes first.
+    """
+    edges = _share_edges(sequence, 555)
+    s2_open, s2_close = edges["s2"][0], edges["s2"][1]
+    s1_close, s1_open = edges["s1"][0], edges["s1"][1]
+    s3_close, s3_open = edges["s3"][0], edges["s3"][1]
+    assert [s2_open[1], s2_close[1], s1_close[1], s1_open[1], s3_close[1], s3_open[1]] == [
+        "fall", "rise", "rise", "fall", "rise", "fall"]
+    print("share edges (ns): S2 open", s2_open[0], "S3 close", s3_close[0], "S1 close", s1_close[0],
+          "S1 open", s1_open[0], "S3 open", s3_open[0], "S2 close", s2_close[0])
+    for earlier, later in ((s2_open, s3_close), (s2_open, s1_close), (s1_open, s3_open), (s3_open, s2_close)):
+        assert later[0] - earlier[0] > 0.2
     # S1 shares A with TOP for the longest step
-    assert moments[3] - moments[2] > max(later - earlier for earlier, later
-                                         in zip(moments, moments[1:]) if later != moments[3])
+    assert s1_open[0] - s1_close[0] > max(s3_close[0] - s2_open[0], s2_close[0] - s3_open[0])
+
+
+def test_plain_share_closes_s3_alone(sequence):
+    """With NS_EN latched low, S1 never closes, and S2 stays closed while S3 clears C_R
+    until the share ends at the next CLK rise."""
+    edges = _share_edges(sequence, 955)
+    assert edges["s1"] == []
+    s3 = edges["s3"]
+    assert [sense for _, sense in s3[:2]] == ["rise", "fall"] and s3[0][0] < 965 and s3[1][0] > 1009
+    assert not [moment for moment, _ in edges["s2"] if moment < 1009]
+
+
+def test_one_plain_share_clears_c_r(sequence):
+    """C_R holds a residue after the noise-shaped shares, and one plain share takes it
+    to within 2 % of what a plain share leaves on an empty C_R (S3's charge injection)."""
+    empty = _across(sequence, 218)
+    stored = _across(sequence, 795)
+    cleared = _across(sequence, 1018)
+    print(f"across C_R (mV): plain after reset {empty * 1e3:.3f}, noise-shaped {stored * 1e3:.3f}, "
+          f"plain after it {cleared * 1e3:.3f}")
+    assert abs(stored - empty) > 0.02
+    assert abs(cleared - empty) < 0.02 * abs(stored - empty)
 
 
 def test_ns_en_takes_effect_at_the_next_clock_rise(sequence):
     time = sequence["time"] * 1e9
-    rises = [moment for moment, sense in _edges(time, sequence["x1.ns"], VDD / 2) if sense == "rise"]
-    assert len(rises) == 1 and 410 < rises[0] < 412
+    edges = _edges(time, sequence["x1.ns"], VDD / 2)
+    assert [sense for _, sense in edges] == ["rise", "fall"]
+    assert 410 < edges[0][0] < 412 and 810 < edges[1][0] < 812
 
 
-def test_reset_opens_s2_and_s3_before_closing_them(sequence):
+def test_reset_opens_s2_then_closes_s2_and_s3_together(sequence):
+    """RST_N falling holds S2 open for one charge window, then S2 and S3 close; S3
+    opens as RST_N rises."""
     time = sequence["time"] * 1e9
-    for switch in ("x1.s2_on", "x1.s3_on"):
-        edges = _edges(time, sequence[switch], VDD / 2, after=20)
-        assert edges[0][1] == "fall" and edges[0][0] < 24
-        assert edges[1][1] == "rise" and 26 < edges[1][0] < 60
+    s2 = _edges(time, sequence["x1.s2_on"], VDD / 2, after=20)
+    s3 = _edges(time, sequence["x1.s3_on"], VDD / 2, after=20)
+    assert s2[0][1] == "fall" and s2[0][0] < 22
+    assert s2[1][1] == "rise" and s2[1][0] - s2[0][0] > 2.0 and s2[1][0] < 40
+    assert s3[0][1] == "rise" and abs(s3[0][0] - s2[1][0]) < 1.0
+    assert s3[1][1] == "fall" and 100 < s3[1][0] < 103
 
 
 # ---------------------------------------------------------------------------

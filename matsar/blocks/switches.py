@@ -19,6 +19,7 @@ from matsar.primitives.logic import Stages
 from matsar.primitives.placer import M4_HALF, Instance, arrange, devices, place, stamp, via
 from matsar.primitives.mosfet import Island
 from matsar.primitives.row import merge_wells, place_row
+from matsar.primitives.stack import stack
 
 FINGER    = 4.0      # widest finger, um
 FLOOR     = 8        # least group size the switches are sized for
@@ -236,7 +237,7 @@ def _cap(load_ff: float, ratio: float = 11.0) -> float:
 
 
 class _Boosted(Cell):
-    """A bootstrap driver and its MIM in one row, beside what it drives."""
+    """A bootstrap driver, its order logic in a gate row and its MIM beside the devices."""
 
     def booster(self) -> Bootstrap:
         raise NotImplementedError
@@ -244,21 +245,28 @@ class _Boosted(Cell):
     def _stages(self) -> tuple[Stages, list[Island]]:
         raise NotImplementedError
 
+    def device_ports(self) -> list[str]:
+        raise NotImplementedError
+
     def supplies(self) -> tuple[str, ...]:
         return ("VDD", self.booster().nets("b")["CT"])
+
+    def instances(self) -> list[Instance]:
+        return self.booster().gates("b", "ON")
 
     def schematic(self) -> Schematic:
         stages, _ = self._stages()
         sheet = Schematic([port.name for port in self.port_list()])
-        sheet.add(stages.devices + [self.booster().mim("b")])
+        sheet.add(devices(self.instances()) + stages.devices + [self.booster().mim("b")])
         return sheet
 
     def layout(self) -> Drawing:
         stages, boosted = self._stages()
         booster = self.booster()
-        groups = [Group("p", stages.p, "VDD"), Group("n", stages.n, "VSS"),
-                  Group("p", boosted, booster.nets("b")["CT"])]
-        return row_layout(self.name, groups, self.port_list(), [booster.mim("b")])
+        net = booster.nets("b")
+        groups = [Group("p", stages.p, "VDD"), Group("n", stages.n, "VSS"), Group("p", boosted, net["CT"])]
+        return stack(self.name, self.instances(), ["ON", "VDD", "VSS"], groups, self.device_ports(),
+                     [net["PON"], net["PONB"], net["GD"]], [booster.mim("b")], order_up=["VSS", "VDD"])
 
 
 class BootstrapBus(_Boosted):
@@ -287,8 +295,11 @@ class BootstrapBus(_Boosted):
         return [Port("ON", "INPUT"), Port("VIN", "INPUT"), Port("BST", "OUTPUT"),
                 Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
 
+    def device_ports(self) -> list[str]:
+        return ["VIN", "BST"]
+
     def _stages(self) -> tuple[Stages, list[Island]]:
-        return self.booster().stages("b", "ON", "VIN", "BST")
+        return self.booster().stages("b", "VIN", "BST")
 
 
 class TopSwitch(_Boosted):
@@ -297,7 +308,7 @@ class TopSwitch(_Boosted):
     cell_name = "topswitch"
     name_keys = {"switch_w": "w"}
 
-    switch_w: float = Field(default=16.0, ge=1.0, le=32.0)
+    switch_w: float = Field(default=10.0, ge=1.0, le=32.0)
 
     def booster(self) -> Bootstrap:
         side = _cap(gate_cap(self.switch_w, tech.MOS_L_MIN))
@@ -312,7 +323,10 @@ class TopSwitch(_Boosted):
         return [Port("ON", "INPUT"), Port("TOP", "INOUT"), Port("VCM", "INPUT"),
                 Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
 
+    def device_ports(self) -> list[str]:
+        return ["TOP", "VCM"]
+
     def _stages(self) -> tuple[Stages, list[Island]]:
-        stages, boosted = self.booster().stages("b", "ON", "VCM", "G")
+        stages, boosted = self.booster().stages("b", "VCM", "G")
         stages.add(device("s0", "n", "TOP", "G", "VCM", "VSS", self.switch_w, tech.MOS_L_MIN))
         return stages, boosted

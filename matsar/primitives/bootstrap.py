@@ -11,8 +11,10 @@ from pydantic import Field
 from matsar import tech
 from matsar.cell import Checked, Drawing, Mim, ParameterError
 from matsar.primitives.channel import TRACK, Track
-from matsar.primitives.logic import Stages, inverter, nor2
+from matsar.primitives.gates import Inverter, Nor2
+from matsar.primitives.logic import Stages
 from matsar.primitives.mosfet import Island, width
+from matsar.primitives.placer import Instance
 from matsar.cell import Mos
 
 # ---------------------------------------------------------------------------
@@ -25,7 +27,8 @@ MIM_AREA_CAP  = 1.78     # fF/um2, low-capacitance corner
 MIM_GROWTH    = 0.055    # um added to each side by the model, low corner
 BOOST_RATIO   = 10.0
 
-BOOST_L   = 1.0          # every PMOS on a boosted node
+CHARGE_L  = 1.0          # CT to VDD, off while the gate is boosted
+BOOST_L   = 0.5          # CT to the gate, on while the gate is boosted
 RELEASE_L = 0.5          # P never rises above VDD
 
 
@@ -43,19 +46,22 @@ class Bootstrap(Checked):
     reference plus nearly VDD. The two PMOS on CT sit in their own N-well
     tied to CT. The cascode is wider than the device below it, so that
     its source stays near VDD less a threshold while the gate falls from
-    its boosted level.
+    its boosted level. The order logic is drawn with the gate cells.
     """
 
     cell_name = "bootstrap"
 
-    cap_w:    float = Field(default=10.0, ge=2.0, le=30.0)   # MIM, um
-    cap_l:    float = Field(default=10.0, ge=2.0, le=30.0)
-    charge_w: float = width(2.0)      # CT to VDD, L 1 um
-    gate_w:   float = width(8.0)      # CT to the gate, L 1 um
-    input_w:  float = width(2.0)      # CB to the reference
-    pull_w:   float = width(1.0)      # gate and CB to VSS
-    cascode_w: float = width(4.0)     # gate to the pull-down, gate at VDD
-    release_w: float = width(3.0)     # P to CB, and P to VDD at L 0.5 um
+    cap_w:     float = Field(default=10.0, ge=2.0, le=30.0)   # MIM, um
+    cap_l:     float = Field(default=10.0, ge=2.0, le=30.0)
+    charge_w:  float = width(1.0)      # CT to VDD, L 1 um
+    gate_w:    float = width(4.0)      # CT to the gate, L 0.5 um
+    input_w:   float = width(2.0)      # CB to the reference, gate boosted
+    hold_w:    float = width(1.0)      # CB to the reference from PON, narrower than the release
+    pull_w:    float = width(1.0)      # gate and CB to VSS
+    cascode_w: float = width(4.0)      # gate to the pull-down, gate at VDD
+    release_w: float = width(2.0)      # P to CB, and P to VDD at L 0.5 um
+    order_drive:   int = Field(default=2, ge=1, le=8)  # fingers of the inverter and the GD gate
+    release_drive: int = Field(default=2, ge=1, le=8)  # fingers of the PON gate, which rises through two PMOS
 
     def capacitance(self) -> float:
         """MIM capacitance in fF at the low corner."""
@@ -63,7 +69,7 @@ class Bootstrap(Checked):
 
     def own_gate_cap(self) -> float:
         """Gates of the driver's own devices that sit on the boosted gate net."""
-        return gate_cap(self.charge_w, BOOST_L) + gate_cap(self.input_w, tech.MOS_L_MIN)
+        return gate_cap(self.charge_w, CHARGE_L) + gate_cap(self.input_w, tech.MOS_L_MIN)
 
     def check_load(self, load_ff: float, owner: str) -> None:
         """Refuse a capacitor under ten times the switch gates that it drives.
@@ -77,46 +83,58 @@ class Bootstrap(Checked):
                 f"{BOOST_RATIO:.0f} times the {load_ff:.1f} fF of switch gate it drives")
 
     def nets(self, name: str) -> dict[str, str]:
-        return {part: f"{name}_{part}" for part in ("CT", "CB", "P", "XC", "ONB", "PON", "GD")}
+        return {part: f"{name}_{part}" for part in ("CT", "CB", "P", "XC", "ONB", "PON", "PONB", "GD")}
 
-    def stages(self, name: str, on: str, reference: str, gate: str) -> tuple[Stages, list[Island]]:
-        """Devices, with islands of NMOS, VDD-well PMOS and CT-well PMOS."""
+    def gates(self, name: str, on: str) -> list[Instance]:
+        """Order logic as gate cells.
+
+        Two cross-coupled NOR2 keep the path from CT to the gate (PON) and
+        the gate's pull-down (GD) from ever being on together, so the top
+        plate never drains into VSS and keeps its charge for the next boost.
+        """
         net = self.nets(name)
-        ct, cb, p, xc, onb = net["CT"], net["CB"], net["P"], net["XC"], net["ONB"]
+        drive = self.order_drive
+        return [Instance.of(f"{name}_i", Inverter(drive=drive), A=on, Y=net["ONB"]),
+                Instance.of(f"{name}_r", Nor2(drive=self.release_drive), A=net["ONB"], B=net["GD"],
+                            Y=net["PON"]),
+                Instance.of(f"{name}_q", Nor2(drive=drive), A=on, B=net["PON"], Y=net["GD"]),
+                Instance.of(f"{name}_h", Inverter(), A=net["PON"], Y=net["PONB"])]
+
+    def stages(self, name: str, reference: str, gate: str) -> tuple[Stages, list[Island]]:
+        """Devices outside the gate cells: NMOS and VDD-well PMOS islands, and the CT-well PMOS."""
+        net = self.nets(name)
+        ct, cb, p, xc = net["CT"], net["CB"], net["P"], net["XC"]
         release, pull = net["PON"], net["GD"]
         l_n = tech.MOS_L_MIN
 
-        # Two cross-coupled NOR gates keep the path from CT to the gate
-        # (PON) and the gate's pull-down (GD) from ever being on together,
-        # so the top plate never drains into VSS and keeps its charge for
-        # the next boost.
-        found = inverter(f"{name}_i", on, onb, 1.0, 2.0, p_l=RELEASE_L)
-        found.add(nor2(f"{name}_r", onb, pull, release, 2.0, 4.0))
-        found.add(nor2(f"{name}_q", on, release, pull, 2.0, 4.0))
-
         # CB is held at the reference by a plain NMOS as well, because the
         # two plates together have almost no capacitance to ground and
-        # would be dragged below VSS while the gate charges.
+        # would be dragged below VSS while the gate charges. CB is held at
+        # VSS until one gate after PON rises, so that P falls while PON
+        # still has a full VDD above CB; above a CB at VCM, PON is under a
+        # threshold at the slow corner.
+        found = Stages()
         found.devices += [
-            Mos(f"{name}_cb", "n", cb, pull, "VSS", "VSS", self.pull_w, l_n),
+            Mos(f"{name}_cb", "n", cb, net["PONB"], "VSS", "VSS", self.pull_w, l_n),
             Mos(f"{name}_gc", "n", gate, "VDD", xc, "VSS", self.cascode_w, l_n),
             Mos(f"{name}_gd", "n", xc, pull, "VSS", "VSS", self.pull_w, l_n),
             Mos(f"{name}_in", "n", cb, gate, reference, "VSS", self.input_w, l_n),
-            Mos(f"{name}_hd", "n", cb, release, reference, "VSS", self.input_w, l_n),
+            Mos(f"{name}_hd", "n", cb, release, reference, "VSS", self.hold_w, l_n),
             Mos(f"{name}_pn", "n", p, release, cb, "VSS", self.release_w, l_n),
             Mos(f"{name}_pp", "p", p, release, "VDD", "VDD", self.release_w, RELEASE_L),
         ]
-        found.n += [Island("n", self.pull_w, l_n, (cb, "VSS", xc), (pull, pull)),
+        found.n += [Island("n", self.pull_w, l_n, (cb, "VSS", xc), (net["PONB"], pull)),
                     Island("n", self.cascode_w, l_n, (xc, gate), ("VDD",)),
-                    Island("n", self.input_w, l_n, (reference, cb, reference), (gate, release)),
+                    Island("n", self.input_w, l_n, (reference, cb), (gate,)),
+                    Island("n", self.hold_w, l_n, (cb, reference), (release,)),
                     Island("n", self.release_w, l_n, (cb, p), (release,))]
         found.p += [Island("p", self.release_w, RELEASE_L, ("VDD", p), (release,))]
 
         # CT well
-        boosted = [Mos(f"{name}_ct", "p", "VDD", gate, ct, ct, self.charge_w, BOOST_L),
+        boosted = [Mos(f"{name}_ct", "p", "VDD", gate, ct, ct, self.charge_w, CHARGE_L),
                    Mos(f"{name}_tg", "p", gate, p, ct, ct, self.gate_w, BOOST_L)]
         found.devices += boosted
-        well = [Island("p", self.charge_w, BOOST_L, ("VDD", ct), (gate,)),
+        well = [Island("p", self.charge_w, CHARGE_L, ("VDD", ct), (gate,)),
                 Island("p", self.gate_w, BOOST_L, (ct, gate), (p,))]
         return found, well
 

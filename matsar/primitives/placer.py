@@ -134,15 +134,24 @@ def stamp(drawing: Drawing, source: Drawing, trans: db.Trans) -> None:
         drawing.cell.shapes(target).insert(source.cell.shapes(source.layer(name)), trans)
 
 
-def arrange(instances: list[Instance], rows: int | None = None,
+def arrange(instances: list[Instance], rows: int | list[int] | None = None,
             ratio: float = 3.0) -> tuple[list[list[int]], list[float]]:
-    """Instance indices per row, and the right end of each row."""
+    """Instance indices per row, and the right end of each row.
+
+    Rows given as a list hold that many instances each, in order.
+    """
     widths = [instance.gate.width for instance in instances]
-    order = fold(widths, rows, ratio)
+    if isinstance(rows, list):
+        if sum(rows) != len(instances) or min(rows, default=0) < 1:
+            raise PlacementError(f"rows of {rows} instances do not hold the {len(instances)} given")
+        starts = [sum(rows[:index]) for index in range(len(rows))]
+        order = [list(range(start, start + count)) for start, count in zip(starts, rows)]
+    else:
+        order = fold(widths, rows, ratio)
     return order, [round(STRAP_MARGIN + sum(widths[index] for index in row), 4) for row in order]
 
 
-def place(name: str, instances: list[Instance], ports: list[str], rows: int | None = None,
+def place(name: str, instances: list[Instance], ports: list[str], rows: int | list[int] | None = None,
           ratio: float = 3.0, anchors: dict[str, list[tuple[float, int]]] | None = None) -> Placement:
     """Place the gates in abutted rows and route every net over them.
 
@@ -183,7 +192,7 @@ def place(name: str, instances: list[Instance], ports: list[str], rows: int | No
     if unknown:
         raise PlacementError(f"{name}: ports {unknown} reach no gate")
     for net, points in placement.pins.items():
-        if len(points) == 1 and net not in ports:
+        if len(points) == 1 and net not in ports and net not in (anchors or {}):
             raise PlacementError(f"{name}: net {net} has one pin and is no port")
     points = {net: [(x, row) for x, _, row in pins] for net, pins in placement.pins.items()}
     for net, extra in (anchors or {}).items():

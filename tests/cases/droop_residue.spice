@@ -1,35 +1,39 @@
-* test stand-in for the residue network: S3 gate as a leaking capacitor
+* test stand-in for the residue network: S2 gate as a leaking capacitor
 * The testbench header sets gate_farad, leak_amp, worst_leak_amp,
 * leak_period, offset_volt, worst_offset_volt and offset_period.
 
 .model residue_switch sw vt=0.5 vh=0 ron=1e-3 roff=1e12
 
 .subckt residue CLK RST_N NS_EN SHARE TOP A B VCM VDD VSS
-* gate boosted to VCM + VDD while CLK is high
+* charge window of about 3.5 ns after each CLK rise
+rdelay  CLK       late      5k
+cdelay  late      VSS       1p
+bwindow window    VSS       V = u(V(CLK) - V(VDD) / 2) * u(V(VDD) / 2 - V(late))
+
+* gate boosted to VCM + VDD in the charge window
 bboost  boost     VSS       V = V(VCM) + V(VDD)
-bcharge charge    VSS       V = u(V(CLK) - V(VDD) / 2)
-scharge g3        near      charge    VSS       residue_switch
+scharge g2        near      window    VSS       residue_switch
 rcharge near      boost     100
-cgate   g3        VSS       {gate_farad}
+cgate   g2        VSS       {gate_farad}
 
 * leak, set apart through one period
-ileak   g3        VSS       pwl(0 0 1n {leak_amp}
-+ {tclk * (leak_period - 1) + 29n} {leak_amp} {tclk * (leak_period - 1) + 30n} {worst_leak_amp}
-+ {tclk * leak_period + 29n} {worst_leak_amp} {tclk * leak_period + 30n} {leak_amp})
+* The leak steps inside the charge window, where the gate is held, so
+* that each period leaks at one rate.
+ileak   g2        VSS       pwl(0 0 1n {leak_amp}
++ {tclk * (leak_period - 1) + 11n} {leak_amp} {tclk * (leak_period - 1) + 12n} {worst_leak_amp}
++ {tclk * leak_period + 11n} {worst_leak_amp} {tclk * leak_period + 12n} {leak_amp})
 
-* B off VCM, set apart through one period
+* A off VCM, set apart through one period
 voffset offset    VCM       pwl(0 {offset_volt}
 + {tclk * (offset_period - 1) + 99n} {offset_volt} {tclk * (offset_period - 1) + 100n} {worst_offset_volt}
 + {tclk * offset_period + 99n} {worst_offset_volt} {tclk * offset_period + 100n} {offset_volt})
-bclose3 close3    VSS       V = u(V(VDD) / 2 - V(CLK))
-s3      B         near3     close3    VSS       residue_switch
-r3      near3     offset    300
 
-* S1 in the share, S2 open in the charge window and in the share
-bclose1 close1    VSS       V = u(V(SHARE) - V(VDD) / 2)
-s1      TOP       near1     close1    VSS       residue_switch
-r1      near1     A         300
-bclose2 close2    VSS       V = u(V(VDD) / 2 - V(CLK)) * u(V(VDD) / 2 - V(SHARE))
+* S2 open in the charge window and while SHARE is high
+bclose2 close2    VSS       V = (1 - V(window)) * u(V(VDD) / 2 - V(SHARE))
 s2      A         near2     close2    VSS       residue_switch
-r2      near2     VCM       300
+r2      near2     offset    300
+
+* S1 and S3 open, as between shares in plain mode
+s1      TOP       A         VSS       VSS       residue_switch
+s3      B         VCM       VSS       VSS       residue_switch
 .ends residue

@@ -1,0 +1,43 @@
+* switch_current_no_residue.spice  the stand-ins without the residue network
+* b7's cell draws drv0, drv128 and drv255 from its VDD and ref0, ref128 and
+* ref255 from its VREFP in the windows of codes 0, 128 and 255. S0 draws top0
+* to top255 and the input bus bus0 to bus255 from VDD, and the residue network
+* res0 to res255 from its VDD and vcm0 to vcm255 from VCM. Every other cell
+* draws nothing. Steps are 10 ps wide at the window edges.
+.subckt bpswitch_128 D EN BST VIN VREFP PLATE VDD VSS
+idrv VDD VSS pwl(0 0 225.99n 0 226n {drv0} 426n {drv0} 426.01n {drv128} 626n {drv128} 626.01n {drv255})
+iref VREFP VSS pwl(0 0 225.99n 0 226n {ref0} 426n {ref0} 426.01n {ref128} 626n {ref128} 626.01n {ref255})
+rplate PLATE VSS 1meg
+.ends bpswitch_128
+.subckt bpswitch_64 D EN BST VIN VREFP PLATE VDD VSS
+rplate PLATE VSS 1meg
+.ends bpswitch_64
+.subckt bpswitch_32 D EN BST VIN VREFP PLATE VDD VSS
+rplate PLATE VSS 1meg
+.ends bpswitch_32
+.subckt bpswitch_16 D EN BST VIN VREFP PLATE VDD VSS
+rplate PLATE VSS 1meg
+.ends bpswitch_16
+.subckt bpswitch_8 D EN BST VIN VREFP PLATE VDD VSS
+rplate PLATE VSS 1meg
+.ends bpswitch_8
+.subckt bpswitch_4 D EN BST VIN VREFP PLATE VDD VSS
+rplate PLATE VSS 1meg
+.ends bpswitch_4
+.subckt bpswitch_2 D EN BST VIN VREFP PLATE VDD VSS
+rplate PLATE VSS 1meg
+.ends bpswitch_2
+.subckt bpswitch_1 D EN BST VIN VREFP PLATE VDD VSS
+rplate PLATE VSS 1meg
+.ends bpswitch_1
+.subckt topswitch ON TOP VCM VDD VSS
+itop VDD VSS pwl(0 0 225.99n 0 226n {top0} 426n {top0} 426.01n {top128} 626n {top128} 626.01n {top255})
+rtop TOP VCM 1meg
+.ends topswitch
+.subckt bootstrap ON VIN BST VDD VSS
+ibus VDD VSS pwl(0 0 225.99n 0 226n {bus0} 426n {bus0} 426.01n {bus128} 626n {bus128} 626.01n {bus255})
+rbst BST VSS 1meg
+.ends bootstrap
+.subckt cdac TOP CR_A CR_B BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPT VSS
+ctop TOP VSS 1p
+.ends cdac
