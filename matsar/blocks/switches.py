@@ -10,16 +10,16 @@ import klayout.db as db
 from pydantic import Field, model_validator
 
 from matsar import tech
-from matsar.cell import Cell, Drawing, Mim, Mos, Port, Schematic
-from matsar.primitives.bootstrap import Bootstrap, draw_caps, gate_cap
-from matsar.primitives.channel import TRACK, label_ports, route
+from matsar.cell import Cell, Drawing, Mos, Port, Schematic
+from matsar.primitives.bootstrap import Bootstrap, gate_cap
+from matsar.primitives.channel import label_ports, route
 from matsar.primitives.guard_ring import Group
-from matsar.primitives.gates import RAIL, Inverter, Nand2, Nor2
+from matsar.primitives.gates import Inverter, Nand2, Nor2
 from matsar.primitives.logic import Stages
-from matsar.primitives.placer import M4_HALF, Instance, arrange, devices, place, stamp, via
+from matsar.primitives.placer import Instance, arrange, devices, place, stamp
 from matsar.primitives.mosfet import Island
 from matsar.primitives.row import merge_wells, place_row
-from matsar.primitives.stack import stack
+from matsar.primitives.stack import DEVICE_GAP, DEVICE_X, JOIN_PITCH, JOIN_START, drop, ground, stack
 
 FINGER    = 4.0      # widest finger, um
 FLOOR     = 8        # least group size the switches are sized for
@@ -39,19 +39,6 @@ def device(name: str, kind: str, d: str, g: str, s: str, b: str, total: float, l
     strips = tuple(s if index % 2 == 0 else d for index in range(count + 1))
     island = Island(kind, w, l, strips, (g,) * count)
     return Stages(found, [island] if kind == "n" else [], [island] if kind == "p" else [])
-
-
-def row_layout(name: str, groups: list[Group], ports: list[Port], caps: list[Mim]) -> Drawing:
-    """One row of ringed groups, met2 channels, and the MIM beside them."""
-    drawing = Drawing(name)
-    row = place_row(drawing, groups)
-    tracks = route(drawing, row.pins, row.bottom, row.top, row.x1 + 0.6, ["VSS"], ["VDD"],
-                   slots=row.slots)
-    label_ports(drawing, tracks, [port.name for port in ports])
-    if caps:
-        draw_caps(drawing, caps, tracks, drawing.bbox_um()[2])
-    merge_wells(drawing)
-    return drawing.to_origin()
 
 
 # ---------------------------------------------------------------------------
@@ -75,12 +62,6 @@ STAGE_EFFORT  = 2.5
 FANOUT_NAND   = 4 / 3 / STAGE_EFFORT     # fingers per finger of a NAND2 driven
 VSS_GATE      = 0.52                     # inverter inputs per um of VSS switch width
 
-# Switch row under the driver rows (um)
-SWITCH_X      = 2.30     # clear of the ground column
-SWITCH_GAP    = 0.60     # highest switch track to the lowest rail
-GROUND_X      = 0.60
-JOIN_START    = 0.80     # driver rows' end to the first gate column
-JOIN_PITCH    = 0.90
 
 
 def _fingers(value: float) -> int:
@@ -195,34 +176,19 @@ class Bpswitch(Cell):
         part = Drawing("switches")
         stages = self.switches()
         row = place_row(part, [Group("p", stages.p, "VREFP"), Group("n", stages.n, "VSS")],
-                        x=SWITCH_X)
+                        x=DEVICE_X)
         tracks = route(part, row.pins, row.bottom, row.top, row.x1 + 0.6, ["VSS"], ["VSS"],
                        slots=row.slots)
         label_ports(part, tracks, ["PLATE", "BST", "VIN", "VREFP"])
         merge_wells(part)
-        lift = -(part.bbox_um()[3] + SWITCH_GAP)
+        lift = -(part.bbox_um()[3] + DEVICE_GAP)
         stamp(drawing, part, db.Trans(0, tech.nm(lift)))
 
-        # switch gates up to the driver's tracks
+        # switch gates up to the driver's tracks, and ground to the lowest rail
         for net, x in joins.items():
             upper = next(track for track in placement.tracks[net] if track.row == 0).y
-            lower = max(tracks[net], key=lambda track: track.y)
-            y = round(lower.y + lift, 4)
-            drawing.rect("met2", lower.x0, y - TRACK / 2, x + 0.2, y + TRACK / 2)
-            drawing.rect("met2", x - 0.2, y - 0.14, x + 0.2, y + 0.14)
-            drawing.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-            drawing.rect("met4", x - M4_HALF, y - M4_HALF, x + M4_HALF, upper + M4_HALF)
-            via(drawing, "via2", x, y)
-            via(drawing, "via3", x, y)
-            via(drawing, "via3", x, upper)
-
-        # ground of the switch rings to the lowest rail
-        lower = max(tracks["VSS"], key=lambda track: track.y)
-        y = round(lower.y + lift, 4)
-        drawing.rect("met2", GROUND_X - 0.2, y - TRACK / 2, lower.x0 + 0.2, y + TRACK / 2)
-        drawing.rect("met2", GROUND_X - 0.2, y - 0.14, GROUND_X + 0.2, y + 0.14)
-        drawing.rect("met1", GROUND_X - 0.2, y - 0.2, GROUND_X + 0.2, RAIL)
-        via(drawing, "via1", GROUND_X, y)
+            drop(drawing, x, upper, max(tracks[net], key=lambda track: track.y), lift)
+        ground(drawing, max(tracks["VSS"], key=lambda track: track.y), lift)
         return drawing.to_origin()
 
 

@@ -9,7 +9,7 @@ import klayout.db as db
 from matsar import tech
 from matsar.cell import Drawing, Mim
 from matsar.primitives.bootstrap import CLEAR, draw_caps
-from matsar.primitives.channel import TRACK, label_ports, route
+from matsar.primitives.channel import TRACK, Track, label_ports, route
 from matsar.primitives.gates import RAIL
 from matsar.primitives.guard_ring import Group
 from matsar.primitives.placer import M4_HALF, STRAP_HALF, STRAP_X, Instance, arrange, place, stamp, via
@@ -61,29 +61,14 @@ def stack(name: str, instances: list[Instance], row_ports: list[str], groups: li
     # nets of both parts on met4 columns
     for net, x in columns.items():
         upper = next(track for track in placement.tracks[net] if track.row == levels[net]).y
-        lower = max(tracks[net], key=lambda track: track.y)
-        y = round(lower.y + lift, 4)
-        drawing.rect("met2", lower.x0, y - TRACK / 2, x + 0.2, y + TRACK / 2)
-        drawing.rect("met2", x - 0.2, y - 0.14, x + 0.2, y + 0.14)
-        drawing.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        drawing.rect("met4", x - M4_HALF, y - M4_HALF, x + M4_HALF, upper + M4_HALF)
-        via(drawing, "via2", x, y)
-        via(drawing, "via3", x, y)
-        via(drawing, "via3", x, upper)
-
-    # ground to the lowest rail
-    lower = max(tracks["VSS"], key=lambda track: track.y)
-    y = round(lower.y + lift, 4)
-    drawing.rect("met2", GROUND_X - 0.2, y - TRACK / 2, lower.x0 + 0.2, y + TRACK / 2)
-    drawing.rect("met2", GROUND_X - 0.2, y - 0.14, GROUND_X + 0.2, y + 0.14)
-    drawing.rect("met1", GROUND_X - 0.2, y - 0.2, GROUND_X + 0.2, RAIL)
-    via(drawing, "via1", GROUND_X, y)
+        drop(drawing, x, upper, max(tracks[net], key=lambda track: track.y), lift)
+    ground(drawing, max(tracks["VSS"], key=lambda track: track.y), lift)
 
     # supply to the VDD strap, which must pass above the ground track
     if "VDD" in tracks:
         lower = max(tracks["VDD"], key=lambda track: track.y)
-        ground = max(tracks["VSS"], key=lambda track: track.y)
-        if lower.y < ground.y:
+        lowest = max(tracks["VSS"], key=lambda track: track.y)
+        if lower.y < lowest.y:
             raise ValueError(f"{name}: the VDD track of the devices lies under their VSS track")
         y = round(lower.y + lift, 4)
         rail = min(placement.rails["VDD"])
@@ -92,3 +77,24 @@ def stack(name: str, instances: list[Instance], row_ports: list[str], groups: li
         via(drawing, "via1", SUPPLY_X - 0.16, rail)
         via(drawing, "via1", SUPPLY_X + 0.16, rail)
     return drawing.to_origin()
+
+
+def drop(drawing: Drawing, x: float, upper: float, lower: Track, lift: float) -> None:
+    """A device track, moved down by lift, joined on met4 at x to a gate row's track at upper."""
+    y = round(lower.y + lift, 4)
+    drawing.rect("met2", lower.x0, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+    drawing.rect("met2", x - 0.2, y - 0.14, x + 0.2, y + 0.14)
+    drawing.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    drawing.rect("met4", x - M4_HALF, y - M4_HALF, x + M4_HALF, upper + M4_HALF)
+    via(drawing, "via2", x, y)
+    via(drawing, "via3", x, y)
+    via(drawing, "via3", x, upper)
+
+
+def ground(drawing: Drawing, lower: Track, lift: float) -> None:
+    """The devices' VSS track, moved down by lift, joined to the lowest rail on met1."""
+    y = round(lower.y + lift, 4)
+    drawing.rect("met2", GROUND_X - 0.2, y - TRACK / 2, lower.x0 + 0.2, y + TRACK / 2)
+    drawing.rect("met2", GROUND_X - 0.2, y - 0.14, GROUND_X + 0.2, y + 0.14)
+    drawing.rect("met1", GROUND_X - 0.2, y - 0.2, GROUND_X + 0.2, RAIL)
+    via(drawing, "via1", GROUND_X, y)
