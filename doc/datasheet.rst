@@ -353,8 +353,10 @@ or a swapped sense. The charge returns in the next reset, so the peak is no drif
 The supply bench drives CLK through two lvt inverters (0.84/1.68 um, then 2/4 um, L 0.35 um)
 on the comparator's own supply, and runs eight decisions in 15 ns bit cycles within one
 200 ns period. The input flips before each decision, so the SR latch toggles every time,
-and the load inverters of the logic have a supply of their own
-(``signoff sim signoff/nssar.toml supply --corner C``).
+and the load inverters of the logic have a supply of their own. The own row
+``comparator_current`` holds the average to 28 uA at every corner, the fast figure of the
+comparator's line in the current budget (architecture, section 4.1). The figures from
+``signoff run signoff/nssar.toml`` are given below, and the row misses at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +367,9 @@ and the load inverters of the logic have a supply of their own
    * - tt, 1.2 V
      - 29.5 uA
      - 0.05 uA
+   * - slow, 1.08 V
+     - 29.0 uA
+     - 0.01 uA
    * - fast, 1.32 V
      - 39.1 uA
      - 4.04 uA
@@ -406,9 +411,10 @@ and its gate area at 8.3 fF/um2, with a few femtofarads of junction and overlap.
      - 545 fF
 
 The count gives 26.2 uA at tt, 11 % under the bench, and the rest is the crossover current
-of the gates. Against the current budget of the converter the comparator line of 11 uA at
-tt and 12 uA at fast is therefore short by about 19 uA and 27 uA. The previous revision gave
-22.5 uA and 30.0 uA on the same bench, so most of the shortfall is in the plan's count,
+of the gates. At the slow corner the bench gives 5.80 pC per period, nearly the charge of
+tt at a 10 % lower supply. The line of revision D was 11 uA at tt and 12 uA at fast, and
+revision E sets it at 22 uA and 28 uA. The previous revision gave 22.5 uA and 30.0 uA on
+the same bench, so most of the shortfall against revision D's line was in the plan's count,
 and about 7 uA at tt comes from the tail precharge, which now swings the tail over the full
 supply, and from the buffers. The fast-corner leakage in reset grew from 2.8 uA to 4.0 uA,
 mostly in the second buffer PMOS (2.52 um at L 0.35 um), which is off through every reset.
@@ -1484,10 +1490,10 @@ VSS. The averages from ``signoff run signoff/nssar.toml`` are given below.
      - 8.68
      - 13.74
 
-Code 0 is the worst code for both, as the plan expects. The own rows ``drivers_current``
-(at most 17 uA) and ``array_current`` (at most 22 uA) take the worst code at each corner,
-and both miss (section 7.7). At the fast corner 2.9 uA of the drivers' figure and 3.0 uA of
-the array's are leakage, read from the same deck while every switch holds.
+Code 0 is the worst code for both, as the plan expects. The own rows ``drivers_current`` (at
+most 15 uA) and ``array_current`` (at most 11 uA) take the worst code at each corner, and
+both miss at every corner (section 7.7). At the fast corner 2.9 uA of the drivers' figure
+and 3.0 uA of the array's are leakage, read from the same deck while every switch holds.
 
 The hand count ``python -m matsar.analysis.charge --netlist build/extracted/cdac.spice``
 counts both at tt. For the array it follows TOP and every plate through the precharge, the
@@ -1533,12 +1539,14 @@ at code 0, against the 9 uA of the plan (section 4.1), because the VREFP switche
 7.7 Misses
 ~~~~~~~~~~
 
-Every settling row is met at every corner. The two current rows of the switch cells miss at
-tt and at the fast corner, and both are printed as stretch rows until the next review locks
-their keys, because an own row that misses cannot stand in the pending list.
+Every settling row is met at every corner. The current rows of the plate switch drivers,
+the array, the bootstraps with the residue network and the comparator (section 2.6) miss.
+Revision E of the plan sets each at the fast figure of its line in the current budget
+(architecture, section 4.1), and their keys are on the locked pending list, so they stand in
+``signoff/pending``.
 
 ``drivers_current`` is 26.83 uA at tt, 20.12 uA at the slow corner and 37.14 uA at the fast
-corner against 17 uA. The switch gates alone count 11.57 uA at tt and code 0, where every
+corner against 15 uA. The switch gates alone count 11.57 uA at tt and code 0, where every
 VREFP gate rises twice per conversion (precharge and failed trial), and the gates that
 drive them add as much again. A driver chain adds about 1/(f - 1) of its load at a fanout
 of f per stage, twice that where a stage is a NOR2 or NAND2 with both inputs switching.
@@ -1574,13 +1582,13 @@ extracted cells with the settle bench at every corner and the switch_current ben
      - 26.8 uA
      - 4.91 ns (b7 up, b6 down)
 
-Every design that settled within 5 ns drew more than 25 uA at tt. The row needs either less
-switch gate per conversion (a precharge that does not use the VREFP switches, or a narrower
-VREFP switch that a faster driver makes up for) or gate cells whose PMOS leak less at the
-fast corner. Both are changes to the plan for the next review.
+Every design that settled within 5 ns drew more than 25 uA at tt. The row needs less switch
+gate per conversion or gate cells whose PMOS leak less at the fast corner. Revision E of the
+plan removes the precharge, so each VREFP gate rises once per conversion at code 0, and
+moves to a 1.0 um unit, which narrows every switch (architecture, sections 2.2 and 3.2).
 
 ``array_current`` is 26.75 uA at tt, 21.53 uA at the slow corner and 29.39 uA at the fast
-corner against 22 uA. The precharge and the bit cycles count 16.32 uA at tt and code 0 on
+corner against 11 uA. The precharge and the bit cycles count 16.32 uA at tt and code 0 on
 an array without wiring (1.69 C_T VREFP per conversion), and the plates' wiring, their
 coupling to each other (75 fF from b7 to b6 alone) and the switches' junctions add 9 uA. At
 the fast corner 3.0 uA is the leakage of the VREFP switches that sit off. Three layout
@@ -1606,18 +1614,18 @@ tt, with the plate switches as built.
      - 25.76 uA
      - 0.405 LSB
 
-None came within 3 uA of the row. Most of the coupling is between the plates and tracks of
-consecutive groups, which switch in opposite senses in the same bit cycle. A fourth
-attempt ordered each channel's tracks and the bottom-plate buses so that no two
-consecutive groups are neighbours (7, 5, 3, 1, T, 0, 2, 4, 6). It gave 25.57 uA and a DNL of
-0.099 LSB at tt, and was not kept, because it buys 4 % of current for three times the DNL.
-The row needs a change to the precharge, which draws C_DAC VREFP from VREFP for every plate
-that a conversion leaves at VSS (section 2.2 of the plan), and is open for the next review.
+None came within 3 uA of the 22 uA line of revision D. Most of the coupling is between the
+plates and tracks of consecutive groups, which switch in opposite senses in the same bit
+cycle. A fourth attempt ordered each channel's tracks and the bottom-plate buses so that no
+two consecutive groups are neighbours (7, 5, 3, 1, T, 0, 2, 4, 6). It gave 25.57 uA and a
+DNL of 0.099 LSB at tt, and was not kept, because it buys 4 % of current for three times the
+DNL. The precharge draws C_DAC VREFP from VREFP for every plate that a conversion leaves at
+VSS. Revision E of the plan removes it and moves to a 1.0 um unit (architecture, sections
+2.2 and 3.2).
 
 The own row ``boost_current`` (at most 11 uA over the bootstraps of S0 and the input bus and
 the residue network, worst code) misses at tt and at the fast corner: 12.38 uA at tt,
-10.58 uA at the slow corner and 16.75 uA at the fast corner. It
-is printed as a stretch row until the next review locks its key. Three designs of the
+10.58 uA at the slow corner and 16.75 uA at the fast corner. Three designs of the
 residue cell were measured on the extracted cell with ``benches/switch_current.sp`` and an
 own breakdown of the cell alone (VDD, noise-shaped, tt and fast): the first, with the charge
 window in both modes and every driver at its final sizes, drew 8.5 uA at tt and 12.3 uA at

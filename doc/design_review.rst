@@ -303,8 +303,8 @@ fix that the cells or the benches now carry and the run that shows it.
        tt and 37.1 uA at fast against the 17 uA row, and five driver designs are recorded in
        datasheet section 7.7.
      - settle and switch_current benches on the extracted cells
-     - settling closed; driver current open (own row drivers_current, printed as a stretch
-       row until the next review)
+     - settling closed; driver current open (own row drivers_current at 15 uA, on the
+       locked pending list)
    * - S6
      - The leakage count at ff, 85 C, 1.32 V was 19.0 uA over the built cells against the
        15 uA line. With the plate switch drivers redrawn from the gate cells, whose PMOS are
@@ -334,9 +334,9 @@ fix that the cells or the benches now carry and the run that shows it.
    * - S8
      - Drivers built from the gate cells that settle every step within 5 ns at the slow
        corner draw 26.8 uA at tt and 37.1 uA at fast over a code 0 conversion, against the
-       17 uA of the drivers_current row. The switch gates alone count 11.6 uA at tt, and
-       five gates at a fanout near 2.5, which the 5 ns needs at FO4 0.85 ns, add as much
-       again; 2.9 uA at fast is the gate cells' leakage.
+       drivers_current row (17 uA in revision D, 15 uA in revision E). The switch gates
+       alone count 11.6 uA at tt, and five gates at a fanout near 2.5, which the 5 ns needs
+       at FO4 0.85 ns, add as much again; 2.9 uA at fast is the gate cells' leakage.
      - blocks total_current
      - None in this step; five driver designs are recorded in datasheet section 7.7.
        Candidates for the next review are a precharge that does not use the VREFP
@@ -346,10 +346,10 @@ fix that the cells or the benches now carry and the run that shows it.
      - open
    * - S9
      - The array draws 26.7 uA at tt and 29.4 uA at fast from VREFP at code 0, against the
-       22 uA of the array_current row. Without wiring the precharge and bit cycles count
-       16.3 uA, and the plates' wiring and coupling to each other (75 fF from b7 to b6)
-       add 9 uA, because consecutive groups switch in opposite senses in the same bit
-       cycle.
+       array_current row (22 uA in revision D, 11 uA in revision E). Without wiring the
+       precharge and bit cycles count 16.3 uA, and the plates' wiring and coupling to each
+       other (75 fF from b7 to b6) add 9 uA, because consecutive groups switch in opposite
+       senses in the same bit cycle.
      - blocks total_current
      - None in this step; wider track pitch, wider bus spacing, no channel cover and a
        track order without consecutive neighbours gained at most 4 % (datasheet section
@@ -416,7 +416,8 @@ below with the fix that revision D carries and its status.
      - open; the bench and the count (``python -m matsar.analysis.charge``) agree within
        6 % for the drivers and 17 % for the array at every code at tt, but the drivers
        draw 26.8 uA at tt and 37.1 uA at fast and the array 26.7 uA and 29.4 uA, against
-       17 uA and 22 uA (datasheet sections 7.6 and 7.7, findings S8 and S9)
+       rows of 17 uA and 22 uA in revision D and 15 uA and 11 uA in revision E (datasheet
+       sections 7.6 and 7.7, findings S8 and S9)
    * - E4
      - RDY clocking nine flip-flops of about 18 fF each at every bit cycle gives 6 uA to
        10 uA at tt, and at L 0.35 um three off PMOS per flip-flop leak about 11 uA at fast
