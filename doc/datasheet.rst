@@ -294,15 +294,15 @@ the converter and is not judged by any row.
 ~~~~~~~~~~~~
 
 The kickback bench runs nine decisions with 12 ns evaluations and 1.5 ns resets after a long
-reset. INP sees 2.598 pF (TOP) and INN 1.308 pF (B), the C_T and C_R + C_B that the dnl bench
-gives for the extracted array at tt, floating at the common mode with TOP 20 mV above B. In
-one instance every decision is high. In the other, the bottom terminal of the TOP capacitor
-steps by -40 mV in the reset before each low decision, so that decisions alternate, and the
-share of a step that reaches TOP (measured in the long reset) is taken out of the drift. The
-drift is the change of TOP minus B from before the first decision to the end of each reset.
-A decision that does not follow its pattern, or whose RDY stays low at the end of the
-evaluation, fails the run. The figures below come from ``signoff run signoff/nssar.toml`` on
-this revision.
+reset. INP sees 2.598 pF and INN 1.308 pF, the C_T and C_R + C_B of the earlier array with a
+2.0 um unit and 128 residue units. The array as built has 1.609 pF and 1.587 pF (section
+6.4). Both inputs float at the common mode with TOP 20 mV above B. In one instance every
+decision is high. In the other, the bottom terminal of the TOP capacitor steps by -40 mV in
+the reset before each low decision, so that decisions alternate, and the share of a step that
+reaches TOP (measured in the long reset) is taken out of the drift. The drift is the change
+of TOP minus B from before the first decision to the end of each reset. A decision that does
+not follow its pattern, or whose RDY stays low at the end of the evaluation, fails the run.
+The figures below come from ``signoff run signoff/nssar.toml`` on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -1254,7 +1254,10 @@ main after this revision of the plate switches. The settle bench steps each grou
 down and up, on the extracted array, and gives the time from the driver's input edge until
 TOP stays within 0.1 LSB of its final value. Every step and the set phase is a row at 5 ns,
 and every row holds at every corner. The slowest steps at the slow corner are b7 up
-(4.91 ns) and b6 down (4.91 ns), so the margin there is under 0.1 ns.
+(4.91 ns) and b6 down (4.91 ns), so the margin there is under 0.1 ns. These times are
+measured with b7 at VREFP while b6 to b0 step. With b7 at VSS, and in a bit cycle where one
+group falls as the next rises, the up steps at the slow corner take longer than 5 ns and
+fail the row.
 
 .. list-table::
    :header-rows: 1
@@ -1382,6 +1385,9 @@ charges the boost capacitors from the operating point and is not judged.
      - 0.270 V
      - 0.298 V
 
+These figures hold with RST_N high. At the CLK rise after a reset, and while the boost
+capacitors charge at power-up, S2's charging PMOS is forward biased beyond the 0.3 V row.
+
 The largest Vgs and Vgd are those of a device in the residue cell's drivers at the charge
 window after a CLK rise, and the largest Vds the input bus's cascode as the bus falls from
 VIN + VDD. The largest forward bias is b7's VREFP switch drain at tt (finding S2), the inner
@@ -1490,6 +1496,10 @@ VSS. The averages from ``signoff run signoff/nssar.toml`` are given below.
      - 8.68
      - 13.74
 
+The blocks built so far already miss the total_current row. At the fast corner and code 0
+they draw 122 uA before the SAR logic, the three lines above with the comparator's 39.1 uA
+(section 2.6), against the 100 uA limit. The top cell and the conversion bench are not built.
+
 Code 0 is the worst code for both, as the plan expects. The own rows ``drivers_current`` (at
 most 15 uA) and ``array_current`` (at most 11 uA) take the worst code at each corner, and
 both miss at every corner (section 7.7). At the fast corner 2.9 uA of the drivers' figure
@@ -1539,7 +1549,8 @@ at code 0, against the 9 uA of the plan (section 4.1), because the VREFP switche
 7.7 Misses
 ~~~~~~~~~~
 
-Every settling row is met at every corner. The current rows of the plate switch drivers,
+Every settling row of the settle bench is met at every corner. The bit cycle's combined
+move at the slow corner is not (section 7.5). The current rows of the plate switch drivers,
 the array, the bootstraps with the residue network and the comparator (section 2.6) miss.
 Revision E of the plan sets each at the fast figure of its line in the current budget
 (architecture, section 4.1), and their keys are on the locked pending list, so they stand in

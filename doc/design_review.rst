@@ -299,11 +299,14 @@ fix that the cells or the benches now carry and the run that shows it.
      - Revision D: VREFP switch at L 0.5 um, widths set per group from the settle bench,
        drivers from the gate cells in placed rows, and the other groups' D settled while EN
        is low in the benches, since a D that falls as EN rises glitches the VREFP switch on.
-       Every step now settles within 4.91 ns at the slow corner. The drivers draw 26.8 uA at
-       tt and 37.1 uA at fast against the 17 uA row, and five driver designs are recorded in
-       datasheet section 7.7.
+       Every step of the settle bench, which holds b7 at VREFP while b6 to b0 step, now
+       settles within 4.91 ns at the slow corner. With b7 at VSS, and in a bit cycle where
+       one group falls as the next rises, the up steps there take longer than 5 ns. The
+       drivers draw 26.8 uA at tt and 37.1 uA at fast against the 17 uA row, and five
+       driver designs are recorded in datasheet section 7.7.
      - settle and switch_current benches on the extracted cells
-     - settling closed; driver current open (own row drivers_current at 15 uA, on the
+     - settling closed for the settle bench's steps and open for the bit cycle's move at
+       the slow corner; driver current open (own row drivers_current at 15 uA, on the
        locked pending list)
    * - S6
      - The leakage count at ff, 85 C, 1.32 V was 19.0 uA over the built cells against the
