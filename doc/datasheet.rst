@@ -355,8 +355,9 @@ on the comparator's own supply, and runs eight decisions in 15 ns bit cycles wit
 200 ns period. The input flips before each decision, so the SR latch toggles every time,
 and the load inverters of the logic have a supply of their own. The own row
 ``comparator_current`` holds the average to 28 uA at every corner, the fast figure of the
-comparator's line in the current budget (architecture, section 4.1). The figures from
-``signoff run signoff/nssar.toml`` are given below, and the row misses at every corner.
+comparator's line in the current budget (22 uA at tt and 28 uA at fast, architecture,
+section 4.1). The figures from ``signoff run signoff/nssar.toml`` are given below, and the
+row misses at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -412,12 +413,12 @@ and its gate area at 8.3 fF/um2, with a few femtofarads of junction and overlap.
 
 The count gives 26.2 uA at tt, 11 % under the bench, and the rest is the crossover current
 of the gates. At the slow corner the bench gives 5.80 pC per period, nearly the charge of
-tt at a 10 % lower supply. The line of revision D was 11 uA at tt and 12 uA at fast, and
-revision E sets it at 22 uA and 28 uA. The previous revision gave 22.5 uA and 30.0 uA on
-the same bench, so most of the shortfall against revision D's line was in the plan's count,
-and about 7 uA at tt comes from the tail precharge, which now swings the tail over the full
-supply, and from the buffers. The fast-corner leakage in reset grew from 2.8 uA to 4.0 uA,
-mostly in the second buffer PMOS (2.52 um at L 0.35 um), which is off through every reset.
+tt at a 10 % lower supply. The line of revision D was 11 uA at tt and 12 uA at fast. The
+previous revision gave 22.5 uA and 30.0 uA on the same bench, so most of the shortfall
+against revision D's line was in the plan's count, and about 7 uA at tt comes from the
+tail precharge, which now swings the tail over the full supply, and from the buffers. The
+fast-corner leakage in reset grew from 2.8 uA to 4.0 uA, mostly in the second buffer PMOS
+(2.52 um at L 0.35 um), which is off through every reset.
 
 3 Crossings
 -----------
