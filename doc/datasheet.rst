@@ -1688,8 +1688,11 @@ over the NMOS and the PMOS diffusion. The layout is compiled from that descripti
 NMOS diffusion lies above the VSS rail and the PMOS diffusion below the VDD rail. Between
 them lie six met1 tracks at a pitch of 0.46 um, where each internal net is joined on one
 track and strips reach their track on li. A net that appears on one strip only is a series
-node and takes no contact. Gate columns run in poly across both diffusions, with the contact
-at the net's track. A transmission gate puts its NMOS and PMOS on separate columns, so that
+node and takes no contact. Where fingers of unequal width share a strip, as a delay stage's
+0.84 um PMOS beside the output inverter's 1.00 um PMOS, the wider diffusion runs past the
+strip's centre until it lies 0.25 um beyond its own gate (poly.7), and a pair whose spans
+leave less than 0.075 um from there to the next poly (poly.4) is refused. Gate columns run
+in poly across both diffusions, with the contact at the net's track. A transmission gate puts its NMOS and PMOS on separate columns, so that
 no column carries two nets. Pins are met1 pads on the grid, one column per port, where the
 placer's vias land. The schematic of each cell is written by separate code, so LVS compares
 two descriptions.
@@ -1849,6 +1852,16 @@ extraction and LEF in ``signoff run signoff/nssar.toml``. The drive and delay fo
 at drive 2 and 8, ``nand2`` at 3, ``nor2`` and ``tgate`` at 2, ``dffr`` at 2, ``dffs`` at 4,
 and the delay cell at eleven settings from 1.2 ns to 12 ns were taken through the same DRC,
 LVS and LEF checks once, outside CI, with a configuration that lists them, and were clean.
+
+The kit's KLayout deck that ``signoff run`` calls does not code poly.7, the 0.25 um of
+diffusion beyond a gate, and Magic's full rules, as signoff runs them, did not report it
+either. ``make test`` measures it, and poly.4's 0.075 um from field poly to diffusion, with
+KLayout's projection checks on every gate at its default parameters, the drive forms above,
+the delay cell from 1.2 ns to 12 ns in steps of 0.1 ns, ``gate_row``, ``gate_test`` and
+``residue`` (``tests/test_gates.py``), and finds no short source or drain. The kit's older
+KLayout deck, run once outside CI with its front-end rules switched on, reports no poly.7 in
+any cell of the library or in the drive and delay forms above, and the forms were taken
+again through signoff's DRC, LVS and LEF checks on this revision.
 
 8.4 Timing
 ~~~~~~~~~~

@@ -76,6 +76,7 @@ RULES = {
     "poly.width":          0.15,
     "poly.space":          0.21,
     "poly.endcap":         0.13,
+    "poly.diff_space":     0.075,
     "poly.licon_to_diff":  0.235,
     # licon
     "licon.size":          0.17,

@@ -7,6 +7,7 @@ import pytest
 
 from matsar import tech
 from matsar.blocks.gate_blocks import GateRow, GateTest
+from matsar.blocks.residue import Residue
 from matsar.cell import Drawing, ParameterError
 from matsar.primitives.gates import (DELAY_L_MAX, DELAY_L_MIN, HEIGHT, PITCH, RAIL, Columns, DelayCell,
                                      FlipFlop, FlipFlopSet, GateLayoutError, Inverter, Nand2, Nor2, Poly,
@@ -88,6 +89,92 @@ def test_pmos_lengths():
         for device in gate.devices():
             if device.kind == "p":
                 assert device.l >= 0.5, (gate.name, device.name)
+
+
+def _short_source_drain(drawing) -> db.Region:
+    """Diffusion beside a gate that ends nearer than poly.7's 0.25 um, as the kit's KLayout deck finds it."""
+    diff = drawing.region("diff")
+    gate = diff & drawing.region("poly")
+    pairs = diff.enclosing_check(gate, tech.nm(0.25), False, db.Metrics.Projection)
+    return pairs.polygons().with_area(1, None, False)
+
+
+def _poly_near_diff(drawing) -> db.Region:
+    """Field poly nearer a diffusion than poly.4's 0.075 um."""
+    diff = drawing.region("diff")
+    field = drawing.region("poly") - diff
+    pairs = field.separation_check(diff, tech.nm(0.075), False, db.Metrics.Projection)
+    return pairs.polygons().with_area(1, None, False)
+
+
+@pytest.mark.parametrize("gate", GATES + [GateRow(), GateTest(), Residue()], ids=lambda gate: gate.name)
+def test_source_and_drain_reach_past_every_gate(gate):
+    """A shared strip between fingers of unequal width keeps 0.25 um of diffusion beyond each gate,
+    in every gate and in the blocks drawn from them."""
+    drawing = gate.layout()
+    assert not (drawing.region("diff") & drawing.region("poly")).is_empty(), "no gate to judge"
+    assert _short_source_drain(drawing).is_empty()
+    assert _poly_near_diff(drawing).is_empty()
+
+
+@pytest.mark.parametrize("reach, short", [(0.24, True), (0.25, False)])
+def test_short_source_is_found_just_past_the_rule(reach, short):
+    """A diffusion 0.24 um beyond a gate is short and one of 0.25 um is not; so is poly 0.07 um from it."""
+    drawing = Drawing("probe")
+    drawing.rect("diff", 0, 0, 0.5 + reach, 1.0)
+    drawing.rect("poly", 0.25, -0.13, 0.5, 1.13)
+    gap = round(reach - 0.17, 3)        # 0.07 um and 0.08 um of field to a poly wire beside it
+    drawing.rect("poly", 0.5 + reach + gap, 0.2, 0.65 + reach + gap, 0.8)
+    assert _short_source_drain(drawing).is_empty() != short
+    assert _poly_near_diff(drawing).is_empty() != short
+
+
+def test_source_and_drain_reach_past_every_gate_at_every_drive_and_delay():
+    """The drive forms of the datasheet and the delay cell from 1.2 ns to 12 ns in steps of 0.1 ns."""
+    cells = [Inverter(drive=2), Inverter(drive=8), Nand2(drive=3), Nor2(drive=2), TransmissionGate(drive=2),
+             FlipFlop(drive=2), FlipFlopSet(drive=4)]
+    cells += [DelayCell(delay=round(1.2 + 0.1 * step, 1)) for step in range(109)]
+    for cell in cells:
+        drawing = cell.layout()
+        assert _short_source_drain(drawing).is_empty(), cell.name
+        assert _poly_near_diff(drawing).is_empty(), cell.name
+
+
+# a PMOS of width 1.0 um beside one of 0.84 um, both at span 2, in either order
+def _step(length_wide: float, length_narrow: float, wide_first: bool) -> Columns:
+    wide = Poly(None, "A", 2, p_w=1.0, p_l=length_wide)
+    narrow = Poly(None, "B", 2, p_w=0.84, p_l=length_narrow)
+    first, second = (wide, narrow) if wide_first else (narrow, wide)
+    return Columns([Strip(None, "VDD"), first, Strip(None, "Y"), second, Strip(None, "VDD")])
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+@pytest.mark.parametrize("length", [0.5, 0.59])
+def test_wider_finger_runs_past_a_shared_strip(length, wide_first):
+    """At L 0.5 the strip's centre lies 0.21 um from the gate; the wider finger runs on to 0.25 um."""
+    drawing = Drawing("step")
+    draw_columns(drawing, _step(length, length, wide_first), ["A", "B", "Y", "VDD"], labels=False)
+    assert _short_source_drain(drawing).is_empty()
+    assert _poly_near_diff(drawing).is_empty()
+    assert len(_um(drawing.region("diff"))) == 1
+    # the wide finger's diffusion, below the narrow one's, reaches past the shared strip's
+    # centre by 0.25 - (0.46 - L/2)
+    band = db.Box(tech.nm(-10), tech.nm(HEIGHT - 0.72 - 1.0), tech.nm(100), tech.nm(HEIGHT - 0.72 - 0.84))
+    wide = drawing.region("diff") & db.Region(band)
+    reach = round(0.25 - (PITCH - length / 2), 3)
+    left, _, right, _ = _um(wide)[0]
+    strip = 3 * PITCH
+    if wide_first:
+        assert right == pytest.approx(strip + reach, abs=0.003)
+    else:
+        assert left == pytest.approx(strip - reach, abs=0.003)
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_wider_finger_too_near_the_next_poly_fails(wide_first):
+    """At L 0.6 on both, the wider finger would end 0.07 um from the next poly, just inside poly.4's 0.075."""
+    with pytest.raises(GateLayoutError, match="needs a longer span"):
+        draw_columns(Drawing("step"), _step(0.6, 0.6, wide_first), ["A", "B", "Y", "VDD"], labels=False)
 
 
 # ---------------------------------------------------------------------------

@@ -51,6 +51,8 @@ NPC_HALF     = 0.185
 LVTN_MARGIN  = 0.18
 LI_COVER     = 0.08     # li beyond a contact, along a strip
 STRIP_CLEAR  = 0.28     # strip contact and its distance to the gate, both sides
+SOURCE_DRAIN = tech.RULES["diff.gate_extension"]    # poly.7, diffusion beyond a gate
+POLY_TO_DIFF = tech.RULES["poly.diff_space"]        # poly.4, poly on field to diffusion
 
 # default sizes of one finger
 N_W = 0.50
@@ -364,10 +366,12 @@ def draw_columns(drawing: Drawing, columns: Columns, ports: list[str], labels: b
         for side, low, high in (("n", N_BOTTOM, N_BOTTOM + item.n_w), ("p", P_TOP - item.p_w, P_TOP)):
             if getattr(item, side) is None:
                 continue
-            # A diffusion shared with the next gate stops at the strip's centre, so that a
-            # wider neighbour never reaches beside this gate's poly.
-            start = left - DIFF_END if _island_end(items, index - 2, side) else left
-            stop = right + DIFF_END if _island_end(items, index + 2, side) else right
+            # A diffusion shared with the next gate stops at the strip's centre, or past it
+            # where the neighbour is narrower and the centre is nearer than poly.7's 0.25 um.
+            start = left - DIFF_END if _island_end(items, index - 2, side) else \
+                _shared_end(item, items[index - 2], side, x, left, -1)
+            stop = right + DIFF_END if _island_end(items, index + 2, side) else \
+                _shared_end(item, items[index + 2], side, x, right, 1)
             rect("diff", start, low, stop, high)
         _draw_poly(drawing, item, x, tracks)
 
@@ -433,6 +437,26 @@ def draw_columns(drawing: Drawing, columns: Columns, ports: list[str], labels: b
 def _island_end(items: list, index: int, side: str) -> bool:
     """Whether the gate column at index, beyond a strip, has no device on this side."""
     return index < 0 or index >= len(items) or getattr(items[index], side) is None
+
+
+def _shared_end(item: Poly, other: Poly, side: str, x: float, strip: float, sign: int) -> float:
+    """End of a gate's diffusion toward a shared strip and the next gate beyond it.
+
+    It stops at the strip's centre unless the next gate is narrower and the centre
+    lies nearer this gate than the least source and drain length; then it runs on to
+    that length, which must keep the poly-to-diffusion space from the next gate.
+    """
+    width, length = (item.n_w, item.n_l) if side == "n" else (item.p_w, item.p_l)
+    other_width, other_length = (other.n_w, other.n_l) if side == "n" else (other.p_w, other.p_l)
+    if other_width >= width or sign * (strip - x) - length / 2 >= SOURCE_DRAIN - 1e-9:
+        return strip
+    grid = tech.GRID * tech.DBU
+    end = sign * math.ceil(round(sign * (x + sign * (length / 2 + SOURCE_DRAIN)) / grid, 6)) * grid
+    other_edge = strip + sign * (other.span * PITCH / 2 - other_length / 2)
+    if sign * (other_edge - end) < POLY_TO_DIFF - 1e-9:
+        raise GateLayoutError(f"{side} gate of {width} um beside a narrower one needs a longer span "
+                              f"for its {SOURCE_DRAIN} um source or drain")
+    return round(end, 4)
 
 
 def _strip_cuts(drawing: Drawing, x: float, low: float, high: float) -> None:
