@@ -9,7 +9,7 @@ from matsar import tech
 from matsar.blocks.gate_blocks import GateRow, GateTest
 from matsar.blocks.residue import Residue
 from matsar.cell import Drawing, ParameterError
-from matsar.primitives.gates import (DELAY_L_MAX, DELAY_L_MIN, HEIGHT, PITCH, RAIL, Columns, DelayCell,
+from matsar.primitives.gates import (DELAY_L_MAX, DELAY_L_MIN, HEIGHT, P_TOP, PITCH, RAIL, Columns, DelayCell,
                                      FlipFlop, FlipFlopSet, GateLayoutError, Inverter, Nand2, Nor2, Poly,
                                      Strip, TransmissionGate, assign_tracks, draw_columns, inverter_columns,
                                      join, span)
@@ -159,7 +159,7 @@ def test_wider_finger_runs_past_a_shared_strip(length, wide_first):
     assert len(_um(drawing.region("diff"))) == 1
     # the wide finger's diffusion, below the narrow one's, reaches past the shared strip's
     # centre by 0.25 - (0.46 - L/2)
-    band = db.Box(tech.nm(-10), tech.nm(HEIGHT - 0.72 - 1.0), tech.nm(100), tech.nm(HEIGHT - 0.72 - 0.84))
+    band = db.Box(tech.nm(-10), tech.nm(P_TOP - 1.0), tech.nm(100), tech.nm(P_TOP - 0.84))
     wide = drawing.region("diff") & db.Region(band)
     reach = round(0.25 - (PITCH - length / 2), 3)
     left, _, right, _ = _um(wide)[0]

@@ -451,7 +451,7 @@ def _shared_end(item: Poly, other: Poly, side: str, x: float, strip: float, sign
     if other_width >= width or sign * (strip - x) - length / 2 >= SOURCE_DRAIN - 1e-9:
         return strip
     grid = tech.GRID * tech.DBU
-    end = sign * math.ceil(round(sign * (x + sign * (length / 2 + SOURCE_DRAIN)) / grid, 6)) * grid
+    end = x + sign * math.ceil(round((length / 2 + SOURCE_DRAIN) / grid, 6)) * grid
     other_edge = strip + sign * (other.span * PITCH / 2 - other_length / 2)
     if sign * (other_edge - end) < POLY_TO_DIFF - 1e-9:
         raise GateLayoutError(f"{side} gate of {width} um beside a narrower one needs a longer span "
