@@ -1684,18 +1684,18 @@ sides, so any two cells abut without a DRC error. Cell widths are multiples of t
 grid.
 
 A cell is described as a sequence of source-drain strips and gate columns, each with its net
-over the NMOS and the PMOS diffusion. The layout is compiled from that description. The
-NMOS diffusion lies above the VSS rail and the PMOS diffusion below the VDD rail. Between
-them lie six met1 tracks at a pitch of 0.46 um, where each internal net is joined on one
-track and strips reach their track on li. A net that appears on one strip only is a series
-node and takes no contact. Where fingers of unequal width share a strip, as a delay stage's
-0.84 um PMOS beside the output inverter's 1.00 um PMOS, the wider diffusion runs past the
-strip's centre until it lies 0.25 um beyond its own gate (poly.7), and a pair whose spans
-leave less than 0.075 um from there to the next poly (poly.4) is refused. Gate columns run
-in poly across both diffusions, with the contact at the net's track. A transmission gate puts its NMOS and PMOS on separate columns, so that
-no column carries two nets. Pins are met1 pads on the grid, one column per port, where the
-placer's vias land. The schematic of each cell is written by separate code, so LVS compares
-two descriptions.
+over the NMOS and the PMOS diffusion. The layout is compiled from that description. The NMOS
+diffusion lies above the VSS rail and the PMOS diffusion below the VDD rail. Between them
+lie six met1 tracks at a pitch of 0.46 um, where each internal net is joined on one track
+and strips reach their track on li. A net that appears on one strip only is a series node
+and takes no contact. Where fingers of unequal width share a strip, as a delay stage's
+0.84 um PMOS beside the output inverter's 1.00 um PMOS, the wider diffusion runs past the strip's
+centre until it lies 0.25 um beyond its own gate (poly.7), and a pair whose spans leave less
+than 0.075 um from there to the next poly (poly.4) is refused. Gate columns run in poly
+across both diffusions, with the contact at the net's track. A transmission gate puts its
+NMOS and PMOS on separate columns, so that no column carries two nets. Pins are met1 pads on
+the grid, one column per port, where the placer's vias land. The schematic of each cell is
+written by separate code, so LVS compares two descriptions.
 
 The devices of one finger are given below. Every PMOS is at L 0.5 um or longer, because at
 L 0.35 um an off PMOS leaks about five times as much at ff and 85 C.
